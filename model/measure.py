@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------------------------
+# measure.py  figures of the whole-modulator benches
+# ------------------------------------------------------------------------------------------
+import re
+
+from model.dwa import UNITS, Dwa
+
+FULL_SCALE = 0.6        # V, differential peak
+
+
+class MeasureError(Exception):
+    """The bench's output can't give the figure."""
+
+
+def read_vcd(text):
+    """{signal: [(time in s, '0' | '1' | 'x' | 'z')]} of a one-bit-per-signal VCD, as ngspice's eprvcd writes."""
+    names, scale, changes, now = {}, None, {}, None
+    unit = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not unit:
+        raise MeasureError("the VCD has no timescale")
+    scale = int(unit[1]) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[unit[2]]
+    for code, name in re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", text):
+        names[code] = name
+        changes[name] = []
+    if not names:
+        raise MeasureError("the VCD declares no signal")
+    body = text.split("$enddefinitions", 1)
+    if len(body) != 2:
+        raise MeasureError("the VCD has no definitions section end")
+    for line in body[1].split("\n")[1:]:
+        line = line.strip()
+        if not line or line.startswith("$"):
+            continue
+        if line[0] == "#":
+            now = int(line[1:]) * scale
+        elif line[0] in "01xXzZ" and line[1:] in names:
+            changes[names[line[1:]]].append((now if now is not None else 0.0, line[0].lower()))
+        else:
+            raise MeasureError(f"unreadable VCD line {line!r}")
+    return changes
+
+
+def value_at(changes, time):
+    """The value that a signal holds at the time (the last change at or before it)."""
+    held = None
+    for when, value in changes:
+        if when > time:
+            break
+        held = value
+    if held not in ("0", "1"):
+        raise MeasureError(f"a signal is {held or 'undriven'} at {time * 1e9:.2f} ns")
+    return int(held)
+
+
+def rising_edges(changes):
+    return [when for (_, before), (when, after) in zip(changes, changes[1:]) if before == "0" and after == "1"]
+
+
+def level(ones, units=UNITS):
+    """DAC level in volts, differential, of a code with that many ones."""
+    return (2 * ones - units) / units * FULL_SCALE
+
+
+class Record:
+    """Quantizer codes and DWA selections, cycle by cycle, from the bench's VCD."""
+
+    def __init__(self, changes, period):
+        for name in ["dpd", "drst"] + [f"dt{k}" for k in range(1, UNITS + 1)] + [f"ds{k}" for k in range(1, UNITS + 1)]:
+            if name not in changes:
+                raise MeasureError(f"the VCD lacks {name}")
+        self.changes, self.period = changes, period
+        releases = [when for (_, before), (when, after) in zip(changes["drst"], changes["drst"][1:]) if before == "1" and after == "0"]
+        if not releases:
+            raise MeasureError("reset is never released")
+        self.edges = [when for when in rising_edges(changes["dpd"]) if when > releases[-1]]
+
+    def bits(self, prefix, time):
+        return [value_at(self.changes[f"{prefix}{k}"], time) for k in range(1, UNITS + 1)]
+
+    def held(self, edge):
+        """The code that the latches hold as pd rises."""
+        return self.bits("dt", edge - 1e-12)
+
+    def codes(self, first, count):
+        """Ones of the codes held at pd edges first+1 .. first+count after reset (edge 0 holds the reset cycle's)."""
+        if len(self.edges) < first + count + 1:
+            raise MeasureError(f"{len(self.edges)} pd edges after reset, {first + count + 1} needed")
+        return [sum(self.held(edge)) for edge in self.edges[first + 1:first + count + 1]]
+
+    def dwa_differences(self):
+        """Cycles whose selection in phase 2 differs from the reference DWA fed the same codes."""
+        reference, differing = Dwa(), 0
+        for edge in self.edges:
+            reference.clock(self.held(edge))
+            middle = edge + 0.75 * self.period
+            if self.bits("ds", middle) != reference.select(self.bits("dt", middle)):
+                differing += 1
+        return differing, len(self.edges)
+
+
+def mean_error_pct(ones, vin):
+    """|mean DAC level - input| in percent of full scale."""
+    if not ones:
+        raise MeasureError("no codes to average")
+    mean = sum(level(n) for n in ones) / len(ones)
+    return abs(mean - vin) / FULL_SCALE * 100, mean
+
+
+def read_settings(text, names):
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the bench wrote no {', '.join(missing)}")
+    try:
+        return {name: float(found[name]) for name in names}
+    except ValueError as error:
+        raise MeasureError(f"unreadable setting: {error}") from None

@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------------------
+# test_measure.py  the mod_dc measurement on records with known answers
+# ------------------------------------------------------------------------------------------
+import pytest
+
+from model.dwa import UNITS, Dwa, thermometer
+from model.measure import MeasureError, Record, mean_error_pct, read_settings, read_vcd
+
+PERIOD = 195.3125e-9
+
+
+def make_vcd(levels, rotate=0, unknown_at=None):
+    """A VCD as the bench writes it: reset for one cycle, then one decision a cycle 40 ns after pd."""
+    names = ["dpd", "drst"] + [f"dt{k}" for k in range(1, UNITS + 1)] + [f"ds{k}" for k in range(1, UNITS + 1)]
+    codes = {name: chr(33 + index) for index, name in enumerate(names)}
+    events, dwa, held = [], Dwa(), thermometer(0)
+    events.append((0, {"dpd": 0, "drst": 1, **{f"dt{k}": 0 for k in range(1, 16)}, **{f"ds{k}": 0 for k in range(1, 16)}}))
+    events.append((int(0.9 * PERIOD * 1e12), {"drst": 0}))
+    for cycle, new in enumerate(levels, start=1):
+        edge = int(cycle * PERIOD * 1e12)
+        dwa.clock(held)
+        events.append((edge, {"dpd": 1}))
+        held = thermometer(new)
+        sel = dwa.select(held)
+        sel = sel[rotate:] + sel[:rotate]
+        change = {f"dt{k + 1}": held[k] for k in range(UNITS)} | {f"ds{k + 1}": sel[k] for k in range(UNITS)}
+        if unknown_at == cycle:
+            change["dt3"] = "x"
+        events.append((edge + 40000, change))
+        events.append((edge + 97000, {"dpd": 0}))
+    lines = ["$timescale 1 ps $end"] + [f"$var wire 1 {codes[name]} {name} $end" for name in names] + ["$enddefinitions $end"]
+    for time, change in events:
+        lines.append(f"#{time}")
+        lines += [f"{value}{codes[name]}" for name, value in change.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_mean_error_of_a_known_code_pattern():
+    levels = [11, 12] * 20
+    record = Record(read_vcd(make_vcd(levels)), PERIOD)
+    ones = record.codes(2, 30)
+    assert sorted(set(ones)) == [11, 12]
+    error, mean = mean_error_pct(ones, 0.3)
+    assert mean == pytest.approx(0.32)
+    assert error == pytest.approx(100 * 0.02 / 0.6)
+
+
+def test_mean_error_sign_of_input_matters():
+    ones = [11, 12] * 10
+    assert mean_error_pct(ones, 0.3)[0] == pytest.approx(3.3333, abs=1e-3)
+    assert mean_error_pct(ones, -0.3)[0] == pytest.approx(103.3333, abs=1e-3)
+
+
+def test_first_counted_code_is_the_one_after_warm_up():
+    levels = [1, 2, 3, 4, 5, 6]
+    record = Record(read_vcd(make_vcd(levels)), PERIOD)
+    assert record.codes(1, 3) == [2, 3, 4]
+    assert record.codes(3, 1) == [4]
+
+
+def test_dwa_check_counts_no_difference_on_the_reference():
+    record = Record(read_vcd(make_vcd([3, 9, 14, 1, 15, 0, 8, 7, 7, 2])), PERIOD)
+    assert record.dwa_differences() == (0, 10)
+
+
+def test_dwa_check_counts_a_wrong_rotation():
+    differing, cycles = Record(read_vcd(make_vcd([3, 9, 14, 1, 13, 4, 8, 7, 6, 2], rotate=1)), PERIOD).dwa_differences()
+    assert (differing, cycles) == (10, 10)
+
+
+def test_too_few_cycles_fails():
+    record = Record(read_vcd(make_vcd([5] * 10)), PERIOD)
+    with pytest.raises(MeasureError):
+        record.codes(5, 10)
+
+
+def test_unknown_bit_at_a_sample_fails():
+    record = Record(read_vcd(make_vcd([5, 6, 7, 8], unknown_at=2)), PERIOD)
+    with pytest.raises(MeasureError):
+        record.codes(0, 3)
+
+
+def test_missing_signal_fails():
+    text = make_vcd([5, 6]).replace(" ds7 ", " other ")
+    with pytest.raises(MeasureError):
+        Record(read_vcd(text), PERIOD)
+
+
+def test_garbled_vcd_fails():
+    with pytest.raises(MeasureError):
+        read_vcd(make_vcd([5, 6]) + "q!\n")
+    with pytest.raises(MeasureError):
+        read_vcd("$var wire 1 ! dpd $end\n")
+
+
+def test_settings_missing_or_garbled_fail():
+    assert read_settings("vin = 0.3\nperiod = 1.95E-07\n", ["vin", "period"]) == {"vin": 0.3, "period": 1.95e-7}
+    with pytest.raises(MeasureError):
+        read_settings("vin = 0.3\n", ["vin", "period"])
+    with pytest.raises(MeasureError):
+        read_settings("vin = abc\nperiod = 1\n", ["vin", "period"])
