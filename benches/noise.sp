@@ -1,0 +1,96 @@
+noise: in-band input-referred thermal noise of the first integrator
+* ----------------------------------------------------------------
+* noise.sp  integ1 noise: OTA and switches by .noise, plus kT/C
+* ----------------------------------------------------------------
+.include ../blocks/tg.sp
+.include ../blocks/ota1.sp
+.include ../blocks/integ1.sp
+
+* supplies and bias
+Vdd   vdd   0 {vdd}
+Vcm   vcm   0 {vcm}
+Vrp   vrefp 0 {vrefp}
+Vrn   vrefn 0 {vrefn}
+Iref  vdd iref 20u
+
+* input at vcm through 1 kOhm per side (off in phase 2)
+Vinp  inps 0 DC {vcm} AC 1
+Vinn  inns 0 {vcm}
+Rinp  inps inp 1k
+Rinn  inns inn 1k
+
+* clocks frozen in phase 2, the charge-transfer configuration
+Vp1   p1   0 0
+Vp1b  p1b  0 {vdd}
+Vp1e  p1e  0 0
+Vp1eb p1eb 0 {vdd}
+Vp2   p2   0 {vdd}
+Vp2b  p2b  0 0
+Vp2e  p2e  0 {vdd}
+Vp2eb p2eb 0 0
+Vrst  rst  0 0
+
+* DAC code 7 of 15
+Vsel  shi 0 {vdd}
+Xinteg1 vdd 0 inp inn vrefp vrefn vcm x1p x1n
++ shi shi shi shi shi shi shi 0 0 0 0 0 0 0 0
++ iref rst p1 p1b p1e p1eb p2 p2b p2e p2eb integ1
+
+* next stages in phase 2: Cs2 (0.75 pF) and qsum C1 (0.4 pF), 1.15 pF per side
+Xslp1 x1p lp  p2 p2b vdd 0 tg wn=8 wp=16
+XClp  lp  vcm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+Xsln1 x1n ln  p2 p2b vdd 0 tg wn=8 wp=16
+XCln  ln  vcm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* bench-only noiseless 100 MOhm holds for the operating point (design review R8)
+* The virtual grounds sit halfway between their output and vcm, and the CMFB node a third of
+* the way from each output to a source at 3 vbn - 2 vcm, so the outputs rest near vcm.
+* They act below 1 kHz only.
+Rfn xinteg1.vgn x1p 100Meg noisy=0
+Rhn xinteg1.vgn vcm 100Meg noisy=0
+Rfp xinteg1.vgp x1n 100Meg noisy=0
+Rhp xinteg1.vgp vcm 100Meg noisy=0
+Rc1 xinteg1.xota.cmfb x1p 100Meg noisy=0
+Rc2 xinteg1.xota.cmfb x1n 100Meg noisy=0
+Rch xinteg1.xota.cmfb hc  100Meg noisy=0
+Bhc hc 0 V=3*v(xinteg1.xota.vbn)-2*v(vcm)
+
+* charge left on Ci1 per side: the voltage across it, x1p - vgn and x1n - vgp
+* The integrator keeps the charge on Ci1, so the noise is read across Ci1. The output x1p - x1n
+* also carries the virtual grounds' swing and reads about 1/beta = 2 times the stored error.
+* With Ci1 = Cs the voltage across Ci1 is the input-referred error. The E sources are bench-only
+* and noiseless.
+Ecip cip 0 x1p xinteg1.vgn 1
+Ecin cin 0 x1n xinteg1.vgp 1
+
+.control
+set num_threads=1
+op
+print v(x1p) v(x1n) v(xinteg1.vgn) v(xinteg1.xota.cmfb)
+
+* estimate: the OTA and switch noise of the charge-transfer phase is sampled at its end;
+* the part above 160 kHz folds evenly over 0 to fs/2, so 1/OSR of it lands in band,
+* while the part below 160 kHz (flicker included) stays in band.
+noise v(cip,cin) vinp dec 20 10 10G
+setplot noise2
+let ptot = onoise_total^2
+noise v(cip,cin) vinp dec 20 10 160k
+setplot noise4
+let pband = onoise_total^2
+if (noise2.ptot <= 0) | (pband <= 0) | (pband > noise2.ptot)
+  echo "error: .noise gave no usable total"
+  quit 1
+end
+let osr = 16
+let vn_ota_uvrms = 1e6*sqrt(pband + (noise2.ptot - pband)/osr)
+
+* kT/C of Cs = 2 pF per side over both phases, 4kT/(Cs OSR), at the run's temperature
+let kelvin = $temp + 273.15
+let vn_ktc_uvrms = 1e6*sqrt(4*1.380649e-23*kelvin/(2e-12*osr))
+let vn_inband_uvrms = sqrt(vn_ota_uvrms^2 + vn_ktc_uvrms^2)
+let vn_ci_total_uvrms = 1e6*sqrt(noise2.ptot)
+print vn_ci_total_uvrms
+print vn_ota_uvrms vn_ktc_uvrms vn_inband_uvrms
+rusage totaltime
+.endc
+.end

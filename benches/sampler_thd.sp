@@ -1,0 +1,124 @@
+sampler_thd: distortion of the first integrator's input sampler, -6 dBFS at 40 kHz
+* ----------------------------------------------------------------
+* sampler_thd.sp  integ1 input sampler charge, one tone period
+* ----------------------------------------------------------------
+.include ../blocks/tg.sp
+.include ../blocks/integ1.sp
+.include ../blocks/clkgen.sp
+
+* supplies
+Vdd   vdd   0 {vdd}
+Vcm   vcm   0 {vcm}
+
+* clock, 5.12 MHz, 1 ns edges through 50 Ohm
+.param tc=195.3125n
+Vclk  clks 0 PULSE(0 {vdd} 0 1n 1n {tc/2-1n} {tc})
+Rclk  clks clk 50
+Xclk  vdd 0 clk 0 p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
+
+* rest of the chip's clock load, beyond the 15 units here
+XCl1   p1   0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF: integ2, qsum
+XCl1b  p1b  0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF
+XCl2   p2   0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ as XCl1
+XCl2b  p2b  0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ as XCl1b
+XCl2e  p2e  0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5    $ 50 fF: qsum
+XCl2eb p2eb 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7    $ 0.1 pF
+XCll   pl   0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF: quantizer
+XClq   pq   0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7    $ 0.1 pF: Cdq switches
+XClqb  pqb  0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF
+XCld   pd   0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5    $ 50 fF: DWA clock
+
+* -6 dBFS differential tone at fs/128 through 1 kOhm per side
+.param amp={0.3*10**(-6/20)} fin={1/(128*tc)}
+Vinp  inps 0 SIN({vcm} {amp} {fin})
+Vinn  inns 0 SIN({vcm} {-amp} {fin})
+Rinp  inps inp 1k
+Rinn  inns inn 1k
+
+* integ1's input network: top plates to vcm at p1e and floating in phase 2
+* The OTA is left out: with both reference ports at vcm, phase 2 returns every bottom plate
+* to vcm, so v(tp) - v(tn) holds the charge sampled at p1e, scaled by Cs/(Cs + Cp).
+Xtp1 tp vcm p1e p1eb vdd 0 tg wn=8 wp=16
+Xtn1 tn vcm p1e p1eb vdd 0 tg wn=8 wp=16
+
+* DAC code 7 of 15: the select gating toggles as in the loop
+Vsel  shi 0 {vdd}
+Xu1  vdd 0 inp inn vcm vcm tp tn shi p1 p1b p2 p2b integ1_unit
+Xu2  vdd 0 inp inn vcm vcm tp tn shi p1 p1b p2 p2b integ1_unit
+Xu3  vdd 0 inp inn vcm vcm tp tn shi p1 p1b p2 p2b integ1_unit
+Xu4  vdd 0 inp inn vcm vcm tp tn shi p1 p1b p2 p2b integ1_unit
+Xu5  vdd 0 inp inn vcm vcm tp tn shi p1 p1b p2 p2b integ1_unit
+Xu6  vdd 0 inp inn vcm vcm tp tn shi p1 p1b p2 p2b integ1_unit
+Xu7  vdd 0 inp inn vcm vcm tp tn shi p1 p1b p2 p2b integ1_unit
+Xu8  vdd 0 inp inn vcm vcm tp tn 0   p1 p1b p2 p2b integ1_unit
+Xu9  vdd 0 inp inn vcm vcm tp tn 0   p1 p1b p2 p2b integ1_unit
+Xu10 vdd 0 inp inn vcm vcm tp tn 0   p1 p1b p2 p2b integ1_unit
+Xu11 vdd 0 inp inn vcm vcm tp tn 0   p1 p1b p2 p2b integ1_unit
+Xu12 vdd 0 inp inn vcm vcm tp tn 0   p1 p1b p2 p2b integ1_unit
+Xu13 vdd 0 inp inn vcm vcm tp tn 0   p1 p1b p2 p2b integ1_unit
+Xu14 vdd 0 inp inn vcm vcm tp tn 0   p1 p1b p2 p2b integ1_unit
+Xu15 vdd 0 inp inn vcm vcm tp tn 0   p1 p1b p2 p2b integ1_unit
+
+.save v(tp) v(tn) v(p2) v(p1e) v(vdd)
+
+.control
+set num_threads=1
+let warm = 4
+let count = 128
+let tstop = (warm + count + 1)*195.3125n
+set s_tstop = "$&tstop"
+* reltol 1e-5: at 1e-4 the floating plates drift by 10-50 uV, some -80 dB of the tone
+option reltol=1e-5
+tran 0.5n $s_tstop 0 1n
+let vtop = v(tp) - v(tn)
+meas tran vddv find v(vdd) at=1n
+let half = vddv/2
+set s_half = "$&half"
+
+* one sample a cycle, 20 ns into phase 2
+* The floating top plates leak through the off switches, which the real virtual ground
+* does not see, so the charge is read early in phase 2 once the bottom plates are at vcm.
+let sample = vector(count)
+let k = 0
+dowhile k < count
+  let edge = warm + k + 1
+  set s_edge = "$&edge"
+  let trise = -1
+  meas tran trise when v(p2)=$s_half rise=$s_edge
+  if trise < 0
+    echo "error: p2 edge $s_edge not found"
+    quit 1
+  end
+  let tread = trise + 20n
+  set s_tread = "$&tread"
+  let p2now = -1
+  let p1enow = -1
+  meas tran p2now find v(p2) at=$s_tread
+  meas tran p1enow find v(p1e) at=$s_tread
+  if (p2now < 0.9*vddv) | (p1enow > 0.1*vddv)
+    echo "error: sample $s_edge is not inside phase 2"
+    quit 1
+  end
+  let vread = 1e9
+  meas tran vread find vtop at=$s_tread
+  if vread > 1e8
+    echo "error: no sample at $s_tread"
+    quit 1
+  end
+  let sample[k] = vread
+  let k = k + 1
+end
+
+* samples against the cycle count, for sampler_thd_post.py
+set s_tran = $curplot
+setplot new
+let cycle = vector(128)
+let sample = {$s_tran}.sample
+set wr_vecnames
+set wr_singlescale
+option numdgt=9
+setscale cycle
+wrdata sampler_thd.txt sample
+rusage totaltime
+.endc
+.end

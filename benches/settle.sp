@@ -1,0 +1,86 @@
+settle: first integrator settling after a full-scale step, clocks from clkgen
+* ----------------------------------------------------------------
+* settle.sp  integ1 charge transfer of a full-scale step
+* ----------------------------------------------------------------
+.include ../blocks/tg.sp
+.include ../blocks/ota1.sp
+.include ../blocks/integ1.sp
+.include ../blocks/clkgen.sp
+
+* supplies and bias
+Vdd   vdd   0 {vdd}
+Vcm   vcm   0 {vcm}
+Vrp   vrefp 0 {vrefp}
+Vrn   vrefn 0 {vrefn}
+Iref  vdd iref 20u
+
+* clock and reset; reset ends 20 ns into phase 1 of cycle 3
+.param tc=195.3125n
+Vclk  clks 0 PULSE(0 {vdd} 0 1n 1n {tc/2-1n} {tc})
+Rclk  clks clk 50
+Vrst  rst 0 PWL(0 {vdd} {3*tc+20n} {vdd} {3*tc+21n} 0)
+Xclk  vdd 0 clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
+
+* full-scale input (+0.6 V differential) stepped in while reset is held, 1 ns edge, 1 kOhm per side
+Vinp  inps 0 PWL(0 {vcm} {2*tc} {vcm} {2*tc+1n} {vcm+0.3})
+Vinn  inns 0 PWL(0 {vcm} {2*tc} {vcm} {2*tc+1n} {vcm-0.3})
+Rinp  inps inp 1k
+Rinn  inns inn 1k
+
+* DAC code 7 of 15 (V = -0.04 V), so X1 steps by U - V = 0.64 V, more than full scale
+Vsel  shi 0 {vdd}
+Xinteg1 vdd 0 inp inn vrefp vrefn vcm x1p x1n
++ shi shi shi shi shi shi shi 0 0 0 0 0 0 0 0
++ iref rst p1 p1b p1e p1eb p2 p2b p2e p2eb integ1
+
+* next stages in phase 2: Cs2 (0.75 pF) and qsum C1 (0.4 pF), 1.15 pF per side
+Xslp1 x1p lp  p2 p2b vdd 0 tg wn=8 wp=16
+Xslp2 lp  vcm p1 p1b vdd 0 tg
+XClp  lp  vcm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+Xsln1 x1n ln  p2 p2b vdd 0 tg wn=8 wp=16
+Xsln2 ln  vcm p1 p1b vdd 0 tg
+XCln  ln  vcm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* The SC CMFB node has no DC path, so the operating point would leave it at 0 V and the
+* outputs at the rail; it starts at the sinks' nominal gate voltage instead.
+.ic v(xinteg1.xota.cmfb)=0.73
+
+.control
+set num_threads=1
+save v(x1p) v(x1n) v(p2) v(vdd) v(xinteg1.xota.cmfb)
+tran 0.1n 0.79125u
+meas tran vddv find v(vdd) at=1n
+let half = vddv/2
+set s_half = "$&half"
+
+* phase 2 of cycle 3
+meas tran tp2 when v(p2)=$s_half rise=1 td=0.62u
+meas tran tp2f when v(p2)=$s_half fall=1 td=0.62u
+if tp2f < tp2
+  echo "error: phase 2 of cycle 3 not found"
+  quit 1
+end
+let tend = tp2f - 1n
+set s_tend = "$&tend"
+set s_tp2 = "$&tp2"
+let x1 = v(x1p) - v(x1n)
+meas tran x1end find x1 at=$s_tend
+meas tran x1start find x1 at=$s_tp2
+let x1_step_v = x1end - x1start
+print x1_step_v
+meas tran x1cm find v(x1p) at=$s_tp2
+
+* within 0.02% of the 0.6 V full scale: 120 uV differential
+let err = abs(x1 - x1end)
+let tset = -1
+meas tran tset when err=120u cross=LAST from=$s_tp2 to=$s_tend
+if tset < 0
+  echo "error: no settling crossing"
+  quit 1
+end
+let settle_ns = (tset - tp2)*1e9
+let phase2_ns = (tp2f - tp2)*1e9
+print settle_ns phase2_ns
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,80 @@
+* ----------------------------------------------------------------
+* ota2.sp  folded-cascode OTA of integrator two and the sum
+* ----------------------------------------------------------------
+* Budget: <= 450 uA at tt, PM >= 60 deg in both phases, Y to 0.5% in 35 ns
+.subckt ota2 vdd vss inp inn outp outn vcm iref p1 p1b p2 p2b
+Xcore vdd vss inp inn outp outn iref cmfb ota2_core
+Xcmfb vdd vss outp outn vcm iref cmfb p1 p1b p2 p2b ota2_cmfb
+.ends ota2
+
+* ----------------------------------------------------------------
+* amplifier core; cmfb drives the output sinks
+* ----------------------------------------------------------------
+.subckt ota2_core vdd vss inp inn outp outn iref cmfb
+* reference and tail
+XMref  iref iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ gm/ID 11 from tools/tables nfet_01v8 L=1: 20 uA at 3.6 uA/um; also the CMFB's vbn
+XMtail tail iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=10 ad=10.4 as=10.4 pd=75.5 ps=75.5  $ 10 x ref: 200 uA tail, L=1 for CMRR
+
+* input pair
+XMin1 foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=11.6 as=11.6 pd=82.3 ps=82.3  $ gm/ID 18 from tools/tables nfet_01v8_lvt L=0.5: 1.8 mS at 100 uA for Y in 35 ns at beta 0.21
+XMin2 foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=11.6 as=11.6 pd=82.3 ps=82.3  $ matched to XMin1
+
+* folding sources and cascodes
+XMtop1 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=1 nf=12 ad=26.4 as=26.4 pd=186 ps=186  $ gm/ID 10 from tools/tables pfet_01v8 L=1: 180 uA at 1.15 uA/um
+XMtop2 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=1 nf=12 ad=26.4 as=26.4 pd=186 ps=186  $ matched to XMtop1
+XMpc1  outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=4 ad=13 as=13 pd=91.7 ps=91.7  $ gm/ID 12 from tools/tables pfet_01v8 L=0.5: 80 uA at 1.31 uA/um
+XMpc2  outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=4 ad=13 as=13 pd=91.7 ps=91.7  $ matched to XMpc1
+XMnc1  outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2  $ gm/ID 12 from tools/tables nfet_01v8 L=0.5: 80 uA at 5.7 uA/um
+XMnc2  outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2  $ matched to XMnc1
+XMsink1 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7  $ ref density: 80 uA when cmfb = vbn
+XMsink2 sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7  $ matched to XMsink1
+
+* cascode bias
+XMbn1 vbp  iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ half the ref: 10 uA
+XMbp1 vbp  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8.67 l=1 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9  $ XMtop density at 10 uA
+XMbn2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 10 uA
+XMbp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ W/L 1.5: 0.28 V across XMtop at tt, 0.24 V at ss_cold, for outputs to 1.25 V (swept)
+XMbp3 vbnc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8.67 l=1 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9  $ copy of XMbp1: 10 uA
+XMbn3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W/L 1/3: 0.28 V across XMsink at tt (swept)
+.ends ota2_core
+
+* ----------------------------------------------------------------
+* switched-capacitor CMFB, one refresh set per phase
+* ----------------------------------------------------------------
+.subckt ota2_cmfb vdd vss outp outn vcm vbn cmfb p1 p1b p2 p2b
+* CMFB sense caps
+XCfp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ ~100 fF: 0.55 of cmfb swing reaches the sinks
+XCfn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matched to XCfp
+
+* set a: senses in phase 1, refreshed in phase 2
+XCap lap rap sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ ~35 fF: CM settles in a few cycles, small ripple
+XCan lan ran sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ matched to XCap
+XMa1  lap p1  outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small TG: 35 fF needs no speed
+XMa2  lap p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the nfet
+XMa3  lan p1  outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
+XMa4  lan p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
+XMa5  rap p1  cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nfet alone: cmfb sits near 0.75 V
+XMa6  ran p1  cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+XMa7  lap p2  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
+XMa8  lap p2b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
+XMa9  lan p2  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
+XMa10 lan p2b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
+XMa11 rap p2  vbn  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+XMa12 ran p2  vbn  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+
+* set b: senses in phase 2, refreshed in phase 1
+XCbp lbp rbp sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ as XCap
+XCbn lbn rbn sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ as XCap
+XMb1  lbp p2  outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
+XMb2  lbp p2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
+XMb3  lbn p2  outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
+XMb4  lbn p2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
+XMb5  rbp p2  cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+XMb6  rbn p2  cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+XMb7  lbp p1  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
+XMb8  lbp p1b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
+XMb9  lbn p1  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
+XMb10 lbn p1b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
+XMb11 rbp p1  vbn  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+XMb12 rbn p1  vbn  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+.ends ota2_cmfb

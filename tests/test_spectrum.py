@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------------------
+# test_spectrum.py  THD of coherent records with known answers
+# ------------------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from model.spectrum import SpectrumError, read_samples, thd_dbc
+
+COUNT = 128
+
+
+def tone(harmonics, periods=1, count=COUNT, offset=0.01):
+    """A record of sum(a_k sin(2 pi k periods n / count + k)), harmonics = {k: a_k}."""
+    n = np.arange(count)
+    return offset + sum(a * np.sin(2 * np.pi * k * periods * n / count + k) for k, a in harmonics.items())
+
+
+def test_third_harmonic_at_minus_80_dbc():
+    assert thd_dbc(tone({1: 0.3, 3: 0.3e-4})) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_second_and_ninth_add_as_power():
+    expected = 10 * math.log10((1e-4**2 + 2e-5**2) / 0.15**2)
+    assert thd_dbc(tone({1: 0.15, 2: 1e-4, 9: 2e-5})) == pytest.approx(expected, abs=0.01)
+
+
+def test_factor_of_two_in_the_harmonic_shows():
+    assert thd_dbc(tone({1: 0.3, 5: 2 * 0.3e-4})) == pytest.approx(-80.0 + 6.02, abs=0.01)
+
+
+def test_tenth_harmonic_and_off_harmonic_bins_are_not_counted():
+    clean = tone({1: 0.3, 3: 0.3e-4})
+    n = np.arange(COUNT)
+    spur = 0.3e-3 * np.sin(2 * np.pi * 10 * n / COUNT)
+    assert thd_dbc(clean + spur) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_harmonics_sit_at_multiples_of_the_periods():
+    record = tone({1: 0.3, 3: 0.3e-4}, periods=3)
+    n = np.arange(COUNT)
+    wrong_bin = 0.3e-3 * np.sin(2 * np.pi * 2 * n / COUNT)
+    assert thd_dbc(record, periods=3) == pytest.approx(-80.0, abs=0.01)
+    assert thd_dbc(record + wrong_bin, periods=3) == pytest.approx(-80.0, abs=0.01)
+    with pytest.raises(SpectrumError):
+        thd_dbc(record, periods=1)
+
+
+def test_short_record_fails():
+    with pytest.raises(SpectrumError):
+        thd_dbc(tone({1: 0.3, 3: 1e-5}, count=20), periods=1)
+
+
+def test_not_a_number_fails():
+    record = tone({1: 0.3})
+    record[17] = np.nan
+    with pytest.raises(SpectrumError):
+        thd_dbc(record)
+
+
+def test_incoherent_record_fails():
+    with pytest.raises(SpectrumError):
+        thd_dbc(tone({1: 0.3}, periods=2), periods=2)
+
+
+def test_noise_without_a_tone_fails():
+    record = np.random.default_rng(5).normal(size=COUNT)
+    with pytest.raises(SpectrumError):
+        thd_dbc(record)
+
+
+def write(path, rows, header="cycle sample"):
+    path.write_text(header + "\n" + "".join(f" {c} {v}\n" for c, v in rows))
+    return path
+
+
+def test_reads_the_samples_of_a_wrdata_file(tmp_path):
+    values = tone({1: 0.3, 3: 0.3e-4})
+    path = write(tmp_path / "s.txt", [(f"{c:.9e}", f"{v:.9e}") for c, v in enumerate(values)])
+    assert thd_dbc(read_samples(path, COUNT)) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SpectrumError):
+        read_samples(tmp_path / "none.txt", COUNT)
+
+
+def test_short_file_fails(tmp_path):
+    path = write(tmp_path / "s.txt", [(c, 0.1) for c in range(COUNT - 1)])
+    with pytest.raises(SpectrumError):
+        read_samples(path, COUNT)
+
+
+def test_garbled_file_fails(tmp_path):
+    rows = [(c, 0.1) for c in range(COUNT)]
+    rows[40] = (40, "0.1q")
+    with pytest.raises(SpectrumError):
+        read_samples(write(tmp_path / "s.txt", rows), COUNT)
+    rows[40] = (41, 0.1)
+    with pytest.raises(SpectrumError):
+        read_samples(write(tmp_path / "t.txt", rows), COUNT)
+    with pytest.raises(SpectrumError):
+        read_samples(write(tmp_path / "u.txt", [(c, 0.1) for c in range(COUNT)], header=""), COUNT)
