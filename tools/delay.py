@@ -9,23 +9,10 @@
 """
 import argparse
 import csv
-import os
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-TABLES = Path(__file__).resolve().parent / "tables"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-# process, supply, temperature: the sign-off corners
-CORNERS = {
-    "tt":      ("tt", 1.8, 27),
-    "ss_cold": ("ss", 1.7, -40),
-    "ss_hot":  ("ss", 1.7, 85),
-    "ff_hot":  ("ff", 1.9, 85),
-}
+from kit import CORNERS, LIBRARY, TABLES, read_table, simulate
 
 WIDTHS = [0.42, 0.84, 1.5, 3.0, 6.0, 12.0]   # um, nfet; the pfet is RATIO times wider
 RATIO = 2.0
@@ -98,12 +85,8 @@ def parse(text):
 
 def build(corner):
     _, vdd, _ = CORNERS[corner]
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, "delay.sp").write_text(deck(corner))
-        done = subprocess.run(["ngspice", "-b", "delay.sp"], cwd=folder, capture_output=True, text=True)
-    if done.returncode:
-        sys.exit(f"delay: ngspice failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    values = parse(done.stdout)
+    stdout, _ = simulate("delay", corner, deck(corner))
+    values = parse(stdout)
     rows = []
     for index, width in enumerate(WIDTHS):
         names = [f"{kind}_{index}" for kind in ("tphl", "tplh", "tfall", "trise", "tfhl", "tflh", "tghl", "tglh", "qin")]
@@ -127,11 +110,7 @@ def build(corner):
 
 
 def load(corner):
-    path = TABLES / f"delay_{corner}.csv"
-    if not path.exists():
-        sys.exit(f"delay: no table {path}; run 'python3 tools/delay.py build'")
-    with open(path) as handle:
-        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    path, rows = read_table("delay", f"delay_{corner}")
     if not rows or any(set(row) != set(COLUMNS) for row in rows):
         sys.exit(f"delay: {path} is garbled")
     return [{key: float(value) for key, value in row.items()} for row in rows]

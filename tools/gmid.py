@@ -10,23 +10,10 @@
 import argparse
 import csv
 import math
-import os
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-TABLES = Path(__file__).resolve().parent / "tables"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-# process, supply, temperature: the sign-off corners
-CORNERS = {
-    "tt":      ("tt", 1.8, 27),
-    "ss_cold": ("ss", 1.7, -40),
-    "ss_hot":  ("ss", 1.7, 85),
-    "ff_hot":  ("ff", 1.9, 85),
-}
+from kit import CORNERS, LIBRARY, TABLES, read_table, simulate
 
 # device: lengths in um; the lvt pfet has no model under 0.35 um
 LENGTHS = {
@@ -63,13 +50,8 @@ def deck(corner):
 
 def build(corner):
     text, names = deck(corner)
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, "sweep.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
-        result = Path(folder, "sweep.txt")
-        if done.returncode or not result.exists():
-            sys.exit(f"gmid: ngspice failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-        rows = [line.split() for line in result.read_text().splitlines()]
+    _, sweep = simulate("gmid", corner, text, "sweep.txt")
+    rows = [line.split() for line in sweep.splitlines()]
     header, data = rows[0], [[float(word) for word in row] for row in rows[1:]]
     if not data:
         sys.exit(f"gmid: empty sweep at {corner}")
@@ -93,11 +75,7 @@ def build(corner):
 
 
 def load(device, corner):
-    path = TABLES / f"gmid_{device}_{corner}.csv"
-    if not path.exists():
-        sys.exit(f"gmid: no table {path}; run 'python3 tools/gmid.py build'")
-    with open(path) as handle:
-        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    return read_table("gmid", f"gmid_{device}_{corner}")[1]
 
 
 def lookup(device, length, gm_id, corner):
