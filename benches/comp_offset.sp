@@ -3,6 +3,7 @@ comp_offset: input-referred offset of one comparator from an up and down stairca
 * comp_offset.sp  comparator offset by staircase of refp - refn
 * ----------------------------------------------------------------
 .include ../blocks/comparator.sp
+.include comparator_fixture.sp
 
 .param tclk = 195.3125n
 .param span = 15m
@@ -13,11 +14,8 @@ comp_offset: input-referred offset of one comparator from an up and down stairca
 vvdd  vdd  0 {vdd}
 vvcm  vcm  0 {vcm}
 
-* pl: 35 ns into phase 1 for 57 ns, through a bench driver
-vclk  clks 0 pulse(0 {vdd} 35n 1n 1n 56n {tclk})
-rclk  clks clkr 1k
-xdrv1 clkb clkr vdd 0 benchinv wn=1 wp=2
-xdrv2 pl   clkb vdd 0 benchinv wn=2 wp=4
+* pl: 35 ns into phase 1 for 57 ns
+xclk  pl vdd 0 comparator_clock
 
 * OTA2's outputs at vcm
 rinp  inp  vcm 1k
@@ -32,23 +30,8 @@ rrefn refns refn 3.75k
 
 xdut  vdd 0 inp inn refp refn pl outp outn comparator
 
-* loads: Cdq gating gates and wire of the thermometer line
-xlp   outp vdd 0 benchload
-xln   outn vdd 0 benchload
-
-.subckt benchinv y a vdd vss wn=1 wp=2
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends benchinv
-
-* one NAND2 and one NOR2 input (qsum gating) and 10 fF of wire and DWA input
-.subckt benchload a vdd vss
-xp1 vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 vss a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 vss a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw  a vss 10f
-.ends benchload
+* loads of the quantizer
+xload outp outn vdd 0 comparator_load
 
 .save v(outp) v(d) v(pl)
 .control

@@ -3,6 +3,7 @@ comp_speed: decision time and energy of one comparator at 1 mV overdrive
 * comp_speed.sp  comparator decision time and energy
 * ----------------------------------------------------------------
 .include ../blocks/comparator.sp
+.include comparator_fixture.sp
 
 .param tclk = 195.3125n
 .param vov  = 1m
@@ -12,11 +13,8 @@ vvdd  vdd  0 {vdd}
 vcmp  vddc 0 {vdd}
 vvcm  vcm  0 {vcm}
 
-* pl: 35 ns into phase 1 for 57 ns, through a bench driver
-vclk  clks 0 pulse(0 {vdd} 35n 1n 1n 56n {tclk})
-rclk  clks clkr 1k
-xdrv1 clkb clkr vdd 0 benchinv wn=1 wp=2
-xdrv2 pl   clkb vdd 0 benchinv wn=2 wp=4
+* pl: 35 ns into phase 1 for 57 ns
+xclk  pl vdd 0 comparator_clock
 
 * input +-vov, changing sign every cycle during reset
 vinp  inps 0 pulse({vcm-vov/2} {vcm+vov/2} 100n 1n 1n {tclk-1n} {2*tclk})
@@ -30,23 +28,8 @@ rrefn vcm refn 3.75k
 
 xdut  vddc 0 inp inn refp refn pl outp outn comparator
 
-* loads: outp drives the Cdq gating and the DWA; outn is left open in the quantizer, so wire only
-xlp   outp vdd 0 benchload
-cwn   outn 0 2f
-
-.subckt benchinv y a vdd vss wn=1 wp=2
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends benchinv
-
-* one NAND2 and one NOR2 input (qsum gating) and 10 fF of wire and DWA input
-.subckt benchload a vdd vss
-xp1 vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 vss a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 vss a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw  a vss 10f
-.ends benchload
+* loads of the quantizer
+xload outp outn vdd 0 comparator_load
 
 .save v(outp) v(outn) v(pl) v(vdd) i(vcmp)
 .control
