@@ -41,6 +41,6 @@ let bias_total_ua = -i(vdds)[n] * 1e6
 echo "iref1_ua = $&iref1_ua"
 echo "iref2_ua = $&iref2_ua"
 echo "bias_total_ua = $&bias_total_ua"
-rusage totaltime
+rusage time
 .endc
 .end

@@ -36,6 +36,6 @@ echo "power_uw = $&power_uw"
 set wr_vecnames
 option numdgt=7
 wrdata clkgen_timing.txt v(clk) v(p1) v(p1e) v(p2) v(p2e) v(pl) v(pq) v(pd)
-rusage totaltime
+rusage time
 .endc
 .end

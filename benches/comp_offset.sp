@@ -52,6 +52,6 @@ let offset = -500*(d_up + d_dn)
 let hyst = 1000*(d_up - d_dn)
 echo "offset_mv = $&offset"
 echo "up_down_mv = $&hyst"
-rusage totaltime
+rusage time
 .endc
 .end

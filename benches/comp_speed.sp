@@ -60,6 +60,6 @@ echo "decision_ns = $&fall_ns"
 meas tran charge integ i(vcmp) from=$&t4 to=$&t6
 let energy = -1e12*charge*supply/2
 echo "energy_pj = $&energy"
-rusage totaltime
+rusage time
 .endc
 .end

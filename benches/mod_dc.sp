@@ -95,6 +95,6 @@ echo "vin = $&vin" >> mod_dc.txt
 echo "reset_cycles = $&reset_cycles" >> mod_dc.txt
 echo "warm_cycles = $&warm_cycles" >> mod_dc.txt
 echo "run_cycles = $&run_cycles" >> mod_dc.txt
-rusage totaltime
+rusage time
 .endc
 .end

@@ -91,6 +91,6 @@ let vn_inband_uvrms = sqrt(vn_ota_uvrms^2 + vn_ktc_uvrms^2)
 let vn_ci_total_uvrms = 1e6*sqrt(noise2.ptot)
 print vn_ci_total_uvrms
 print vn_ota_uvrms vn_ktc_uvrms vn_inband_uvrms
-rusage totaltime
+rusage time
 .endc
 .end

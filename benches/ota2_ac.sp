@@ -316,6 +316,6 @@ let cm_pm_deg = 180 + tpc
 let fc_mhz = fc/1e6
 print cm_pm_deg fc_mhz
 
-rusage totaltime
+rusage time
 .endc
 .end

@@ -233,6 +233,6 @@ echo "coupling_offset_uv = $&offset_uv"
 echo "coupling_fit_residual_uv = $&residual_uv"
 echo "coupling_err_pct = $&coupling_err"
 echo "cdq_ratio_err_pct = $&cdq_err"
-rusage totaltime
+rusage time
 .endc
 .end

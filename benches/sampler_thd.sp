@@ -119,6 +119,6 @@ set wr_singlescale
 option numdgt=9
 setscale cycle
 wrdata sampler_thd.txt sample
-rusage totaltime
+rusage time
 .endc
 .end

@@ -81,6 +81,6 @@ end
 let settle_ns = (tset - tp2)*1e9
 let phase2_ns = (tp2f - tp2)*1e9
 print settle_ns phase2_ns
-rusage totaltime
+rusage time
 .endc
 .end

@@ -36,6 +36,6 @@ echo "ron_mid_kohm = $&ron_mid_kohm"
 echo "ron_max_default_kohm = $&ron_max_default_kohm"
 echo "ron_mid_default_kohm = $&ron_mid_default_kohm"
 echo "ron_max_top_kohm = $&ron_max_top_kohm"
-rusage totaltime
+rusage time
 .endc
 .end

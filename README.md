@@ -21,10 +21,43 @@ cycle later at the summing node, which adds a third zero, NTF = (1 - z^-1)^3.
 
 ## 1. Results
 
-The figures below are from the last `signoff run` of `signoff/gatquill.toml` (schematic, with
-estimated junction areas; nothing is drawn yet). A row marked unmet is on `signoff/pending`.
+The figures below are from the CI run (`.ci/run`, whole `signoff run`) of commit b20d350, on the
+schematics with junction areas; nothing is drawn yet. "Worst" is the worst of the four corners (tt,
+ss_cold, ss_hot, ff_hot) unless the row names one. A row marked unmet or not built is on
+`signoff/pending`.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Worst | Bench, corner | Status |
+|---|---|---|---|---|
+| Peak SNDR at <= -5 dBFS (`sndr_peak`) | >= 68 dB | none | `model_sndr` | not built |
+| No quantizer overload at -5 dBFS (`no_overload`) | <= 1 | none | `model_sndr` | not built |
+| THD at -6 dBFS, 40 kHz, worst of 40 samples (`thd`) | <= -72 dBc | none | `model_thd` | not built |
+| In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.1 uVrms | `noise`, ff_hot | met |
+| Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 70.7 ns | `settle`, ss_hot | met on the schematic |
+| Mean code against a half-scale DC input (`dc_accuracy`) | <= 1 %FS | 0.267 %FS | `mod_dc`, tt | met |
+| OTA1 DC gain (`ota1_gain`) | >= 60 dB | 73.7 dB | `ota1_ac`, ss_hot | met |
+| OTA1 phase margin, both phases (`ota1_pm`) | >= 60 deg | 79.1 deg | `ota1_ac`, ff_hot | met |
+| OTA1 common-mode margin (`ota1_cm_pm`) | >= 45 deg | 92.4 deg | `ota1_ac`, ff_hot | met |
+| OTA2 DC gain (`ota2_gain`) | >= 60 dB | 70.5 dB | `ota2_ac`, ss_hot | met |
+| OTA2 phase margin, both configurations (`ota2_pm`) | >= 60 deg | 81.9 deg | `ota2_ac`, ss_cold | met |
+| OTA2 common-mode margin (`ota2_cm_pm`) | >= 45 deg | 88.3 deg | `ota2_ac`, ff_hot | met |
+| Power at typical (`power`) | <= 2.0 mW | 1.22 mW | `mod_dc`, tt | met |
+| Model against transistors (`model_agreement`) | <= 10 % | none | `mod_tone` | not built |
+| Stretch: peak SNDR, SFDR | >= 72 dB, >= 82 dB | none | `model_sndr`, `model_thd` | not built |
+
+The project's own rows answer the design review; the main ones are below, from the same run.
+
+| Project row | Limit | Worst | Bench, corner |
+|---|---|---|---|
+| `first_cut_dc_tt` | <= 1 %FS | 0.267 %FS | `mod_dc`, tt |
+| `dwa_match` (DWA selection against the Python reference) | 0 cycles | 0 of 212 | `mod_dc`, every corner |
+| `comp_offset_sigma` | <= 3 mV | 2.28 mV | `comp_offset`, tt, 40 samples |
+| `coupling_weight` | within 1 % | +0.88 % | `qsum_weight`, ff_hot |
+| `cdq_ratio` | within 1 % | -0.18 % | `qsum_weight`, ss_cold |
+| `sampler_thd` | <= -85 dBc | -89.1 dBc | `sampler_thd`, ss_cold |
+| `clkgen_pl_delay` | >= 30 ns | 30.2 ns | `clkgen_timing`, ff_hot |
+| `bias_iref1`, `bias_iref2` | 16 to 24 uA | 16.8 / 23.2 uA | `bias_start`, ss_cold / ff_hot |
+
+The codes of the whole modulator at tt are plotted in `docs/mod_dc_tt.png` (same run).
 
 ## 2. Set-up and use
 

@@ -30,7 +30,9 @@ The analog top level `blocks/gatquill.sp` has the following ports.
 
 Each cycle starts with phase 1 (clk high). OTA2 sums the input, both integrator states and the stored
 error onto its output, the comparators latch on pl, and on pq the coupling DAC turns OTA2's output into
-the new quantization error, which is left on Cc when phase 1 ends. In phase 2 the first integrator takes
+the new quantization error. Phase 1 ends in a fixed order: p1e frees Cc's bottom plate, which then
+holds the error, p1 takes the summing node off OTA2's virtual ground, and pq falls last, so that no
+charge moves on Cc after it floats. In phase 2 the first integrator takes
 the input sampled at the end of phase 1 less the DAC level, and the second integrator follows it without
 delay. The derived clocks of phase 1 are gated by it and fall with it.
 
@@ -40,10 +42,29 @@ the supply rail; until then the quantizer's thresholds are wrong.
 
 ## 4. Performance
 
-Every figure below is a schematic simulation (sky130 device models, estimated junction areas, no
-layout); the run that made it is named beside it.
+Every figure below is a schematic simulation (sky130 device models, junction areas, no layout) from
+the CI run of commit b20d350; the bench and the worst corner are named beside it. The conditions are the
+four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V,
+85 C), with the resistor and capacitor corners that go with them.
 
-PERFORMANCE_TABLE
+| Parameter | Worst | Limit | Bench, corner |
+|---|---|---|---|
+| Mean code error, half-scale DC input, 200 cycles | 0.267 %FS | 1 %FS | `mod_dc`, tt |
+| Power, every supply and reference | 1.22 mW | 2.0 mW | `mod_dc`, tt |
+| In-band input-referred noise at 85 C (estimate from .noise and kT/C) | 35.1 uVrms | 50 uVrms | `noise`, ff_hot |
+| integ1 settling to 0.02% of a full-scale step | 70.7 ns | 90 ns | `settle`, ss_hot |
+| OTA1 DC gain / phase margin / common-mode margin | 73.7 dB / 79.1 deg / 92.4 deg | 60 dB / 60 deg / 45 deg | `ota1_ac` |
+| OTA2 DC gain / phase margin / common-mode margin | 70.5 dB / 81.9 deg / 88.3 deg | 60 dB / 60 deg / 45 deg | `ota2_ac` |
+| Input sampler distortion, -6 dBFS, 40 kHz | -89.1 dBc | -85 dBc | `sampler_thd`, ss_cold |
+| Coupling weight error / Cdq/Cu error | +0.88 % / -0.18 % | 1 % | `qsum_weight` |
+| Comparator offset sigma (40 samples) | 2.28 mV | 3 mV | `comp_offset`, tt |
+| Comparator decision, 1 mV / energy a decision | 3.59 ns / 0.451 pJ | 10 ns / 0.5 pJ | `comp_speed`, ss_cold / tt |
+| Bias outputs after a supply ramp from 0 V | 16.8 to 23.2 uA | 16 to 24 uA | `bias_start` |
+| Clock non-overlap / earliest pl / window after pq | 2.30 ns / 30.2 ns / 41.1 ns | 1.5 ns / 30 ns / 40 ns | `clkgen_timing` |
+| Clock generator power with its loads | 63.1 uW | 100 uW | `clkgen_timing`, tt |
+
+The noise, settling and peak SNDR rows of the specification ask for the extracted first integrator; the
+figures above are of its schematic.
 
 ## 5. Status
 

@@ -97,3 +97,9 @@ oversized latch, SR latch and tail, and the bench loaded the unused output. The 
 switches and the tail is now self-timed (the tail waits for the switches to open), the latch and SR
 latch are smaller, and the unused output carries its wire only: 0.451 pJ at tt. Shrinking the input
 devices to 8 um2 at the same time raised the offset sigma to 2.78 mV, so they stay at 12 um2 (2.28 mV).
+
+## 14. The benches' logs carried no run time
+
+Seen in the logs of the first whole CI run: no bench printed its run time. In ngspice 45
+`rusage totaltime` prints nothing; `rusage time` prints the total analysis time, and every bench now ends
+with it.

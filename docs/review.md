@@ -2,8 +2,8 @@
 
 Each finding of the design review is answered by a test or a run of the project. The findings and their
 fixes are recorded in `doc/design_review.rst`; this table gives the status of each answer. Figures are
-schematic simulations made by `signoff sim signoff/gatquill.toml BENCH --corner CORNER` on commit
-REVIEW_COMMIT unless the row says otherwise.
+schematic simulations from the CI run (`.ci/run`, whole `signoff run`) of commit b20d350 unless the
+row says otherwise.
 
 ## 1. First review
 
@@ -11,15 +11,15 @@ The table below follows the findings R1 to R11 in order.
 
 | Finding | Test or run | Status | Figure |
 |---|---|---|---|
-| R1 comparator offset overloads the quantizer | `comp_offset`, 40 mismatch samples at tt, row `comp_offset_sigma` (sigma <= 3 mV); `no_overload` with offsets drawn | comparator part run; the model part is not built | R1_FIGURE |
-| R2 capacitor ratios and threshold scale | `qsum_weight` at every corner, rows `coupling_weight` and `cdq_ratio` (within 1%) | R2_STATUS | R2_FIGURE |
+| R1 comparator offset overloads the quantizer | `comp_offset`, 40 mismatch samples at tt, row `comp_offset_sigma` (sigma <= 3 mV); `no_overload` with offsets drawn | comparator part met; the model part is not built | sigma 2.28 mV over 40 samples at tt |
+| R2 capacitor ratios and threshold scale | `qsum_weight` at every corner, rows `coupling_weight` and `cdq_ratio` (within 1%) | met at the four corners; the model does not read the ratios yet | weight +0.88% (ff_hot), Cdq/Cu -0.18% (ss_cold) |
 | R3 transmission gates at mid-rail | `switch_ron` at every corner (rows `sampling_switch_ron`, `switch_ron_default`); `sampler_thd` at every corner (row `sampler_thd`, <= -85 dBc) | met at the four corners | sampling gate 5.04 kOhm at ss_cold; sampler -89.1 dBc at ss_cold, -96.2 dBc at tt |
 | R4 a step reaches the quantizer three times its size | model burst test; overload recovery run at tt | open: the model is not built; `mod_dc` applies its input while reset is held | none |
 | R5 derived clocks running into the other phase | `clkgen_timing` at every corner, rows `clkgen_order`, `clkgen_nonoverlap` | met at the four corners | order kept every cycle; non-overlap 2.30 ns at ff_hot |
-| R6 DWA pointer clock | `mod_dc` compares the selection of each cycle with `model/dwa.py`, row `dwa_match` | R6_STATUS | R6_FIGURE |
+| R6 DWA pointer clock | `mod_dc` compares the selection of each cycle with `model/dwa.py`, row `dwa_match` | met at the four corners | 0 of 212 cycles differ |
 | R7 OTA1 margin in its hold phase | `ota1_ac`, `ota2_ac` print `pm_deg` for each feedback configuration | met at the four corners | OTA1 79.1 deg (phase 1, ff_hot); OTA2 81.9 deg (ss_cold) |
 | R8 no DC operating point under SC loads | `op_dev_mv` of both OTA benches, rows `ota1_op_dev`, `ota2_op_dev` (<= 10 mV) | met at the four corners | 0.83 mV worst (OTA1, ss_hot) |
-| R9 model agreement not measurable | `mod_tone`; the planted fault `qsum_coupling_reversed` must fail `qsum_weight` | R9_STATUS | R9_FIGURE |
+| R9 model agreement not measurable | `mod_tone`; the planted fault `qsum_coupling_reversed` must fail `qsum_weight` | fault part met; `mod_tone` is not built | the reversed branch reads -199.7% at tt and -198.5% at ss_cold (fault run of the same CI) |
 | R10 kT/C formula | `tests/test_noise.py` (2 pF at 85 C gives 24.86 uV); `noise` prints `vn_ktc_uvrms` and `vn_ota_uvrms` apart | met | 24.86 uV; noise 35.1 uVrms at ff_hot, 85 C |
 | R11 the drawn block's own configuration | `signoff/integ1.toml` of kind analog | open: integ1 is not drawn yet | none |
 
