@@ -3,6 +3,7 @@ noise: in-band input-referred thermal noise of the first integrator
 * noise.sp  integ1 noise: OTA and switches by .noise, plus kT/C
 * ----------------------------------------------------------------
 .include ../blocks/tg.sp
+.include ../blocks/bias.sp
 .include ../blocks/ota1.sp
 .include ../blocks/integ1.sp
 
@@ -11,7 +12,9 @@ Vdd   vdd   0 {vdd}
 Vcm   vcm   0 {vcm}
 Vrp   vrefp 0 {vrefp}
 Vrn   vrefn 0 {vrefn}
-Iref  vdd iref 20u
+Xbias vdd 0 iref iref_other bias
+* the other output into a copy of OTA2's reference diode
+XMother iref_other iref_other 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * input at vcm through 1 kOhm per side (off in phase 2)
 Vinp  inps 0 DC {vcm} AC 1

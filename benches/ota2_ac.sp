@@ -3,6 +3,7 @@ ota2_ac: OTA2 loop gain and phase margin as integrator and as summing amplifier
 * ota2_ac.sp  OTA2 gain, phase margin and CM loop margin
 * ----------------------------------------------------------------
 .include ../blocks/tg.sp
+.include ../blocks/bias.sp
 .include ../blocks/ota2.sp
 
 * supplies and bias
@@ -10,7 +11,9 @@ Vdd   vdd   0 {vdd}
 Vcm   vcm   0 {vcm}
 Vrp   vrefp 0 {vrefp}
 Vrn   vrefn 0 {vrefn}
-Iref  vdd iref 20u
+Xbias vdd 0 iref iref_other bias
+* the other output into a copy of OTA1's reference diode
+XMother iref_other iref_other 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * integ1's output at vcm, through OTA1's closed-loop output resistance
 Vx1p  x1ps 0 {vcm}

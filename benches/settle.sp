@@ -3,6 +3,7 @@ settle: first integrator settling after a full-scale step, clocks from clkgen
 * settle.sp  integ1 charge transfer of a full-scale step
 * ----------------------------------------------------------------
 .include ../blocks/tg.sp
+.include ../blocks/bias.sp
 .include ../blocks/ota1.sp
 .include ../blocks/integ1.sp
 .include ../blocks/clkgen.sp
@@ -12,7 +13,9 @@ Vdd   vdd   0 {vdd}
 Vcm   vcm   0 {vcm}
 Vrp   vrefp 0 {vrefp}
 Vrn   vrefn 0 {vrefn}
-Iref  vdd iref 20u
+Xbias vdd 0 iref iref_other bias
+* the other output into a copy of OTA2's reference diode
+XMother iref_other iref_other 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * clock and reset; reset ends 20 ns into phase 1 of cycle 3
 .param tc=195.3125n
