@@ -62,7 +62,7 @@ The codes of the whole modulator at tt are plotted in `docs/mod_dc_tt.png` (same
 ## 2. Set-up and use
 
 The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, the sky130A PDK under
-`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off
+`$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off
 command. The last line of `signoff run` is its verdict: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every item still failing is on `signoff/pending`.
 
