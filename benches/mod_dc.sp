@@ -15,8 +15,8 @@ mod_dc: whole modulator on transistors, DWA in d_cosim, DC input at half of full
 .include ../blocks/quantizer.sp
 .include ../blocks/gatquill.sp
 
-* The DC mean needs no more than ngspice's default accuracy, and at the configuration's
-* reltol of 1e-4 the 240-cycle run takes twice as long.
+* ngspice's default reltol here: the figure is a mean over 200 codes, and at the configuration's
+* 1e-4 the 228-cycle run takes about twice as long (a 3-cycle scratch run: 186 s against 99 s).
 .options reltol=1e-3 klu
 
 .param period = 195.3125n

@@ -21,7 +21,7 @@ cycle later at the summing node, which adds a third zero, NTF = (1 - z^-1)^3.
 
 ## 1. Results
 
-The figures below are from the CI run (`.ci/run`, whole `signoff run`) of commit b20d350, on the
+The figures below are from the CI run (`.ci/run`, whole `signoff run`) of commit de9e2b9, on the
 schematics with junction areas; nothing is drawn yet. "Worst" is the worst of the four corners (tt,
 ss_cold, ss_hot, ff_hot) unless the row names one. A row marked unmet or not built is on
 `signoff/pending`.
@@ -31,15 +31,15 @@ ss_cold, ss_hot, ff_hot) unless the row names one. A row marked unmet or not bui
 | Peak SNDR at <= -5 dBFS (`sndr_peak`) | >= 68 dB | none | `model_sndr` | not built |
 | No quantizer overload at -5 dBFS (`no_overload`) | <= 1 | none | `model_sndr` | not built |
 | THD at -6 dBFS, 40 kHz, worst of 40 samples (`thd`) | <= -72 dBc | none | `model_thd` | not built |
-| In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.1 uVrms | `noise`, ff_hot | met |
-| Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 70.7 ns | `settle`, ss_hot | met on the schematic |
+| In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.1 uVrms | `noise`, ff_hot | met on the schematic |
+| Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 79.1 ns | `settle`, ss_cold | met on the schematic |
 | Mean code against a half-scale DC input (`dc_accuracy`) | <= 1 %FS | 0.267 %FS | `mod_dc`, tt | met |
-| OTA1 DC gain (`ota1_gain`) | >= 60 dB | 73.7 dB | `ota1_ac`, ss_hot | met |
-| OTA1 phase margin, both phases (`ota1_pm`) | >= 60 deg | 79.1 deg | `ota1_ac`, ff_hot | met |
-| OTA1 common-mode margin (`ota1_cm_pm`) | >= 45 deg | 92.4 deg | `ota1_ac`, ff_hot | met |
-| OTA2 DC gain (`ota2_gain`) | >= 60 dB | 70.5 dB | `ota2_ac`, ss_hot | met |
-| OTA2 phase margin, both configurations (`ota2_pm`) | >= 60 deg | 81.9 deg | `ota2_ac`, ss_cold | met |
-| OTA2 common-mode margin (`ota2_cm_pm`) | >= 45 deg | 88.3 deg | `ota2_ac`, ff_hot | met |
+| OTA1 DC gain (`ota1_gain`) | >= 60 dB | 74.0 dB | `ota1_ac`, ss_hot | met |
+| OTA1 phase margin, both phases (`ota1_pm`) | >= 60 deg | 79.6 deg | `ota1_ac`, ff_hot | met |
+| OTA1 common-mode margin (`ota1_cm_pm`) | >= 45 deg | 93.0 deg | `ota1_ac`, ff_hot | met |
+| OTA2 DC gain (`ota2_gain`) | >= 60 dB | 70.7 dB | `ota2_ac`, ss_hot | met |
+| OTA2 phase margin, both configurations (`ota2_pm`) | >= 60 deg | 82.5 deg | `ota2_ac`, ss_cold | met |
+| OTA2 common-mode margin (`ota2_cm_pm`) | >= 45 deg | 88.2 deg | `ota2_ac`, ss_cold | met |
 | Power at typical (`power`) | <= 2.0 mW | 1.22 mW | `mod_dc`, tt | met |
 | Model against transistors (`model_agreement`) | <= 10 % | none | `mod_tone` | not built |
 | Stretch: peak SNDR, SFDR | >= 72 dB, >= 82 dB | none | `model_sndr`, `model_thd` | not built |

@@ -43,7 +43,7 @@ the supply rail; until then the quantizer's thresholds are wrong.
 ## 4. Performance
 
 Every figure below is a schematic simulation (sky130 device models, junction areas, no layout) from
-the CI run of commit b20d350; the bench and the worst corner are named beside it. The conditions are the
+the CI run of commit de9e2b9; the bench and the worst corner are named beside it. The conditions are the
 four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V,
 85 C), with the resistor and capacitor corners that go with them.
 
@@ -52,9 +52,9 @@ four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 
 | Mean code error, half-scale DC input, 200 cycles | 0.267 %FS | 1 %FS | `mod_dc`, tt |
 | Power, every supply and reference | 1.22 mW | 2.0 mW | `mod_dc`, tt |
 | In-band input-referred noise at 85 C (estimate from .noise and kT/C) | 35.1 uVrms | 50 uVrms | `noise`, ff_hot |
-| integ1 settling to 0.02% of a full-scale step | 70.7 ns | 90 ns | `settle`, ss_hot |
-| OTA1 DC gain / phase margin / common-mode margin | 73.7 dB / 79.1 deg / 92.4 deg | 60 dB / 60 deg / 45 deg | `ota1_ac` |
-| OTA2 DC gain / phase margin / common-mode margin | 70.5 dB / 81.9 deg / 88.3 deg | 60 dB / 60 deg / 45 deg | `ota2_ac` |
+| integ1 settling to 0.02% of a full-scale step | 79.1 ns | 90 ns | `settle`, ss_cold |
+| OTA1 DC gain / phase margin / common-mode margin | 74.0 dB / 79.6 deg / 93.0 deg | 60 dB / 60 deg / 45 deg | `ota1_ac` |
+| OTA2 DC gain / phase margin / common-mode margin | 70.7 dB / 82.5 deg / 88.2 deg | 60 dB / 60 deg / 45 deg | `ota2_ac` |
 | Input sampler distortion, -6 dBFS, 40 kHz | -89.1 dBc | -85 dBc | `sampler_thd`, ss_cold |
 | Coupling weight error / Cdq/Cu error | +0.88 % / -0.18 % | 1 % | `qsum_weight` |
 | Comparator offset sigma (40 samples) | 2.28 mV | 3 mV | `comp_offset`, tt |

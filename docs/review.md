@@ -2,7 +2,7 @@
 
 Each finding of the design review is answered by a test or a run of the project. The findings and their
 fixes are recorded in `doc/design_review.rst`; this table gives the status of each answer. Figures are
-schematic simulations from the CI run (`.ci/run`, whole `signoff run`) of commit b20d350 unless the
+schematic simulations from the CI run (`.ci/run`, whole `signoff run`) of commit de9e2b9 unless the
 row says otherwise.
 
 ## 1. First review
@@ -17,8 +17,8 @@ The table below follows the findings R1 to R11 in order.
 | R4 a step reaches the quantizer three times its size | model burst test; overload recovery run at tt | open: the model is not built; `mod_dc` applies its input while reset is held | none |
 | R5 derived clocks running into the other phase | `clkgen_timing` at every corner, rows `clkgen_order`, `clkgen_nonoverlap` | met at the four corners | order kept every cycle; non-overlap 2.30 ns at ff_hot |
 | R6 DWA pointer clock | `mod_dc` compares the selection of each cycle with `model/dwa.py`, row `dwa_match` | met at the four corners | 0 of 212 cycles differ |
-| R7 OTA1 margin in its hold phase | `ota1_ac`, `ota2_ac` print `pm_deg` for each feedback configuration | met at the four corners | OTA1 79.1 deg (phase 1, ff_hot); OTA2 81.9 deg (ss_cold) |
-| R8 no DC operating point under SC loads | `op_dev_mv` of both OTA benches, rows `ota1_op_dev`, `ota2_op_dev` (<= 10 mV) | met at the four corners | 0.83 mV worst (OTA1, ss_hot) |
+| R7 OTA1 margin in its hold phase | `ota1_ac`, `ota2_ac` print `pm_deg` for each feedback configuration | met at the four corners | OTA1 79.6 deg (phase 1, ff_hot); OTA2 82.5 deg (ss_cold) |
+| R8 no DC operating point under SC loads | `op_dev_mv` of both OTA benches, rows `ota1_op_dev`, `ota2_op_dev` (<= 10 mV) | met at the four corners | 0.93 mV worst (OTA1, ss_hot) |
 | R9 model agreement not measurable | `mod_tone`; the planted fault `qsum_coupling_reversed` must fail `qsum_weight` | fault part met; `mod_tone` is not built | the reversed branch reads -199.7% at tt and -198.5% at ss_cold (fault run of the same CI) |
 | R10 kT/C formula | `tests/test_noise.py` (2 pF at 85 C gives 24.86 uV); `noise` prints `vn_ktc_uvrms` and `vn_ota_uvrms` apart | met | 24.86 uV; noise 35.1 uVrms at ff_hot, 85 C |
 | R11 the drawn block's own configuration | `signoff/integ1.toml` of kind analog | open: integ1 is not drawn yet | none |
