@@ -7,12 +7,10 @@
     python3 tools/delay.py build [--corner tt ...]
     python3 tools/delay.py lookup --wn 1.0 [--corner tt]
 """
-import argparse
 import csv
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
-from kit import CORNERS, LIBRARY, TABLES, read_table, simulate
+from kit import CORNERS, LIBRARY, TABLES, command_line, read_table, simulate
 
 WIDTHS = [0.42, 0.84, 1.5, 3.0, 6.0, 12.0]   # um, nfet; the pfet is RATIO times wider
 RATIO = 2.0
@@ -129,18 +127,8 @@ def lookup(width, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    verbs = parser.add_subparsers(dest="verb", required=True)
-    make = verbs.add_parser("build")
-    make.add_argument("--corner", nargs="*", default=list(CORNERS))
-    ask = verbs.add_parser("lookup")
-    ask.add_argument("--wn", type=float, required=True)
-    ask.add_argument("--corner", default="tt", choices=list(CORNERS))
-    args = parser.parse_args()
-    if args.verb == "build":
-        TABLES.mkdir(exist_ok=True)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            list(pool.map(build, args.corner))
+    args = command_line(__doc__, build, 2, {"--wn": {"type": float}})
+    if args is None:
         return
     row = lookup(args.wn, args.corner)
     print(f"inverter wn = {row['wn_um']:.3g} um, wp = {row['wp_um']:.3g} um at {args.corner}: "

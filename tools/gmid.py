@@ -7,13 +7,11 @@
     python3 tools/gmid.py build [--corner tt ...]
     python3 tools/gmid.py lookup --device nfet_01v8 --l 0.5 --gmid 15 [--corner tt]
 """
-import argparse
 import csv
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
-from kit import CORNERS, LIBRARY, TABLES, read_table, simulate
+from kit import CORNERS, LIBRARY, TABLES, command_line, read_table, simulate
 
 # device: lengths in um; the lvt pfet has no model under 0.35 um
 LENGTHS = {
@@ -95,20 +93,9 @@ def lookup(device, length, gm_id, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    verbs = parser.add_subparsers(dest="verb", required=True)
-    make = verbs.add_parser("build")
-    make.add_argument("--corner", nargs="*", default=list(CORNERS))
-    ask = verbs.add_parser("lookup")
-    ask.add_argument("--device", required=True, choices=list(LENGTHS))
-    ask.add_argument("--l", type=float, required=True)
-    ask.add_argument("--gmid", type=float, required=True)
-    ask.add_argument("--corner", default="tt", choices=list(CORNERS))
-    args = parser.parse_args()
-    if args.verb == "build":
-        TABLES.mkdir(exist_ok=True)
-        with ThreadPoolExecutor(max_workers=4) as pool:
-            list(pool.map(build, args.corner))
+    args = command_line(__doc__, build, 4, {"--device": {"choices": list(LENGTHS)}, "--l": {"type": float},
+                                             "--gmid": {"type": float}})
+    if args is None:
         return
     length, point = lookup(args.device, args.l, args.gmid, args.corner)
     print(f"{args.device} L = {length} um at {args.corner}, gm/ID = {point['gm_id']:.2f} /V: "

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------------------
 # kit.py  corners and ngspice runs shared by the table builders
 # ------------------------------------------------------------------------------------------
+import argparse
 import csv
 import os
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 TABLES = Path(__file__).resolve().parent / "tables"
@@ -38,3 +40,22 @@ def read_table(tool, name):
         sys.exit(f"{tool}: no table {path}; run 'python3 tools/{tool}.py build'")
     with open(path) as handle:
         return path, list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def command_line(doc, build, workers, lookup_options):
+    """Parse 'build [--corner ...]' or 'lookup ...'; run build over the corners, or return the lookup's arguments."""
+    parser = argparse.ArgumentParser(description=doc, formatter_class=argparse.RawDescriptionHelpFormatter)
+    verbs = parser.add_subparsers(dest="verb", required=True)
+    make = verbs.add_parser("build")
+    make.add_argument("--corner", nargs="*", default=list(CORNERS))
+    ask = verbs.add_parser("lookup")
+    for flag, options in lookup_options.items():
+        ask.add_argument(flag, required=True, **options)
+    ask.add_argument("--corner", default="tt", choices=list(CORNERS))
+    args = parser.parse_args()
+    if args.verb != "build":
+        return args
+    TABLES.mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(build, args.corner))
+    return None
