@@ -57,8 +57,12 @@ def harmonic_amplitudes(samples, periods, highest):
     return np.array([spectrum[b] for b in bins])
 
 
-def thd_dbc(samples, periods=1, highest=9):
-    """THD of harmonics 2..highest against the fundamental, in dBc."""
-    amplitudes = harmonic_amplitudes(samples, periods, highest)
+def thd_of(amplitudes):
+    """THD of harmonic amplitudes 2.. against the first, in dBc."""
     ratio = np.sum(amplitudes[1:] ** 2) / amplitudes[0] ** 2
     return 10 * math.log10(max(ratio, 1e-30))
+
+
+def thd_dbc(samples, periods=1, highest=9):
+    """THD of harmonics 2..highest against the fundamental, in dBc."""
+    return thd_of(harmonic_amplitudes(samples, periods, highest))
