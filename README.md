@@ -21,10 +21,10 @@ cycle later at the summing node, which adds a third zero, NTF = (1 - z^-1)^3.
 
 ## 1. Results
 
-The figures below are from the CI run (`.ci/run`, whole `signoff run`) of commit de9e2b9, on the
+The figures below are from the CI run (`.ci/run`, whole `signoff run`) of commit 9001d85, on the
 schematics with junction areas; nothing is drawn yet. "Worst" is the worst of the four corners (tt,
-ss_cold, ss_hot, ff_hot) unless the row names one. A row marked unmet or not built is on
-`signoff/pending`.
+ss_cold, ss_hot, ff_hot) unless the row names one. The run ended `SIGNOFF OPEN`: the rows marked not
+built, and every other open item, are on `signoff/pending`.
 
 | Row of the specification | Limit | Worst | Bench, corner | Status |
 |---|---|---|---|---|

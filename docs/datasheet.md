@@ -43,7 +43,7 @@ the supply rail; until then the quantizer's thresholds are wrong.
 ## 4. Performance
 
 Every figure below is a schematic simulation (sky130 device models, junction areas, no layout) from
-the CI run of commit de9e2b9; the bench and the worst corner are named beside it. The conditions are the
+the CI run of commit 9001d85; the bench and the worst corner are named beside it. The conditions are the
 four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V,
 85 C), with the resistor and capacitor corners that go with them.
 

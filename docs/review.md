@@ -2,7 +2,7 @@
 
 Each finding of the design review is answered by a test or a run of the project. The findings and their
 fixes are recorded in `doc/design_review.rst`; this table gives the status of each answer. Figures are
-schematic simulations from the CI run (`.ci/run`, whole `signoff run`) of commit de9e2b9 unless the
+schematic simulations from the CI run (`.ci/run`, whole `signoff run`) of commit 9001d85 unless the
 row says otherwise.
 
 ## 1. First review
