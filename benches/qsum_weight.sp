@@ -165,7 +165,7 @@ let half = v(vdd)[0]/2
 let y = v(x2p) - v(x2n)
 let fullscale = mean(v(vrefp) - v(vrefn))
 
-* per cycle: Y at the latch, Y just before pq, and -E just before S leaves OTA2
+* per cycle: Y at the latch, Y just before pq, and -E just before Cc floats on p1e
 let ylatch = vector(ncycles)*0
 let ybefore = vector(ncycles)*0
 let yafter = vector(ncycles)*0
