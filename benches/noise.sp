@@ -58,6 +58,10 @@ Rc2 xinteg1.xota.cmfb x1n 100Meg noisy=0
 Rch xinteg1.xota.cmfb hc  100Meg noisy=0
 Bhc hc 0 V=3*v(xinteg1.xota.vbn)-2*v(vcm)
 
+* one sampling unit of integ1, alone, to read Cs at the run's capacitor corner
+Vunit unit 0 DC 0 AC 1
+XCunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
 * charge left on Ci1 per side: the voltage across it, x1p - vgn and x1n - vgp
 * The integrator keeps the charge on Ci1, so the noise is read across Ci1. The output x1p - x1n
 * also carries the virtual grounds' swing and reads about 1/beta = 2 times the stored error.
@@ -68,6 +72,17 @@ Ecin cin 0 x1n xinteg1.vgp 1
 
 .control
 set num_threads=1
+* Cs: fifteen units of the netlist's cap_mim_m3_1 w=8 l=8 at this corner
+ac lin 1 1meg 1meg
+let cs = 15*abs(imag(i(Vunit)))/(2*pi*1e6)
+if (cs < 1.5e-12) | (cs > 2.7e-12)
+  echo "error: Cs of $&cs F is not fifteen 133 fF units"
+  quit 1
+end
+let cs_pf = cs*1e12
+print cs_pf
+set s_cs = "$&cs"
+
 op
 print v(x1p) v(x1n) v(xinteg1.vgn) v(xinteg1.xota.cmfb)
 
@@ -87,9 +102,9 @@ end
 let osr = 16
 let vn_ota_uvrms = 1e6*sqrt(pband + (noise2.ptot - pband)/osr)
 
-* kT/C of Cs = 2 pF per side over both phases, 4kT/(Cs OSR), at the run's temperature
+* kT/C of Cs per side over both phases, 4kT/(Cs OSR), at the run's temperature
 let kelvin = $temp + 273.15
-let vn_ktc_uvrms = 1e6*sqrt(4*1.380649e-23*kelvin/(2e-12*osr))
+let vn_ktc_uvrms = 1e6*sqrt(4*1.380649e-23*kelvin/($s_cs*osr))
 let vn_inband_uvrms = sqrt(vn_ota_uvrms^2 + vn_ktc_uvrms^2)
 let vn_ci_total_uvrms = 1e6*sqrt(noise2.ptot)
 print vn_ci_total_uvrms

@@ -18,8 +18,13 @@ Xbias vdd 0 iref iref_other bias
 XMother iref_other iref_other 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * clock and reset; reset ends 20 ns into phase 1 of cycle 3
+* The clock stops low after four cycles, so phase 2 of cycle 3 lasts 500 ns: the final value is
+* taken at its end, where a slow tail has died away, not at the end of a 93 ns phase.
 .param tc=195.3125n
-Vclk  clks 0 PULSE(0 {vdd} 0 1n 1n {tc/2-1n} {tc})
+.param tlong=500n
+.param tstop={3*tc + tc/2 + tlong}
+.csparam tstop={tstop}
+Vclk  clks 0 PULSE(0 {vdd} 0 1n 1n {tc/2-1n} {tc} 4)
 Rclk  clks clk 50
 Vrst  rst 0 PWL(0 {vdd} {3*tc+20n} {vdd} {3*tc+21n} 0)
 Xclk  vdd 0 clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
@@ -51,26 +56,35 @@ XCln  ln  vcm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(p2) v(vdd) v(xinteg1.xota.cmfb)
-tran 0.1n 0.79125u
+tran 0.1n $&tstop
 meas tran vddv find v(vdd) at=1n
 let half = vddv/2
 set s_half = "$&half"
 
-* phase 2 of cycle 3
+* the long phase 2 of cycle 3
+let tp2 = -1
 meas tran tp2 when v(p2)=$s_half rise=1 td=0.62u
-meas tran tp2f when v(p2)=$s_half fall=1 td=0.62u
-if tp2f < tp2
+if tp2 < 0
   echo "error: phase 2 of cycle 3 not found"
   quit 1
 end
-let tend = tp2f - 1n
+let tend = tstop - 1n
 set s_tend = "$&tend"
 set s_tp2 = "$&tp2"
+meas tran p2end find v(p2) at=$s_tend
+if p2end < half
+  echo "error: phase 2 of cycle 3 ended before the final value"
+  quit 1
+end
 let x1 = v(x1p) - v(x1n)
 meas tran x1end find x1 at=$s_tend
 meas tran x1start find x1 at=$s_tp2
 let x1_step_v = x1end - x1start
 print x1_step_v
+if x1_step_v < 0.6
+  echo "error: X1 did not take the 0.64 V step"
+  quit 1
+end
 meas tran x1cm find v(x1p) at=$s_tp2
 
 * within 0.02% of the 0.6 V full scale: 120 uV differential
@@ -82,8 +96,11 @@ if tset < 0
   quit 1
 end
 let settle_ns = (tset - tp2)*1e9
-let phase2_ns = (tp2f - tp2)*1e9
-print settle_ns phase2_ns
+
+* overshoot beyond the final value, in percent of the step
+meas tran x1peak max x1 from=$s_tp2 to=$s_tend
+let overshoot_pct = 100*(x1peak - x1end)/x1_step_v
+print settle_ns overshoot_pct
 rusage time
 .endc
 .end

@@ -28,8 +28,9 @@ XMnc1  outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.0
 XMnc2  outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.6 ps=14.6  $ matched to XMnc1
 
 * degenerated sinks
-* 3.6 kOhm under each sink cuts its noise current by about 3 (gm 0.45 mS, gm R = 1.6),
-* at 0.14 V of headroom that the small X1 swing leaves free.
+* 3.6 kOhm under each sink (gm 0.45 mS, gm R = 1.6) leaves 0.50 of the sink's noise power, the
+* resistor's own noise counted (about 1.4 times less in current), for 0.14 V of headroom that the
+* small X1 swing leaves free.
 XMsink1 sinkn cmfb srcn vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2  $ ref density, 40 uA when cmfb = vbn
 XMsink2 sinkp cmfb srcp vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2  $ matched to XMsink1
 XRs1 srcn vss vss sky130_fd_pr__res_high_po_0p35 l=2.65  $ 3.6 kOhm: 0.14 V at 40 uA

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------------------
 import re
 
+import numpy
+
 from model.dwa import UNITS, Dwa
 
 FULL_SCALE = 0.6        # V, differential peak
@@ -115,3 +117,65 @@ def read_settings(text, names):
         return {name: float(found[name]) for name in names}
     except ValueError as error:
         raise MeasureError(f"unreadable setting: {error}") from None
+
+
+def read_transfer(text):
+    """Per-cycle rows of integ1_transfer: (cycle, X1 held in phase 1, X1 at the end of phase 2, U, ones)."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("cycle "):
+            continue
+        fields = line.split()[1:]
+        if len(fields) != 5:
+            raise MeasureError(f"unreadable transfer line {line!r}")
+        try:
+            cycle, held, end, u, ones = (float(field) for field in fields)
+        except ValueError:
+            raise MeasureError(f"unreadable transfer line {line!r}") from None
+        rows.append((int(cycle), held, end, u, ones))
+    if len(rows) < 3:
+        raise MeasureError(f"{len(rows)} transfer cycles, at least 3 needed")
+    if [row[0] for row in rows] != list(range(rows[0][0], rows[0][0] + len(rows))):
+        raise MeasureError("the transfer cycles are not consecutive")
+    return rows
+
+
+def transfer_errors(rows, ratio=1.0):
+    """Per-cycle error of X1 against ratio (U - V), V the DAC level of the selection's ones.
+
+    Cycle n moves the held X1 from rows[n] to rows[n+1]: its error is that step less ratio (U - V).
+    Also returned, for each cycle: U, V, the held X1 it started from, and the part of the error that
+    arrives between the end of phase 2 and the held value of phase 1."""
+    cycles = []
+    for (_, held, end, u, ones), (_, next_held, _, _, _) in zip(rows, rows[1:]):
+        count = round(ones)
+        if abs(ones - count) > 0.05 or not 0 <= count <= UNITS:
+            raise MeasureError(f"the selection has {ones:.3f} ones")
+        v = level(count)
+        cycles.append((next_held - held - ratio * (u - v), u, v, held, next_held - end))
+    return cycles
+
+
+def linear_part(cycles):
+    """Least-squares fit of the errors to c + a U + b V + l X1: (c, a, b, l) and the residuals.
+
+    Offset, gain errors of the input and the DAC, and the integrator's leak are shaped or harmless
+    and belong to the loop model; the residual is the code-dependent error that nothing shapes."""
+    if len(cycles) < 8:
+        raise MeasureError(f"{len(cycles)} cycles cannot separate four terms")
+    errors = numpy.array([cycle[0] for cycle in cycles])
+    terms = numpy.array([[1.0, u, v, held] for _, u, v, held, _ in cycles])
+    if numpy.linalg.matrix_rank(terms) < 4:
+        raise MeasureError("the stimulus does not separate U, V and X1")
+    coefficients, *_ = numpy.linalg.lstsq(terms, errors, rcond=None)
+    return coefficients, errors - terms @ coefficients
+
+
+def spread(values):
+    """Mean, rms about the mean and largest distance from the mean."""
+    if not values:
+        raise MeasureError("no values")
+    mean = sum(values) / len(values)
+    deviations = [value - mean for value in values]
+    rms = (sum(d * d for d in deviations) / len(deviations)) ** 0.5
+    return mean, rms, max(abs(d) for d in deviations)

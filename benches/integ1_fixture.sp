@@ -1,0 +1,54 @@
+* ------------------------------------------------------------------------------------------
+* integ1_fixture.sp  first integrator with its bias, clocks and next-stage loads
+* ------------------------------------------------------------------------------------------
+* The including deck drives inp, inn and s1..s15, and defines period.
+.include ../blocks/tg.sp
+.include ../blocks/bias.sp
+.include ../blocks/ota1.sp
+.include ../blocks/integ1.sp
+.include ../blocks/clkgen.sp
+
+* supplies and bias
+Vdd   vdd   0 {vdd}
+Vcm   vcm   0 {vcm}
+Vrp   vrefp 0 {vrefp}
+Vrn   vrefn 0 {vrefn}
+Xbias vdd 0 iref iref_other bias
+* the other output into a copy of OTA2's reference diode
+XMother iref_other iref_other 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
+* clock and reset: phase 1 while clk is high; reset ends 20 ns into phase 1 of cycle 2
+Vclk  clks 0 pulse(0 {vdd} 0 1n 1n {period/2 - 1n} {period})
+Rclk  clks clk 50
+Vrst  rst 0 pwl(0 {vdd} {2*period + 20n} {vdd} {2*period + 21n} 0)
+Xclk  vdd 0 clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
+
+* the rest of the clock lines' load: integ2's, qsum's and the quantizer's gates and the wiring, as
+* clkgen's budget gives it; without it the phase-2 edges are faster than in the modulator
+XClp1   p1   0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 0.25 pF
+XClp1b  p1b  0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF
+XClp2   p2   0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 0.25 pF
+XClp2b  p2b  0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF
+XClp1e  p1e  0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5        $ 0.05 pF
+XClp1eb p1eb 0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1    $ 0.1 pF
+XClp2e  p2e  0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5        $ 0.05 pF
+XClp2eb p2eb 0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1    $ 0.1 pF
+
+* input through 1 kOhm a side
+Rinp  inps inp 1k
+Rinn  inns inn 1k
+
+Xinteg1 vdd 0 inp inn vrefp vrefn vcm x1p x1n
++ s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ iref rst p1 p1b p1e p1eb p2 p2b p2e p2eb integ1
+
+* next stages in phase 2: Cs2 (0.75 pF) and qsum C1 (0.4 pF), 1.15 pF per side
+Xslp1 x1p lp  p2 p2b vdd 0 tg wn=8 wp=16
+Xslp2 lp  vcm p1 p1b vdd 0 tg
+XClp  lp  vcm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+Xsln1 x1n ln  p2 p2b vdd 0 tg wn=8 wp=16
+Xsln2 ln  vcm p1 p1b vdd 0 tg
+XCln  ln  vcm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* The SC CMFB node has no DC path; it starts at the sinks' nominal gate voltage.
+.ic v(xinteg1.xota.cmfb)=0.73
