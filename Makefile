@@ -7,10 +7,15 @@ CONFIG  := signoff/gatquill.toml
 SIM     := $(SIGNOFF) sim $(CONFIG)
 CORNER  ?= tt
 
-BENCHES := ota1_ac ota2_ac settle noise mod_dc comp_offset comp_speed qsum_weight \
-           switch_ron sampler_thd clkgen_timing bias_start
+BENCHES := ota1_ac ota2_ac settle noise mod_dc integ1_transfer integ1_offset comp_offset \
+           comp_speed qsum_weight switch_ron sampler_thd clkgen_timing bias_start
 
-.PHONY: all rtl tables run test pytest signoff $(BENCHES) clean
+# Runs too long for CI, with their own configuration outside signoff/
+SWEEPS    := benches/sweeps.toml
+CROSSINGS := x_ss_lowrc_cold x_ff_highrc_hot_lowv x_ff_lowrc_hot_lowv x_ff_highrc_hot
+SHORTEST  := bias_start clkgen_timing switch_ron ota1_ac ota2_ac settle comp_speed qsum_weight
+
+.PHONY: all rtl tables run tone crossings test pytest signoff $(BENCHES) clean
 
 all: rtl
 
@@ -29,7 +34,18 @@ tables:
 # ---- The modulator at typical, with its plot ---------------------------------------------
 run: rtl
 	$(SIM) mod_dc --corner tt
-	$(PYTHON) tools/plot_mod_dc.py build/signoff/gatquill.sim.mod_dc/spec/mod_dc/tt docs/mod_dc_tt.png
+	$(PYTHON) tools/plot_mod_dc.py build/signoff/gatquill.sim.mod_dc/spec/mod_dc/tt doc/mod_dc_tt.png
+
+# ---- Outside CI: the tone on transistors and each block's shortest bench at the crossings ----
+tone: rtl
+	$(SIGNOFF) sim $(SWEEPS) tone --corner tt --out build/sweeps/tone
+
+crossings: rtl
+	mkdir -p build/sweeps
+	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
+	    $(SIGNOFF) sim $(SWEEPS) $$bench --corner $$corner --out build/sweeps/$$corner.$$bench \
+	        | tee build/sweeps/$$corner.$$bench.txt & \
+	done; wait; done
 
 # ---- What CI runs ------------------------------------------------------------------------
 test: rtl pytest signoff

@@ -7,13 +7,16 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, Record, mean_error_pct, read_settings, read_vcd  # noqa: E402
+from model.measure import (MeasureError, Record, mean_error_pct, read_phase1_steps, read_settings,  # noqa: E402
+                           read_vcd, spread)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        settings = read_settings((folder / "mod_dc.txt").read_text(), ["period", "vin", "warm_cycles", "run_cycles"])
+        text = (folder / "mod_dc.txt").read_text()
+        settings = read_settings(text, ["period", "vin", "warm_cycles", "run_cycles"])
+        step_mean, step_rms, step_worst = spread(read_phase1_steps(text))
         record = Record(read_vcd((folder / "mod_dc.vcd").read_text()), settings["period"])
         ones = record.codes(int(settings["warm_cycles"]), int(settings["run_cycles"]))
         error, mean = mean_error_pct(ones, settings["vin"])
@@ -24,6 +27,9 @@ def main():
     print(f"mean_err_pct = {error:.4f}")
     print(f"dwa_cycles = {cycles}")
     print(f"dwa_diff_cycles = {differing}")
+    print(f"x1_phase1_step_mean_uv = {step_mean * 1e6:.2f}")
+    print(f"x1_phase1_step_rms_uv = {step_rms * 1e6:.2f}")
+    print(f"x1_phase1_step_worst_uv = {step_worst * 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -9,11 +9,14 @@
 * OTA1: p-side caps on inn, so x1p follows U - V
 Xota vdd vss vgp vgn x1p x1n vcm iref p1 p1b p2 p2b ota1
 
-* top plates: vcm in phase 1 (opens first), virtual ground in phase 2
+* top plates: vcm in phase 1, virtual ground in phase 2, each on the early clock
+* The virtual-ground switch must be off before the reference switches open: on p2 it raced their
+* gated turn-off, and their code-dependent charge reached Ci1 (mod_dc at tt: X1 stepped by -3.5 mV
+* on average, 2.4 mV rms, as phase 1 began; on p2e, -13 uV and 29 uV rms).
 Xtp1 tp vcm p1e p1eb vdd vss tg wn=8 wp=16  $ carries 2 pF: 0.7 kOhm keeps 2 pF at 1.4 ns
 Xtn1 tn vcm p1e p1eb vdd vss tg wn=8 wp=16  $ as Xtp1
-Xtp2 tp vgn p2  p2b  vdd vss tg wn=8 wp=16  $ in the charge-transfer loop: zero far above the 30 MHz crossover
-Xtn2 tn vgp p2  p2b  vdd vss tg wn=8 wp=16  $ as Xtp2
+Xtp2 tp vgn p2e p2eb vdd vss tg wn=8 wp=16  $ in the charge-transfer loop: zero far above the 30 MHz crossover
+Xtn2 tn vgp p2e p2eb vdd vss tg wn=8 wp=16  $ as Xtp2
 
 * DAC and input units, 15 per side
 Xu1 vdd vss inp inn vrefp vrefn tp tn s1 p1 p1b p2 p2b integ1_unit

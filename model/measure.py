@@ -179,3 +179,25 @@ def spread(values):
     deviations = [value - mean for value in values]
     rms = (sum(d * d for d in deviations) / len(deviations)) ** 0.5
     return mean, rms, max(abs(d) for d in deviations)
+
+
+def read_phase1_steps(text):
+    """X1's change from the end of phase 2 to its held value in phase 1, from the bench's 'x1' rows."""
+    steps, cycles = [], []
+    for line in text.splitlines():
+        if not line.startswith("x1 "):
+            continue
+        fields = line.split()[1:]
+        try:
+            cycle, end, held = int(fields[0]), float(fields[1]), float(fields[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"unreadable X1 line {line!r}") from None
+        if len(fields) != 3:
+            raise MeasureError(f"unreadable X1 line {line!r}")
+        cycles.append(cycle)
+        steps.append(held - end)
+    if len(steps) < 2:
+        raise MeasureError(f"{len(steps)} X1 rows, at least 2 needed")
+    if cycles != list(range(cycles[0], cycles[0] + len(cycles))):
+        raise MeasureError("the X1 rows are not consecutive cycles")
+    return steps

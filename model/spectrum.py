@@ -66,3 +66,26 @@ def thd_of(amplitudes):
 def thd_dbc(samples, periods=1, highest=9):
     """THD of harmonics 2..highest against the fundamental, in dBc."""
     return thd_of(harmonic_amplitudes(samples, periods, highest))
+
+
+def band_sndr(samples, periods, band_bins):
+    """SNDR in bins 2..band_bins of a record holding exactly `periods` periods of a tone, Hann window.
+
+    A coherent tone under a Hann window occupies its bin and the two beside it, so do its harmonics.
+    Bins 0 and 1 hold the window's DC leakage and are left out. Returns the SNDR in dB and the
+    levels of harmonics 2 and 3 in dBc (those that fall in the band)."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise SpectrumError("the record is not a row of numbers")
+    if periods != int(periods) or not 3 <= periods or 3 * periods + 1 > band_bins or 2 * band_bins > count:
+        raise SpectrumError(f"{periods} periods and a band of {band_bins} bins do not fit {count} samples")
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    signal = power[periods - 1:periods + 2].sum()
+    band = power[2:band_bins + 1].sum()
+    if signal <= 0 or signal < 0.5 * band:
+        raise SpectrumError("the record holds no dominant tone at the fundamental bin")
+    harmonics = [power[h * periods - 1:h * periods + 2].sum() for h in (2, 3)]
+    rest = band - signal
+    return 10 * math.log10(signal / max(rest, 1e-300)), [10 * math.log10(max(p, 1e-300) / signal) for p in harmonics]

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------------------
 import pytest
 
-from model.measure import MeasureError, level, linear_part, read_transfer, spread, transfer_errors
+from model.measure import (MeasureError, level, linear_part, read_phase1_steps, read_transfer, spread,
+                           transfer_errors)
 
 
 def make_record(offset=0.0, u_gain=0.0, v_gain=0.0, leak=0.0, bow=0.0, phase1=0.0):
@@ -72,3 +73,15 @@ def test_garbled_records_fail():
         transfer_errors(read_transfer("\n".join(line.replace(" 15", " 15.5") for line in good)))
     with pytest.raises(MeasureError):
         linear_part(transfer_errors(read_transfer("\n".join(good[:8]))))
+
+
+def test_phase1_steps_of_the_modulator_run():
+    text = "period = 1.95e-07\nx1 26 0.0100 0.0098\nx1 27 -0.0200 -0.0200\nx1 28 0.0050 0.0056\n"
+    steps = read_phase1_steps(text)
+    assert steps == pytest.approx([-0.0002, 0.0, 0.0006], abs=1e-12)
+    with pytest.raises(MeasureError):
+        read_phase1_steps(text.replace("x1 27", "x1 29"))
+    with pytest.raises(MeasureError):
+        read_phase1_steps(text.replace("-0.0200 -0.0200", "-0.0200"))
+    with pytest.raises(MeasureError):
+        read_phase1_steps("period = 1.95e-07\nx1 26 0.01 0.0098\n")

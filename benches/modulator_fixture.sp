@@ -1,0 +1,51 @@
+* ------------------------------------------------------------------------------------------
+* modulator_fixture.sp  the modulator on transistors with the DWA in d_cosim
+* ------------------------------------------------------------------------------------------
+* The including deck drives inp_src and inn_src, and defines period and reset_cycles.
+.include ../blocks/tg.sp
+.include ../blocks/bias.sp
+.include ../blocks/clkgen.sp
+.include ../blocks/ota1.sp
+.include ../blocks/ota2.sp
+.include ../blocks/integ1.sp
+.include ../blocks/integ2.sp
+.include ../blocks/qsum.sp
+.include ../blocks/comparator.sp
+.include ../blocks/ladder.sp
+.include ../blocks/quantizer.sp
+.include ../blocks/gatquill.sp
+
+* supplies and references, each through its own wiring
+Vdd vdd 0 {vdd}
+Vrefp vrefp_src 0 {vrefp}
+Rrefp vrefp_src vrefp 5
+Vrefn vrefn_src 0 {vrefn}
+Rrefn vrefn_src vrefn 5
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 5
+
+* clock and reset with real edges, input through 1 kOhm a side
+* Reset lasts 16 cycles because both OTAs' switched-capacitor CMFB starts from 0 V and needs
+* about 8 cycles to bring the outputs off the supply rail (see the datasheet's reset timing).
+Vclk clk_src 0 pulse(0 {vdd} {period/4} 0.5n 0.5n {period/2 - 0.5n} {period})
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 {vdd} {reset_cycles * period} {vdd} {reset_cycles * period + 1n} 0)
+Rrst rst_src rst 50
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+
+Xdut vdd 0 inp inn vrefp vrefn vcm clk rst
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 pd gatquill
+
+* DWA in Icarus: one input vector {therm, rst, pd} and one output vector {code, sel}, MSB first
+Aread [t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 rst pd]
++ [dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 drst dpd] to_logic
+Adwa [dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 drst dpd]
++ [dc3 dc2 dc1 dc0 ds15 ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1] dwa
+Adrive [ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 ds9 ds10 ds11 ds12 ds13 ds14 ds15]
++ [s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15] to_analog
+* One threshold at mid-supply: with two, a slow edge passes through X and Icarus sees two rising edges.
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+.model dwa d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa_cosim.vvp"]
