@@ -201,3 +201,38 @@ def read_phase1_steps(text):
     if cycles != list(range(cycles[0], cycles[0] + len(cycles))):
         raise MeasureError("the X1 rows are not consecutive cycles")
     return steps
+
+
+def read_cycles(text, columns):
+    """Rows 'cycle N a b ...' of a bench with `columns` values each, as {N: (a, b, ...)}, consecutive."""
+    rows = {}
+    for line in text.splitlines():
+        if not line.startswith("cycle "):
+            continue
+        fields = line.split()[1:]
+        if len(fields) != columns + 1:
+            raise MeasureError(f"unreadable cycle line {line!r}")
+        try:
+            rows[int(fields[0])] = tuple(float(field) for field in fields[1:])
+        except ValueError:
+            raise MeasureError(f"unreadable cycle line {line!r}") from None
+    if not rows or sorted(rows) != list(range(min(rows), min(rows) + len(rows))):
+        raise MeasureError("the cycle rows are missing or not consecutive")
+    return rows
+
+
+def recovery_cycles(rows, first, final=100):
+    """Cycles from `first` until every quantity stays inside the range it keeps over the last `final` cycles.
+
+    0 when no cycle from `first` on leaves that range."""
+    cycles = sorted(rows)
+    if cycles[-1] - first + 1 < final or first < cycles[0]:
+        raise MeasureError(f"cycles {cycles[0]}..{cycles[-1]} do not hold {final} settled cycles after {first}")
+    settled = [rows[n] for n in cycles[-final:]]
+    lowest = [min(values) for values in zip(*settled)]
+    highest = [max(values) for values in zip(*settled)]
+    last = first - 1
+    for n in range(first, cycles[-1] + 1):
+        if any(not low <= value <= high for value, low, high in zip(rows[n], lowest, highest)):
+            last = n
+    return last - first + 1

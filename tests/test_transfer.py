@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------------------
 import pytest
 
-from model.measure import (MeasureError, level, linear_part, read_phase1_steps, read_transfer, spread,
+from model.measure import (MeasureError, level, linear_part, read_cycles, read_phase1_steps, read_transfer,
+                           recovery_cycles, spread,
                            transfer_errors)
 
 
@@ -85,3 +86,29 @@ def test_phase1_steps_of_the_modulator_run():
         read_phase1_steps(text.replace("-0.0200 -0.0200", "-0.0200"))
     with pytest.raises(MeasureError):
         read_phase1_steps("period = 1.95e-07\nx1 26 0.01 0.0098\n")
+
+
+def test_recovery_counts_to_the_last_cycle_out_of_the_settled_range():
+    settled = {n: (0.01 * (n % 3), -0.02 * (n % 2), 0.1 * (n % 4)) for n in range(60, 200)}
+    rows = {n: (0.5, 0.0, 0.0) for n in range(40, 60)} | settled
+    assert recovery_cycles(rows, 50) == 10
+    rows[57] = (0.0, 0.0, 0.0)
+    rows[58] = (0.0, 0.0, 0.0)
+    rows[59] = (0.0, 0.0, 0.0)
+    assert recovery_cycles(rows, 50) == 7
+    rows[75] = (0.0, 0.0, 0.35)
+    assert recovery_cycles(rows, 50) == 26
+    assert recovery_cycles(settled, 60) == 0
+    with pytest.raises(MeasureError):
+        recovery_cycles(rows, 150)
+
+
+def test_cycle_rows_must_be_whole():
+    text = "cycle 1 0.1 0.2 0.3\ncycle 2 0.1 0.2 0.3\n"
+    assert read_cycles(text, 3) == {1: (0.1, 0.2, 0.3), 2: (0.1, 0.2, 0.3)}
+    with pytest.raises(MeasureError):
+        read_cycles(text + "cycle 4 0.1 0.2 0.3\n", 3)
+    with pytest.raises(MeasureError):
+        read_cycles("cycle 1 0.1 0.2\n", 3)
+    with pytest.raises(MeasureError):
+        read_cycles("cycle 1 0.1 x 0.3\n", 3)

@@ -103,3 +103,16 @@ devices to 8 um2 at the same time raised the offset sigma to 2.78 mV, so they st
 Seen in the logs of the first whole CI run: no bench printed its run time. In ngspice 45
 `rusage totaltime` prints nothing; `rusage time` prints the total analysis time, and every bench now ends
 with it.
+
+## 15. The first integrator stepped by millivolts as phase 1 began
+
+Seen in a 24-cycle scratch copy of `mod_dc` at tt (commit ab7b2cb): OTA1's held output changed by
+-3.5 mV on average, 2.4 mV rms, within the first nanoseconds of phase 1, where the charge on Ci1 must
+not move at all. The switch from the top plates to OTA1's virtual grounds ran on p2, and the reference
+switches that it must outlast are gated from the same p2 through one NAND or NOR. With the modulator's
+load on p2 the two turned off together, and the reference switches' channel charge, which depends on
+how many units take vrefp, reached Ci1 through the still-conducting top-plate switch. The top-plate
+switches now run on p2e and p2eb, so they open 1.4 ns before the bottom plates float. The same scratch
+run then gives -13 uV on average and 29 uV rms. The first `integ1_transfer` runs (integ1 alone, with
+clkgen's budgeted loads on the clock lines) did not reproduce the race and read about 60 uV rms before
+and after, so the whole-modulator figure now has its own row (`integ1_phase1_step` in `mod_dc`).
