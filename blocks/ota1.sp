@@ -16,8 +16,8 @@ XMref  iref iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd
 XMtail tail iref vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=8.7 as=8.7 pd=62.9 ps=62.9  $ 8 x ref: 160 uA tail, L=1 for CMRR
 
 * input pair
-XMin1 foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=10.4 as=10.4 pd=73.7 ps=73.7  $ gm/ID 18 from tools/tables nfet_01v8_lvt L=0.5: 1.4 mS at 80 uA; most of the current here for noise
-XMin2 foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=10.4 as=10.4 pd=73.7 ps=73.7  $ matched to XMin1
+XMin1 foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=27.9 as=27.9 pd=203 ps=203  $ 72 um2 for the untrimmed offset: integ1_offset sigma 1.13 mV (w=48: 1.78 mV); gm/ID 21 from tools/tables nfet_01v8_lvt L=0.5: 1.7 mS at 80 uA
+XMin2 foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=27.9 as=27.9 pd=203 ps=203  $ matched to XMin1
 
 * folding sources and cascodes
 XMtop1 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=1 nf=8 ad=18.8 as=18.8 pd=133 ps=133  $ gm/ID 10 from tools/tables pfet_01v8 L=1: 120 uA at 1.15 uA/um, gm/gds 229

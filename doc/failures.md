@@ -116,3 +116,11 @@ switches now run on p2e and p2eb, so they open 1.4 ns before the bottom plates f
 run then gives -13 uV on average and 29 uV rms. The first `integ1_transfer` runs (integ1 alone, with
 clkgen's budgeted loads on the clock lines) did not reproduce the race and read about 60 uV rms before
 and after, so the whole-modulator figure now has its own row (`integ1_phase1_step` in `mod_dc`).
+
+## 16. The first integrator's untrimmed offset left no room in the DC budget
+
+Seen in `integ1_offset` with 40 mismatch samples at tt: an input-referred offset sigma of 1.78 mV, where
+`mod_dc`'s 0.27 %FS at tt leaves 4.4 mV of the 1 %FS limit for three sigma (1.45 mV). Doubling the input
+pair's area gave 1.32 mV and doubling the folding sources' length left 1.75 mV (scratch runs of the same
+40 samples), so the input pair carries most of it. The pair is now three times its old width at
+L = 0.5 um (72 um2 each): 1.13 mV, with settling at ss_cold 78.3 ns and noise at ff_hot 35.8 uVrms.
