@@ -124,3 +124,15 @@ Seen in `integ1_offset` with 40 mismatch samples at tt: an input-referred offset
 pair's area gave 1.32 mV and doubling the folding sources' length left 1.75 mV (scratch runs of the same
 40 samples), so the input pair carries most of it. The pair is now three times its old width at
 L = 0.5 um (72 um2 each): 1.13 mV, with settling at ss_cold 78.3 ns and noise at ff_hot 35.8 uVrms.
+
+## 17. The loop limit-cycles for about 110 cycles after an overload
+
+Seen in `overload` at tt (commit 6a16305, 30 cycles at +1.2 of full scale, then half scale): with the
+overload removed, X2 stays at the rail and the loop swings X1 by about 0.9 V and Y by up to 1.77 V for
+a hundred cycles. It settles near cycle 160 of the run, about 113 cycles after the step, where the
+limit is 50. The first reading of the bench, 48 cycles, was false: its final 100 cycles still held
+the swing, so the range it judged against was the swing itself. The bench now counts a run whose last
+100 cycles overload the quantizer as not recovered (its length after the step, 149 cycles). Not mended
+yet: the OTAs clip at the rails with no overload detection, so both integrators wind up. A clamp of
+X2, or an integrator reset when the quantizer's outer comparators fire for several cycles, is the fix
+to try first.
