@@ -28,7 +28,7 @@ TRACK_PITCH = 0.8      # met4 tracks 0.4 wide
 TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.33      # met3 around via2 and via3
 TRUNK_PITCH = 0.8
-ROW_WIDTH = 150.0
+ROW_WIDTH = 260.0
 CAP_PITCH_X = 10.0     # 8 um unit, plates 1.72 apart (capm.2b 1.2)
 CAP_PITCH_Y = 10.4     # room for the bottom-plate tab under each unit
 
@@ -43,6 +43,7 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def square(cell, layer, cx, cy, size):
+    cx, cy = snap(cx), snap(cy)
     rect(cell, layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
@@ -343,28 +344,32 @@ class Plan:
         self.channel(placed, channel_y, up=True)
 
     def channel(self, placed, channel_y, up):
-        """Tracks above (up) or below a set of pins, one a net, then the stubs."""
+        """Tracks above (up) or below a set of placed blocks' pins, one a net, then the stubs."""
+        pins = []
+        for block, ox, oy, nets in placed:
+            for pin, net in nets.items():
+                px, py, layer = block.pins[pin]
+                pins.append((ox + px, oy + py, layer, net))
+        return self.channel_pins(pins, channel_y, up)
+
+    def channel_pins(self, pins, channel_y, up):
         nets = []
-        for block, ox, oy, pins in placed:
-            for pin, net in pins.items():
-                if net not in nets:
-                    nets.append(net)
+        for _, _, _, net in pins:
+            if net not in nets:
+                nets.append(net)
         track_y = {}
         for index, net in enumerate(nets):
-            track_y[net] = channel_y + TRACK_PITCH / 2 + index * TRACK_PITCH if up else \
-                channel_y - TRACK_PITCH / 2 - index * TRACK_PITCH
+            offset = TRACK_PITCH / 2 + index * TRACK_PITCH
+            track_y[net] = channel_y + offset if up else channel_y - offset
         spans = {}
-        for block, ox, oy, pins in placed:
-            for pin, net in pins.items():
-                px, py, layer = block.pins[pin]
-                x, y = ox + px, oy + py
-                if layer == "m2":
-                    via2_stub(self.top, x, y)
-                ty = track_y[net]
-                rect(self.top, "m3", x - STUB_WIDTH / 2, min(y, ty) - 0.2, x + STUB_WIDTH / 2, max(y, ty) + 0.2)
-                via3_at(self.top, x, ty)
-                lo, hi = spans.get(net, (x, x))
-                spans[net] = (min(lo, x), max(hi, x))
+        for x, y, layer, net in pins:
+            if layer == "m2":
+                via2_stub(self.top, x, y)
+            ty = track_y[net]
+            rect(self.top, "m3", x - STUB_WIDTH / 2, min(y, ty) - 0.2, x + STUB_WIDTH / 2, max(y, ty) + 0.2)
+            via3_at(self.top, x, ty)
+            lo, hi = spans.get(net, (x, x))
+            spans[net] = (min(lo, x), max(hi, x))
         for net, (lo, hi) in spans.items():
             self.tracks.setdefault(net, []).append((track_y[net], lo, hi))
         if up:
@@ -388,13 +393,97 @@ class Plan:
             if net in labels:
                 self.top.add(gdstk.Label(net, (snap(x), snap(min(ys))), layer=TEXT["m3"][0], texttype=TEXT["m3"][1]))
             x += TRUNK_PITCH
+        # ports that no device uses still get a labelled pad
+        for net in sorted(labels - set(self.tracks)):
+            rect(self.top, "m3", x - STUB_WIDTH / 2, 0, x + STUB_WIDTH / 2, 1.0)
+            via3_at(self.top, x, 0.5)
+            rect(self.top, "m4", x - TRACK_WIDTH / 2, 0, x + TRACK_WIDTH / 2, 1.0)
+            self.top.add(gdstk.Label(net, (snap(x), 0.5), layer=TEXT["m3"][0], texttype=TEXT["m3"][1]))
+            x += TRUNK_PITCH
+
+
+# ---- Common-centroid capacitor array ----------------------------------------------------------
+def cap_array(plan, units):
+    """units: {"A": [(top, bottom)] x 15 sampling p, "B": sampling n, "C": integrating p,
+    "D": integrating n}. 6 x 10 units in 2 x 2 blocks with one unit of each group, the blocks
+    alternating in a checkerboard, and a ring of dummies with both plates on vss."""
+    rows, cols = 8, 12
+    grid = {}
+    counters = {key: 0 for key in "ABCD"}
+    for block_row in range(3):
+        for block_col in range(5):
+            pattern = (("A", "C"), ("D", "B")) if (block_row + block_col) % 2 == 0 else (("B", "D"), ("C", "A"))
+            for dr in range(2):
+                for dc in range(2):
+                    key = pattern[dr][dc]
+                    grid[(1 + 2 * block_row + dr, 1 + 2 * block_col + dc)] = units[key][counters[key]]
+                    counters[key] += 1
+    if any(counters[key] != len(units[key]) for key in "ABCD"):
+        raise ValueError(f"integ1.py: the array takes 15 units a group, got { {k: len(v) for k, v in units.items()} }")
+
+    # channel under the array: bottom plates come down on met3
+    bottom_nets = {}
+    for c in range(cols):
+        nets = []
+        for r in range(rows):
+            net = grid.get((r, c), ("vss", "vss"))[1]
+            if net not in nets:
+                nets.append(net)
+        bottom_nets[c] = nets
+    channel_nets = []
+    for c in range(cols):
+        for net in bottom_nets[c]:
+            if net not in channel_nets:
+                channel_nets.append(net)
+    channel_y = plan.cursor
+    x0 = 2.0
+    y0 = channel_y + len(channel_nets) * TRACK_PITCH + 4.0
+    cell = plan.top
+    pins = []
+    for c in range(cols):
+        cx = x0 + c * CAP_PITCH_X
+        for j, net in enumerate(bottom_nets[c]):
+            tx = cx + 0.6 + 0.8 * j
+            caps = [r for r in range(rows) if grid.get((r, c), ("vss", "vss"))[1] == net]
+            top_y = y0 + max(caps) * CAP_PITCH_Y - 0.6
+            for r in caps:
+                via2_stub(cell, tx, y0 + r * CAP_PITCH_Y - 0.6)
+            rect(cell, "m2", tx - 0.15, y0 - 2.2, tx + 0.15, top_y)
+            pins.append((tx, y0 - 2.2, "m2", net))
+    plan.cursor = y0 + channel_y  # placeholder, set below
+    track_y = plan.channel_pins(pins, y0 - 3.0, up=False)
+
+    # units, their top-plate tracks and vias
+    for r in range(rows):
+        ry = y0 + r * CAP_PITCH_Y
+        nets = []
+        for c in range(cols):
+            net = grid.get((r, c), ("vss", "vss"))[0]
+            if net not in nets:
+                nets.append(net)
+        track = {net: ry + 4.0 + (j - (len(nets) - 1) / 2) * 1.6 for j, net in enumerate(nets)}
+        for net, y in track.items():
+            rect(cell, "m4", x0 - 0.2, y - 0.3, x0 + cols * CAP_PITCH_X, y + 0.3)
+            plan.tracks.setdefault(net, []).append((y, x0, x0 + cols * CAP_PITCH_X))
+        for c in range(cols):
+            cx = x0 + c * CAP_PITCH_X
+            top, bottom = grid.get((r, c), ("vss", "vss"))
+            rect(cell, "capm", cx, ry, cx + 8, ry + 8)
+            rect(cell, "m3", cx - 0.2, ry - 0.9, cx + 8.2, ry + 8.2)
+            for index in range(7):
+                square(cell, "via3", cx + 1.0 + index, track[top], 0.2)
+    plan.cursor = y0 + rows * CAP_PITCH_Y + 2.0
+    plan.x_right = max(plan.x_right, x0 + cols * CAP_PITCH_X + 2.0)
 
 
 # ---- Blocks from the schematic's devices ----------------------------------------------------
 def device_block(path, model, params, cache):
     short = model.replace("sky130_fd_pr__", "")
     if short.startswith(("nfet", "pfet")):
-        key = (short, params["w"], params["l"], int(params.get("nf", 1)))
+        nf = int(params.get("nf", 1))
+        # Fingers over 7.5 um are split further: LU.3 wants every diffusion within 15 um of a tap.
+        nf *= -(-params["w"] / nf // 7.5) if params["w"] / nf > 7.5 else 1
+        key = (short, params["w"], params["l"], int(nf))
         if key not in cache:
             cache[key] = mos(f"{short}_w{key[1]:g}_l{key[2]:g}_nf{key[3]}".replace(".", "p"), model, *key[1:])
         return cache[key], ["d", "g", "s", "b"]
@@ -428,6 +517,38 @@ def draw_cell(name, files, cell_name=None):
     return top
 
 
+def draw_integ1(files):
+    """integ1: every device of the schematic, the 60 units in the array, the rest in rows."""
+    subckts = read_subckts([ROOT / f for f in files])
+    ports = subckts["integ1"][0]
+    devices = flatten(subckts, "integ1", ports, {}, "", [])
+    top = gdstk.Cell("integ1")
+    plan = Plan(top)
+    cache = {}
+    units = {"A": [], "B": [], "C": [], "D": []}
+    groups = {}
+    for path, model, nets, params in devices:
+        if "cap_mim" in model and params["w"] == 8 and params["l"] == 8:
+            top_net, bottom_net = nets[0], nets[1]
+            key = {"tp": "A", "tn": "B", "vgn": "C", "vgp": "D"}.get(top_net)
+            if key is None:
+                raise ValueError(f"integ1.py: unit {path} on {top_net} has no place in the array")
+            units[key].append((top_net, bottom_net))
+            continue
+        block, pin_names = device_block(path, model, params, cache)
+        group = path.split("/")[0] if "/" in path else "top"
+        if group == "xota":
+            group = "/".join(path.split("/")[:2])
+        groups.setdefault(group, []).append((block, dict(zip(pin_names, nets))))
+    for key in "AB":
+        units[key].sort(key=lambda unit: int(re.search(r"\d+", unit[1]).group(0)))
+    order = sorted(groups, key=lambda name: (name.startswith("xota") or name == "top", name))
+    plan.add_rows([groups[name] for name in order])
+    cap_array(plan, units)
+    plan.spine(set(ports) | {"vgp", "vgn", "tp", "tn"})
+    return top
+
+
 def write(top, out):
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(top, *top.dependencies(True))
@@ -441,7 +562,7 @@ def main():
     parser.add_argument("--files", nargs="*", default=["blocks/integ1.sp", "blocks/ota1.sp", "blocks/tg.sp"])
     parser.add_argument("--out", default="build/layout/integ1.gds")
     args = parser.parse_args()
-    top = draw_cell(args.cell, args.files)
+    top = draw_integ1(args.files) if args.cell == "integ1" else draw_cell(args.cell, args.files)
     write(top, ROOT / args.out)
 
 
