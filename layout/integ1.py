@@ -28,7 +28,8 @@ TRACK_PITCH = 0.8      # met4 tracks 0.4 wide
 TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.33      # met3 around via2 and via3
 TRUNK_PITCH = 0.8
-ROW_WIDTH = 260.0
+ROW_WIDTH = 175.0
+QUIET = {"vgp", "vgn", "tp", "tn"}  # charge-transfer nodes, spaced from their neighbours
 CAP_PITCH_X = 10.0     # 8 um unit, plates 1.72 apart (capm.2b 1.2)
 CAP_PITCH_Y = 10.4     # room for the bottom-plate tab under each unit
 
@@ -298,6 +299,13 @@ def flatten(subckts, name, nets, params, path, devices):
     return devices
 
 
+def kind_of_net(net):
+    name = net.split("/")[-1]
+    if re.fullmatch(r"p[12]e?b?|rst|s\d+|a|b|c|d|g1|g2", name):
+        return 0
+    return 1 if name in ("vdd", "vss") else 2
+
+
 # ---- Rows, channels and the spine ------------------------------------------------------------
 class Plan:
     """Devices in rows; each pin rises on met3 to its net's met4 track in the channel above
@@ -357,10 +365,17 @@ class Plan:
         for _, _, _, net in pins:
             if net not in nets:
                 nets.append(net)
+        nets.sort(key=kind_of_net)
         track_y = {}
+        offset = TRACK_PITCH / 2
         for index, net in enumerate(nets):
-            offset = TRACK_PITCH / 2 + index * TRACK_PITCH
+            # clocks and logic, then the supplies as a shield, then the analog nets
+            if index and kind_of_net(net) != kind_of_net(nets[index - 1]):
+                offset += TRACK_PITCH
+            # the virtual grounds and top plates keep empty tracks beside them
+            offset += 2 * TRACK_PITCH if net in QUIET else 0
             track_y[net] = channel_y + offset if up else channel_y - offset
+            offset += 3 * TRACK_PITCH if net in QUIET else TRACK_PITCH
         spans = {}
         for x, y, layer, net in pins:
             if layer == "m2":
@@ -373,13 +388,14 @@ class Plan:
         for net, (lo, hi) in spans.items():
             self.tracks.setdefault(net, []).append((track_y[net], lo, hi))
         if up:
-            self.cursor = channel_y + len(nets) * TRACK_PITCH + 1.0
+            self.cursor = channel_y + offset + 1.0
         return track_y
 
     def spine(self, labels):
         """Trunks for nets with tracks in several channels; ports labelled on them."""
         x = self.x_right + 3.0
-        for net in sorted(self.tracks):
+        for net in sorted(self.tracks, key=lambda net: (net not in QUIET, net)):
+            x += 2.0 if net in QUIET else 0.0
             tracks = self.tracks[net]
             if len(tracks) < 2 and net not in labels:
                 y, lo, hi = tracks[0]
@@ -392,7 +408,7 @@ class Plan:
             rect(self.top, "m3", x - STUB_WIDTH / 2, min(ys) - 0.2, x + STUB_WIDTH / 2, max(ys) + 0.2)
             if net in labels:
                 self.top.add(gdstk.Label(net, (snap(x), snap(min(ys))), layer=TEXT["m3"][0], texttype=TEXT["m3"][1]))
-            x += TRUNK_PITCH
+            x += TRUNK_PITCH + (2.0 if net in QUIET else 0.0)
         # ports that no device uses still get a labelled pad
         for net in sorted(labels - set(self.tracks)):
             rect(self.top, "m3", x - STUB_WIDTH / 2, 0, x + STUB_WIDTH / 2, 1.0)
@@ -405,19 +421,18 @@ class Plan:
 # ---- Common-centroid capacitor array ----------------------------------------------------------
 def cap_array(plan, units):
     """units: {"A": [(top, bottom)] x 15 sampling p, "B": sampling n, "C": integrating p,
-    "D": integrating n}. 6 x 10 units in 2 x 2 blocks with one unit of each group, the blocks
-    alternating in a checkerboard, and a ring of dummies with both plates on vss."""
-    rows, cols = 8, 12
+    "D": integrating n}. Four rows of 15 in the order p n n p: a p row alternates A and C,
+    an n row B and D, the second row of each side starting with the other group, so both
+    groups of a side share their centroid. A ring of dummies has both plates on vss.
+    Each row carries only its own side's two top-plate nets, which meet in phase 2."""
+    rows, cols = 6, 17
     grid = {}
     counters = {key: 0 for key in "ABCD"}
-    for block_row in range(3):
-        for block_col in range(5):
-            pattern = (("A", "C"), ("D", "B")) if (block_row + block_col) % 2 == 0 else (("B", "D"), ("C", "A"))
-            for dr in range(2):
-                for dc in range(2):
-                    key = pattern[dr][dc]
-                    grid[(1 + 2 * block_row + dr, 1 + 2 * block_col + dc)] = units[key][counters[key]]
-                    counters[key] += 1
+    for core_row, (first, second) in enumerate((("A", "C"), ("D", "B"), ("B", "D"), ("C", "A"))):
+        for core_col in range(15):
+            key = first if core_col % 2 == 0 else second
+            grid[(1 + core_row, 1 + core_col)] = units[key][counters[key]]
+            counters[key] += 1
     if any(counters[key] != len(units[key]) for key in "ABCD"):
         raise ValueError(f"integ1.py: the array takes 15 units a group, got { {k: len(v) for k, v in units.items()} }")
 
@@ -461,9 +476,9 @@ def cap_array(plan, units):
             net = grid.get((r, c), ("vss", "vss"))[0]
             if net not in nets:
                 nets.append(net)
-        track = {net: ry + 4.0 + (j - (len(nets) - 1) / 2) * 1.6 for j, net in enumerate(nets)}
+        track = {net: ry + 4.0 + (j - (len(nets) - 1) / 2) * 2.0 for j, net in enumerate(nets)}
         for net, y in track.items():
-            rect(cell, "m4", x0 - 0.2, y - 0.3, x0 + cols * CAP_PITCH_X, y + 0.3)
+            rect(cell, "m4", x0 - 0.2, y - 0.2, x0 + cols * CAP_PITCH_X, y + 0.2)
             plan.tracks.setdefault(net, []).append((y, x0, x0 + cols * CAP_PITCH_X))
         for c in range(cols):
             cx = x0 + c * CAP_PITCH_X
