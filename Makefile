@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ota1_ac ota2_ac settle noise mod_dc comp_offset comp_speed qsum_weight \
            switch_ron sampler_thd clkgen_timing bias_start
 
-.PHONY: all rtl tables run test pytest signoff $(BENCHES) clean
+.PHONY: all rtl layout tables run test pytest signoff $(BENCHES) clean
 
 all: rtl
 
@@ -20,6 +20,15 @@ rtl: build/rtl/dwa_cosim.vvp
 build/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv rtl/dwa.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# ---- Drawn first integrator --------------------------------------------------------------
+layout: build/layout/integ1.gds doc/integ1_layout.png
+
+build/layout/integ1.gds: layout/integ1.py blocks/integ1.sp blocks/ota1.sp blocks/tg.sp
+	$(PYTHON) layout/integ1.py --out $@
+
+doc/integ1_layout.png: build/layout/integ1.gds layout/integ1_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/integ1_png.py
 
 # ---- Sizing tables from the kit ----------------------------------------------------------
 tables:
@@ -37,8 +46,9 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/integ1.toml
 
 # ---- One bench at one corner: make BENCH [CORNER=ss_cold] ----------------------------------
 $(BENCHES): rtl

@@ -14,6 +14,9 @@ Xclk vdd vss clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
 Xinteg1 vdd vss inp inn vrefp vrefn vcm x1p x1n
 + s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + iref1 rst p1 p1b p1e p1eb p2 p2b p2e p2eb integ1
+* estimated wire loads of integ1 (empty beside the extracted integ1)
+Xinteg1w vss x1p x1n xinteg1.vgp xinteg1.vgn xinteg1.tp xinteg1.tn inp inn vrefp vrefn vcm
++ p1 p1b p1e p1eb p2 p2b p2e p2eb rst integ1_wires
 
 * second integrator, delay-free; OTA2 sums in phase 1
 Xinteg2 vdd vss x1p x1n x2p x2n vgp vgn vcm iref2 rst p1 p1b p2 p2b integ2

@@ -515,6 +515,55 @@ def device_block(path, model, params, cache):
     raise ValueError(f"integ1.py: no drawing for {model} ({path})")
 
 
+def paired(path, model, params, nets_a, nets_b, cache):
+    """A matched pair as A B B A, each device halved, inside a guard ring of its body's tap."""
+    half = dict(params, w=params["w"] / 2, nf=max(1, int(params.get("nf", 1)) // 2))
+    block_half, pin_names = device_block(path, model, half, cache)
+    pch = "pfet" in model
+    name = f"pair_{block_half.cell.name}"
+    group = Block(name)
+    group.nets = {}
+    x = 0.0
+    for index, nets in enumerate((nets_a, nets_b, nets_b, nets_a)):
+        (bx0, by0), (bx1, by1) = block_half.bbox()
+        ox, oy = x - bx0, -by0
+        group.cell.add(gdstk.Reference(block_half.cell, (snap(ox), snap(oy))))
+        for pin, net in zip(pin_names, nets):
+            px, py, layer = block_half.pins[pin]
+            group.pins[f"{index}{pin}"] = (ox + px, oy + py, layer)
+            group.nets[f"{index}{pin}"] = net
+        x += bx1 - bx0 + DEVICE_GAP
+    width, height = x - DEVICE_GAP, by1 - by0
+    guard_ring(group, -1.0, -1.0, width + 1.0, height + 1.0, pch, nets_a[3])
+    return group
+
+
+def guard_ring(block, x0, y0, x1, y1, pch, net):
+    """Tap ring 0.42 wide around the box, tap, li and met1 alike, with a pin on its right side."""
+    cell = block.cell
+    ring = 0.42
+    sides = ((x0 - ring, y0 - ring, x1 + ring, y0), (x0 - ring, y1, x1 + ring, y1 + ring),
+             (x0 - ring, y0, x0, y1), (x1, y0, x1 + ring, y1))
+    for a, b, c, d in sides:
+        for layer in ("tap", "li", "m1"):
+            rect(cell, layer, a, b, c, d)
+        contact_row(cell, a, c, b, d, "licon", 0.17, 0.17, 0.12)
+        contact_row(cell, a, c, b, d, "mcon", 0.17, 0.19, 0.12)
+    implant = "nsdm" if pch else "psdm"
+    grow = 0.125
+    rect(cell, implant, x0 - ring - grow, y0 - ring - grow, x1 + ring + grow, y0 + grow)
+    rect(cell, implant, x0 - ring - grow, y1 - grow, x1 + ring + grow, y1 + ring + grow)
+    rect(cell, implant, x0 - ring - grow, y0 - ring - grow, x0 + grow, y1 + ring + grow)
+    rect(cell, implant, x1 - grow, y0 - ring - grow, x1 + ring + grow, y1 + ring + grow)
+    if pch:
+        rect(cell, "nwell", x0 - ring - 0.18, y0 - ring - 0.18, x1 + ring + 0.18, y1 + ring + 0.18)
+    px, py = x1 + ring / 2, (y0 + y1) / 2
+    square(cell, "via1", px, py, 0.15)
+    rect(cell, "m2", px - 0.19, py - 0.15, px + 0.19, py + 0.15)
+    block.pins["ring"] = (px, py, "m2")
+    block.nets["ring"] = net
+
+
 def draw_cell(name, files, cell_name=None):
     """One subcircuit, every device in rows, for the device checks and small cells."""
     subckts = read_subckts([ROOT / f for f in files])
@@ -542,6 +591,7 @@ def draw_integ1(files):
     cache = {}
     units = {"A": [], "B": [], "C": [], "D": []}
     groups = {}
+    pairs = {}
     for path, model, nets, params in devices:
         if "cap_mim" in model and params["w"] == 8 and params["l"] == 8:
             top_net, bottom_net = nets[0], nets[1]
@@ -550,8 +600,18 @@ def draw_integ1(files):
                 raise ValueError(f"integ1.py: unit {path} on {top_net} has no place in the array")
             units[key].append((top_net, bottom_net))
             continue
-        block, pin_names = device_block(path, model, params, cache)
         group = path.split("/")[0] if "/" in path else "top"
+        partner = re.sub(r"2$", "1", path)
+        matched = re.fullmatch(r"xota/xcore/xm(in|top|pc|nc|sink)[12]", path)
+        if matched and partner != path and partner in pairs:
+            first_model, first_nets, first_params = pairs.pop(partner)
+            block = paired(path, first_model, first_params, first_nets, nets, cache)
+            groups.setdefault("xota/xcore", []).append((block, block.nets))
+            continue
+        if matched and path.endswith("1"):
+            pairs[path] = (model, nets, params)
+            continue
+        block, pin_names = device_block(path, model, params, cache)
         if group == "xota":
             group = "/".join(path.split("/")[:2])
         groups.setdefault(group, []).append((block, dict(zip(pin_names, nets))))
