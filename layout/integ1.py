@@ -28,7 +28,7 @@ TRACK_PITCH = 0.8      # met4 tracks 0.4 wide
 TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.33      # met3 around via2 and via3
 TRUNK_PITCH = 0.8
-ROW_WIDTH = 175.0
+ROW_WIDTH = 270.0
 QUIET = {"vgp", "vgn", "tp", "tn"}  # charge-transfer nodes, spaced from their neighbours
 CAP_PITCH_X = 10.0     # 8 um unit, plates 1.72 apart (capm.2b 1.2)
 CAP_PITCH_Y = 10.4     # room for the bottom-plate tab under each unit
@@ -392,10 +392,10 @@ class Plan:
         return track_y
 
     def spine(self, labels):
-        """Trunks for nets with tracks in several channels; ports labelled on them."""
-        x = self.x_right + 3.0
+        """Trunks, left of the rows, for nets with tracks in several channels; ports labelled on them."""
+        x = -3.0
         for net in sorted(self.tracks, key=lambda net: (net not in QUIET, net)):
-            x += 2.0 if net in QUIET else 0.0
+            x -= 2.0 if net in QUIET else 0.0
             tracks = self.tracks[net]
             if len(tracks) < 2 and net not in labels:
                 y, lo, hi = tracks[0]
@@ -403,19 +403,19 @@ class Plan:
                 continue
             ys = [y for y, _, _ in tracks]
             for y, lo, hi in tracks:
-                rect(self.top, "m4", lo - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2, y + TRACK_WIDTH / 2)
+                rect(self.top, "m4", x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, hi + TRACK_WIDTH / 2, y + TRACK_WIDTH / 2)
                 via3_at(self.top, x, y)
             rect(self.top, "m3", x - STUB_WIDTH / 2, min(ys) - 0.2, x + STUB_WIDTH / 2, max(ys) + 0.2)
             if net in labels:
                 self.top.add(gdstk.Label(net, (snap(x), snap(min(ys))), layer=TEXT["m3"][0], texttype=TEXT["m3"][1]))
-            x += TRUNK_PITCH + (2.0 if net in QUIET else 0.0)
+            x -= TRUNK_PITCH + (2.0 if net in QUIET else 0.0)
         # ports that no device uses still get a labelled pad
         for net in sorted(labels - set(self.tracks)):
             rect(self.top, "m3", x - STUB_WIDTH / 2, 0, x + STUB_WIDTH / 2, 1.0)
             via3_at(self.top, x, 0.5)
             rect(self.top, "m4", x - TRACK_WIDTH / 2, 0, x + TRACK_WIDTH / 2, 1.0)
             self.top.add(gdstk.Label(net, (snap(x), 0.5), layer=TEXT["m3"][0], texttype=TEXT["m3"][1]))
-            x += TRUNK_PITCH
+            x -= TRUNK_PITCH
 
 
 # ---- Common-centroid capacitor array ----------------------------------------------------------
