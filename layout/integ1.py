@@ -86,6 +86,7 @@ def contact_row(cell, x0, x1, y0, y1, layer, size, space, enclosure):
     count = max(1, int((length - 2 * enclosure - size) // (size + space)) + 1)
     span = count * size + (count - 1) * space
     start = (x0 + x1 - span) / 2 if along_x else (y0 + y1 - span) / 2
+    start = round(start / GRID) * GRID
     centres = []
     for index in range(count):
         centre = start + size / 2 + index * (size + space)
@@ -138,7 +139,7 @@ def mos(name, model, w, l, nf):
     # source and drain columns
     count = max(1, int((fw - 0.12 - 0.17) // 0.34) + 1)
     span = count * 0.17 + (count - 1) * 0.17
-    first = (fw - span) / 2
+    first = int((fw - span) / 2 / GRID + 1e-6) * GRID
     m1_lo = max(first - 0.03, fw / 2 - 0.18)
     m1_hi = min(first + span + 0.03, fw + 0.06)
     m1_hi = max(m1_hi, fw / 2 + 0.18)
@@ -496,8 +497,9 @@ def device_block(path, model, params, cache):
     short = model.replace("sky130_fd_pr__", "")
     if short.startswith(("nfet", "pfet")):
         nf = int(params.get("nf", 1))
-        # Fingers over 7.5 um are split further: LU.3 wants every diffusion within 15 um of a tap.
-        nf *= -(-params["w"] / nf // 7.5) if params["w"] / nf > 7.5 else 1
+        # Fingers over 14 um are split: LU.3 wants every diffusion within 15 um of a tap. The parts
+        # stay over 7 um, in the model bin of the schematic's fingers, so the currents agree.
+        nf *= -(-params["w"] / nf // 14) if params["w"] / nf > 14 else 1
         key = (short, params["w"], params["l"], int(nf))
         if key not in cache:
             cache[key] = mos(f"{short}_w{key[1]:g}_l{key[2]:g}_nf{key[3]}".replace(".", "p"), model, *key[1:])
@@ -516,15 +518,22 @@ def device_block(path, model, params, cache):
 
 
 def paired(path, model, params, nets_a, nets_b, cache):
-    """A matched pair as A B B A, each device halved, inside a guard ring of its body's tap."""
-    half = dict(params, w=params["w"] / 2, nf=max(1, int(params.get("nf", 1)) // 2))
-    block_half, pin_names = device_block(path, model, half, cache)
+    """A matched pair as A B B A, each device halved (A B for one finger), in a guard ring of its body's tap."""
+    fingers = int(params.get("nf", 1))
+    if fingers % 2 == 0:
+        part = dict(params, w=params["w"] / 2, nf=fingers // 2)
+        order = (nets_a, nets_b, nets_b, nets_a)
+    else:
+        # An odd finger count is not halved, which would move its fingers to another model bin.
+        part = dict(params)
+        order = (nets_a, nets_b)
+    block_half, pin_names = device_block(path, model, part, cache)
     pch = "pfet" in model
     name = f"pair_{block_half.cell.name}"
     group = Block(name)
     group.nets = {}
     x = 0.0
-    for index, nets in enumerate((nets_a, nets_b, nets_b, nets_a)):
+    for index, nets in enumerate(order):
         (bx0, by0), (bx1, by1) = block_half.bbox()
         ox, oy = x - bx0, -by0
         group.cell.add(gdstk.Reference(block_half.cell, (snap(ox), snap(oy))))
