@@ -41,6 +41,9 @@ Rinn  inns inn 1k
 Xinteg1 vdd 0 inp inn vrefp vrefn vcm x1p x1n
 + s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + iref rst p1 p1b p1e p1eb p2 p2b p2e p2eb integ1
+* estimated wire loads of integ1 (empty beside the extracted integ1)
+Xinteg1w 0 x1p x1n xinteg1.vgp xinteg1.vgn xinteg1.tp xinteg1.tn inp inn vrefp vrefn vcm
++ p1 p1b p1e p1eb p2 p2b p2e p2eb rst integ1_wires
 
 * next stages in phase 2: Cs2 (0.75 pF) and qsum C1 (0.4 pF), 1.15 pF per side
 Xslp1 x1p lp  p2 p2b vdd 0 tg wn=8 wp=16
