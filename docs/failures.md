@@ -103,3 +103,38 @@ devices to 8 um2 at the same time raised the offset sigma to 2.78 mV, so they st
 Seen in the logs of the first whole CI run: no bench printed its run time. In ngspice 45
 `rusage totaltime` prints nothing; `rusage time` prints the total analysis time, and every bench now ends
 with it.
+
+## 15. Long pfet fingers broke the latch-up rule in integ1's layout
+
+Seen in the first Magic DRC of the whole drawn integ1: LU.3 (p-diffusion within 15 um of an n-tap)
+failed on the top-plate switches' pfets (16 um, one finger) and on OTA1's cascodes (15 um fingers),
+whose body tap runs only under the diffusion. `layout/integ1.py` now splits a finger over 14 um in two.
+
+## 16. The extracted integ1 settled 11 ns slower: split fingers changed the model bin
+
+Seen in `settle` on the first extracted integ1 at ss_cold: 90.3 ns against 79.1 ns on the schematic, with
+X1's common mode at 0.84 V in place of 0.95 V. The first layout split every finger over 7.5 um (for LU.3),
+so OTA1's folding sources went from 13 um to 6.5 um fingers, which the kit models in another width bin:
+the sources' current moved, the sinks' gate had to follow, and the SC CMFB, which fixes only the
+difference between the output CM and the sinks' gate, let the output CM fall by 100 mV. Removing the
+coupling to the CMFB node from the extracted netlist (a scratch run) changed nothing, which ruled out
+the wiring. Fingers are now split only over 14 um, into parts over 7 um, and one-finger pairs are no
+longer halved: `settle` at ss_cold reads 83.8 ns with the CM at 0.92 V (extracted, before the stretched
+phase 2 of the settle bench).
+
+## 17. The first integ1 layout loaded its virtual grounds with 0.48 pF
+
+Seen in the first C-only extraction of integ1: 477 fF on vgp and 405 fF on tp, and 380 fF between
+inp and p1. Every row of the capacitor array carried all four top-plate tracks, the trunks of vgp and
+vgn ran side by side, the input and clock tracks of every unit row were neighbours, and every track ran
+on to trunks right of the widest row. Each array row now carries only its own side's two top-plate nets
+(which meet in phase 2), the virtual grounds and top plates keep empty tracks beside them, clocks are
+grouped apart from analog tracks, and the trunks sit left of the rows: 168 fF on vgp, 152 fF on tp and
+21 fF between inp and p1.
+
+## 18. Contacts 5 nm too narrow or too close
+
+Seen in the kit's DRC of integ1 after the pairs were drawn: mcons 0.165 um wide and licons 0.165 um
+apart. Finger widths such as 16/3 um and centred contact rows put centres half a grid step off, and
+each edge was snapped alone. Contact centres and the start of each row are now snapped to the 5 nm
+grid first.
