@@ -4,7 +4,7 @@
 * integ1's schematic holds devices only, so the level above places this beside it.
 * Values: C-only extraction of the drawn integ1 (layout/integ1.py, Magic), each net's
 * coupling summed and put to vss unless its partner is named; the bottom plates and the
-* OTA's inner nets are not reachable here and are left out; p2e and p2eb drive nothing in integ1.
+* OTA's inner nets are not reachable here and are left out.
 .subckt integ1_wires vss x1p x1n vgp vgn tp tn inp inn vrefp vrefn vcm
 + p1 p1b p1e p1eb p2 p2b p2e p2eb rst
 
@@ -37,10 +37,14 @@ Cvcm   vcm  vss 196f
 Cp1    p1   vss 210f
 Cp1b   p1b  vss 228f
 Cp1c   p1   p1b 151f  $ complementary tracks side by side
-Cp1e   p1e  vss 9f
-Cp1eb  p1eb vss 15f
-Cp2    p2   vss 288f
-Cp2b   p2b  vss 285f
-Cp2c   p2   p2b 112f  $ as Cp1c
+Cp1e   p1e  vss 4f
+Cp1ec  p1e  p1eb 5f   $ as Cp1c
+Cp1eb  p1eb vss 10f
+Cp2    p2   vss 294f
+Cp2b   p2b  vss 281f
+Cp2c   p2   p2b 100f  $ as Cp1c
+Cp2e   p2e  vss 9f
+Cp2eb  p2eb vss 12f
+Cp2ec  p2e  p2eb 6f   $ as Cp1c
 Crst   rst  vss 23f
 .ends integ1_wires
