@@ -466,8 +466,7 @@ def cap_array(plan, units):
                 via2_stub(cell, tx, y0 + r * CAP_PITCH_Y - 0.6)
             rect(cell, "m2", tx - 0.15, y0 - 2.2, tx + 0.15, top_y)
             pins.append((tx, y0 - 2.2, "m2", net))
-    plan.cursor = y0 + channel_y  # placeholder, set below
-    track_y = plan.channel_pins(pins, y0 - 3.0, up=False)
+    plan.channel_pins(pins, y0 - 3.0, up=False)
 
     # units, their top-plate tracks and vias
     for r in range(rows):
@@ -641,7 +640,7 @@ def write(top, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw integ1, or one subcircuit alone for the device checks.")
     parser.add_argument("--cell", default="integ1")
     parser.add_argument("--files", nargs="*", default=["blocks/integ1.sp", "blocks/ota1.sp", "blocks/tg.sp"])
     parser.add_argument("--out", default="build/layout/integ1.gds")
