@@ -104,13 +104,26 @@ Seen in the logs of the first whole CI run: no bench printed its run time. In ng
 `rusage totaltime` prints nothing; `rusage time` prints the total analysis time, and every bench now ends
 with it.
 
-## 15. Long pfet fingers broke the latch-up rule in integ1's layout
+## 15. The first integrator stepped by millivolts as phase 1 began
+
+Seen in a 24-cycle scratch copy of `mod_dc` at tt (commit ab7b2cb): OTA1's held output changed by
+-3.5 mV on average, 2.4 mV rms, within the first nanoseconds of phase 1, where the charge on Ci1 must
+not move at all. The switch from the top plates to OTA1's virtual grounds ran on p2, and the reference
+switches that it must outlast are gated from the same p2 through one NAND or NOR. With the modulator's
+load on p2 the two turned off together, and the reference switches' channel charge, which depends on
+how many units take vrefp, reached Ci1 through the still-conducting top-plate switch. The top-plate
+switches now run on p2e and p2eb, so they open 1.4 ns before the bottom plates float. The same scratch
+run then gives -13 uV on average and 29 uV rms. The first `integ1_transfer` runs (integ1 alone, with
+clkgen's budgeted loads on the clock lines) did not reproduce the race and read about 60 uV rms before
+and after, so the whole-modulator figure now has its own row (`integ1_phase1_step` in `mod_dc`).
+
+## 16. Long pfet fingers broke the latch-up rule in integ1's layout
 
 Seen in the first Magic DRC of the whole drawn integ1: LU.3 (p-diffusion within 15 um of an n-tap)
 failed on the top-plate switches' pfets (16 um, one finger) and on OTA1's cascodes (15 um fingers),
 whose body tap runs only under the diffusion. `layout/integ1.py` now splits a finger over 14 um in two.
 
-## 16. The extracted integ1 settled 11 ns slower: split fingers changed the model bin
+## 17. The extracted integ1 settled 11 ns slower: split fingers changed the model bin
 
 Seen in `settle` on the first extracted integ1 at ss_cold: 90.3 ns against 79.1 ns on the schematic, with
 X1's common mode at 0.84 V in place of 0.95 V. The first layout split every finger over 7.5 um (for LU.3),
@@ -122,7 +135,7 @@ the wiring. Fingers are now split only over 14 um, into parts over 7 um, and one
 longer halved: `settle` at ss_cold reads 83.8 ns with the CM at 0.92 V (extracted, before the stretched
 phase 2 of the settle bench).
 
-## 17. The first integ1 layout loaded its virtual grounds with 0.48 pF
+## 18. The first integ1 layout loaded its virtual grounds with 0.48 pF
 
 Seen in the first C-only extraction of integ1: 477 fF on vgp and 405 fF on tp, and 380 fF between
 inp and p1. Every row of the capacitor array carried all four top-plate tracks, the trunks of vgp and
@@ -132,7 +145,7 @@ on to trunks right of the widest row. Each array row now carries only its own si
 grouped apart from analog tracks, and the trunks sit left of the rows: 168 fF on vgp, 152 fF on tp and
 21 fF between inp and p1.
 
-## 18. Contacts 5 nm too narrow or too close
+## 19. Contacts 5 nm too narrow or too close
 
 Seen in the kit's DRC of integ1 after the pairs were drawn: mcons 0.165 um wide and licons 0.165 um
 apart. Finger widths such as 16/3 um and centred contact rows put centres half a grid step off, and
