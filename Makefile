@@ -15,7 +15,7 @@ SWEEPS    := benches/sweeps.toml
 CROSSINGS := x_ss_lowrc_cold x_ff_highrc_hot_lowv x_ff_lowrc_hot_lowv x_ff_highrc_hot
 SHORTEST  := bias_start clkgen_timing switch_ron ota1_ac ota2_ac settle comp_speed qsum_weight
 
-.PHONY: all rtl tables run tone crossings test pytest signoff $(BENCHES) clean
+.PHONY: all rtl layout tables run tone crossings test pytest signoff $(BENCHES) clean
 
 all: rtl
 
@@ -25,6 +25,15 @@ rtl: build/rtl/dwa_cosim.vvp
 build/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv rtl/dwa.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# ---- Drawn first integrator --------------------------------------------------------------
+layout: build/layout/integ1.gds doc/integ1_layout.png
+
+build/layout/integ1.gds: layout/integ1.py blocks/integ1.sp blocks/ota1.sp blocks/tg.sp
+	$(PYTHON) layout/integ1.py --out $@
+
+doc/integ1_layout.png: build/layout/integ1.gds layout/integ1_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/integ1_png.py
 
 # ---- Sizing tables from the kit ----------------------------------------------------------
 tables:
@@ -53,8 +62,9 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/integ1.toml
 
 # ---- One bench at one corner: make BENCH [CORNER=ss_cold] ----------------------------------
 $(BENCHES): rtl
