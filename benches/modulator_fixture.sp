@@ -13,6 +13,7 @@
 .include ../blocks/comparator.sp
 .include ../blocks/ladder.sp
 .include ../blocks/quantizer.sp
+.include ../blocks/gatquill_wires.sp
 .include ../blocks/gatquill.sp
 
 * supplies and references, each through its own wiring

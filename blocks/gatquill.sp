@@ -29,4 +29,9 @@ Xqsum vdd vss inp inn x1p x1n x2p x2n vgp vgn vrefp vrefn vcm
 * quantizer on OTA2's output
 Xquant vdd vss x2p x2n vrefp vrefn pl
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 quantizer
+
+* estimated wire loads between the blocks
+Xwires vss x1p x1n x2p x2n vgp vgn vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 gatquill_wires
 .ends gatquill
