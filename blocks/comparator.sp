@@ -25,15 +25,18 @@ XMa4 na   swb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XMa5 en   enb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ en = clk and swb: tail and reset gates, 10 fF
 XMa6 en   enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMa5
 
-* gate sampling switches, lvt transmission gates
-XMs1n inp  sw   gip  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: 100 fF of gate and hold cap tracks in 140 ns of reset even at ss_cold
-XMs1p inp  swb  gip  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum L of the lvt pfet; conducts above 0.9 V where the nfet fades
+* gate sampling switches: transmission gates of an lvt nfet and a standard pfet
+* Both channels leave a charge that grows with the signal as the switches open, and fifteen of
+* them sit on OTA2's output against two on each tap. With the lvt pfet (L = 0.35) the kick on Y
+* moved the outer thresholds 4.8 mV inwards (quant_thresh, k = 1, tt); with this pfet 1.2 mV.
+XMs1n inp  sw   gip  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: the gate follows X2 to Y within 15 ns of p1 (quant_thresh probe, tt), with pl 30 ns after p1
+XMs1p inp  swb  gip  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts above 0.9 V where the nfet fades; standard and minimum, a fifth of the lvt pfet's 0.29 um2 of channel (see below)
 XMs2n refn sw   grn  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1n
-XMs2p refn swb  grn  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
+XMs2p refn swb  grn  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1p
 XMs3n inn  sw   gin  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1n
-XMs3p inn  swb  gin  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
+XMs3p inn  swb  gin  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1p
 XMs4n refp sw   grp  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1n
-XMs4p refp swb  grp  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
+XMs4p refp swb  grp  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1p
 
 * hold capacitors: without them a floating gate follows the tail and the pair barely turns on;
 * 26.7 fF each keeps the load on OTA2 at 15 x 55 fF a side
@@ -60,6 +63,11 @@ XM8  xb   xa   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 
 * reset while en is low; p and q reach vdd - Vth through XM5 and XM6, which saves 40% of their charge
 XMr1 xa   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges 30 fF in under 1 ns
 XMr2 xb   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMr1
+
+* p and q equalised while en is low. Reset through XM5 and XM6 alone leaves p and q creeping up
+* to vdd - Vth in subthreshold from where the last decision and X2 left them; the difference was
+* an input offset of up to 65 mV that followed X2 and the previous decision (quant_thresh, tt).
+XMeq p    en   q    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: 10 kOhm at ss_cold against 15 fF settles in ns of the 100 ns reset
 
 * equal inverters on xa and xb; a gate of the SR latch here would load them by its state
 XMi1 ya   xa   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pfet against a weak nfet: trips near 0.5 V
