@@ -2,9 +2,10 @@
 * comparator_fixture.sp  latch clock driver and loads of one comparator
 * ----------------------------------------------------------------
 
-* pl: 35 ns into phase 1 for 57 ns, through two inverters as in clkgen's pl driver
-.subckt comparator_clock pl vdd vss
-vclk  clks vss pulse(0 {vdd} 35n 1n 1n 56n 195.3125n)
+* pl: tpl into phase 1 (35 ns by default), falling 92 ns into it, through two inverters as in
+* clkgen's pl driver
+.subckt comparator_clock pl vdd vss tpl=35n
+vclk  clks vss pulse(0 {vdd} {tpl} 1n 1n {91n - tpl} 195.3125n)
 rclk  clks clkr 1k
 xdrv1 clkb clkr vdd vss benchinv wn=1 wp=2
 xdrv2 pl   clkb vdd vss benchinv wn=2 wp=4
