@@ -8,7 +8,7 @@ SIM     := $(SIGNOFF) sim $(CONFIG)
 CORNER  ?= tt
 
 BENCHES := ota1_ac ota2_ac settle noise mod_dc comp_offset comp_speed qsum_weight \
-           switch_ron sampler_thd clkgen_timing bias_start
+           switch_ron sampler_thd clkgen_timing bias_start quant_thresh
 
 .PHONY: all rtl tables run test pytest signoff $(BENCHES) clean
 
