@@ -103,3 +103,31 @@ devices to 8 um2 at the same time raised the offset sigma to 2.78 mV, so they st
 Seen in the logs of the first whole CI run: no bench printed its run time. In ngspice 45
 `rusage totaltime` prints nothing; `rusage time` prints the total analysis time, and every bench now ends
 with it.
+
+## 15. The comparators remembered X2 and their last decision
+
+Seen in the first `quant_thresh` runs at tt (all fifteen comparators on the ladder, X2 at +-0.6 V in
+the phase before each test, no mismatch): the thresholds moved by 41 mV at k = 8 and 65 mV at k = 1
+and 15 between the two X2 values, and the outer ones sat 31 mV out on average (a scratch run of one
+comparator on the same drive gave the same). The gates did follow Y: a probe showed them within
+0.1 mV of OTA2's output 15 ns after p1. The memory was in p and q, which were reset only through
+XM5 and XM6 and crept towards vdd - Vth in subthreshold from where X2 and the last decision had left
+them, since the input devices kept drawing on them through the floating tail. A pfet now equalises
+p and q while en is low: 0.5 mV of memory at most over the fifteen thresholds at tt.
+
+## 16. The fifteen sampling switches kicked OTA2's output
+
+Seen in `quant_thresh` at tt once the memory was gone: every threshold moved inwards in proportion
+to its level, 0.5 mV per step of the ladder and beyond 3.75 mV at k = 1, 14 and 15. One comparator
+on the same drive gave 1.3 mV outwards, and the outer error fell from 4.8 to 0.9 mV when OTA2's
+source resistance was cut from 2.6 kOhm to 100 Ohm (scratch runs, k = 1). As the gate switches open,
+their channel charge grows with the signal, and fifteen of them land on OTA2's output against two on
+each ladder tap. The lvt pfet of each gate switch (L = 0.35 um) is now a minimum standard pfet, with a
+fifth of the channel: -1.2 mV at k = 1 in the same scratch run.
+
+## 17. The offset bench read the references during the gates' kick
+
+Seen in the first 40-sample `comp_offset` run of the bisection: sample 2 at tt failed because a
+higher d had been decided high and a lower one low, 1.1 mV apart. The post script read d at the
+middle of pl's rising edge, where the sampling switches' charge moves the references through their
+3.75 kOhm by up to 1.5 mV. Both post scripts now read their inputs 1 ns before pl rises.
