@@ -25,18 +25,20 @@ XMa4 na   swb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XMa5 en   enb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ en = clk and swb: tail and reset gates, 10 fF
 XMa6 en   enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMa5
 
-* gate sampling switches: transmission gates of an lvt nfet and a standard pfet
-* Both channels leave a charge that grows with the signal as the switches open, and fifteen of
-* them sit on OTA2's output against two on each tap. With the lvt pfet (L = 0.35) the kick on Y
-* moved the outer thresholds 4.8 mV inwards (quant_thresh, k = 1, tt); with this pfet 1.2 mV.
-XMs1n inp  sw   gip  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: the gate follows X2 to Y within 15 ns of p1 (quant_thresh probe, tt), with pl 30 ns after p1
-XMs1p inp  swb  gip  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts above 0.9 V where the nfet fades; standard and minimum, a fifth of the lvt pfet's 0.29 um2 of channel (see below)
-XMs2n refn sw   grn  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1n
-XMs2p refn swb  grn  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1p
-XMs3n inn  sw   gin  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1n
-XMs3p inn  swb  gin  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1p
-XMs4n refp sw   grp  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1n
-XMs4p refp swb  grp  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1p
+* gate sampling switches, lvt transmission gates
+* Each channel leaves a charge that grows with the signal as the switch opens, and fifteen of them
+* sit on OTA2's output against two on each tap, so the nfet's and the pfet's must balance. Outer
+* threshold k = 1 at tt (quant_thresh scratch runs): nfet 0.42 with this pfet +4.8 mV; nfet 0.42,
+* standard pfet 0.42/0.15 -1.2 mV; nfet 1, standard pfet 0.84/0.15 -5.2 mV; these +0.8 mV
+* (+0.8 at ff_hot, -1.1 at ss_cold).
+XMs1n inp  sw   gip  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum: at ss_cold a minimum nfet beside a minimum standard pfet left 11 mV of X2 on the gate at pl, 30 ns after p1; this one 0.1-0.3 mV of memory (scratch runs)
+XMs1p inp  swb  gip  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum L of the lvt pfet; conducts above 0.9 V where the nfet fades, and its channel charge balances the nfet's (see above)
+XMs2n refn sw   grn  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1n
+XMs2p refn swb  grn  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
+XMs3n inn  sw   gin  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1n
+XMs3p inn  swb  gin  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
+XMs4n refp sw   grp  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1n
+XMs4p refp swb  grp  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
 
 * hold capacitors: without them a floating gate follows the tail and the pair barely turns on;
 * 26.7 fF each keeps the load on OTA2 at 15 x 55 fF a side

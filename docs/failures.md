@@ -122,8 +122,9 @@ to its level, 0.5 mV per step of the ladder and beyond 3.75 mV at k = 1, 14 and 
 on the same drive gave 1.3 mV outwards, and the outer error fell from 4.8 to 0.9 mV when OTA2's
 source resistance was cut from 2.6 kOhm to 100 Ohm (scratch runs, k = 1). As the gate switches open,
 their channel charge grows with the signal, and fifteen of them land on OTA2's output against two on
-each ladder tap. The lvt pfet of each gate switch (L = 0.35 um) is now a minimum standard pfet, with a
-fifth of the channel: -1.2 mV at k = 1 in the same scratch run.
+each ladder tap. A minimum standard pfet in place of the lvt pfet gave -1.2 mV at k = 1 (scratch),
+but see the next entry; the nfet's and the pfet's charges push opposite ways, and an lvt nfet of
+0.84 um beside the lvt pfet balances them: +0.8 mV at tt and ff_hot, -1.1 mV at ss_cold (scratch).
 
 ## 17. The offset bench read the references during the gates' kick
 
@@ -131,3 +132,12 @@ Seen in the first 40-sample `comp_offset` run of the bisection: sample 2 at tt f
 higher d had been decided high and a lower one low, 1.1 mV apart. The post script read d at the
 middle of pl's rising edge, where the sampling switches' charge moves the references through their
 3.75 kOhm by up to 1.5 mV. Both post scripts now read their inputs 1 ns before pl rises.
+
+## 18. The smaller gate switches could not follow Y at ss_cold
+
+Seen in `quant_thresh` at ss_cold with the minimum standard pfet of entry 16: thresholds moved by more
+than 7.5 mV between X2 = +0.6 and -0.6 V. A probe of one comparator showed the gate 11 mV from Y
+when pl rose, 30 ns after p1: near mid-rail at -40 C neither a minimum lvt nfet nor a standard pfet
+has much overdrive, so the gate, with about 130 fF on it, settled with a time constant near 12 ns.
+The gate switches are now an lvt nfet of 0.84 um and the lvt pfet (0.84/0.35): 0.1-0.3 mV of
+memory at ss_cold in the scratch runs, with the kick on Y balanced as in entry 16.
