@@ -57,8 +57,10 @@ four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 
 | OTA2 DC gain / phase margin / common-mode margin | 70.7 dB / 82.5 deg / 88.2 deg | 60 dB / 60 deg / 45 deg | `ota2_ac` |
 | Input sampler distortion, -6 dBFS, 40 kHz | -89.1 dBc | -85 dBc | `sampler_thd`, ss_cold |
 | Coupling weight error / Cdq/Cu error | +0.88 % / -0.18 % | 1 % | `qsum_weight` |
-| Comparator offset sigma (40 samples) | 2.28 mV | 3 mV | `comp_offset`, tt |
-| Comparator decision, 1 mV / energy a decision | 3.59 ns / 0.451 pJ | 10 ns / 0.5 pJ | `comp_speed`, ss_cold / tt |
+| Comparator offset sigma (40 samples) | 2.66 mV | 3 mV | `comp_offset`, ss_hot (worst of four corners; `signoff sim` of commit e9f085e) |
+| Comparator memory of its last decision (40 samples) | 0.21 mV | 3 mV | `comp_offset`, ss_hot (same runs) |
+| Quantizer threshold error, static / memory of X2 | 2.18 / 0.90 mV | 3 / 3 mV | `quant_thresh`, ff_hot / ss_cold (same runs) |
+| Comparator decision, 1 mV / energy a decision | 3.70 ns / 0.458 pJ | 10 ns / 0.5 pJ | `comp_speed`, ss_cold / tt (same runs) |
 | Bias outputs after a supply ramp from 0 V | 16.8 to 23.2 uA | 16 to 24 uA | `bias_start` |
 | Clock non-overlap / earliest pl / window after pq | 2.30 ns / 30.2 ns / 41.1 ns | 1.5 ns / 30 ns / 40 ns | `clkgen_timing` |
 | Clock generator power with its loads | 63.1 uW | 100 uW | `clkgen_timing`, tt |
