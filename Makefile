@@ -7,13 +7,15 @@ CONFIG  := signoff/gatquill.toml
 SIM     := $(SIGNOFF) sim $(CONFIG)
 CORNER  ?= tt
 
-BENCHES := ota1_ac ota2_ac settle noise mod_dc integ1_transfer integ1_offset comp_offset \
-           comp_speed qsum_weight switch_ron sampler_thd clkgen_timing bias_start
+BENCHES := ota1_ac ota2_ac settle noise mod_dc overload integ1_transfer integ1_offset \
+           comp_offset comp_speed quant_thresh qsum_weight switch_ron sampler_thd clkgen_timing \
+           bias_start
 
 # Runs too long for CI, with their own configuration outside signoff/
 SWEEPS    := benches/sweeps.toml
 CROSSINGS := x_ss_lowrc_cold x_ff_highrc_hot_lowv x_ff_lowrc_hot_lowv x_ff_highrc_hot
-SHORTEST  := bias_start clkgen_timing switch_ron ota1_ac ota2_ac settle comp_speed qsum_weight
+SHORTEST  := bias_start clkgen_timing switch_ron ota1_ac ota2_ac settle noise comp_speed quant_thresh \
+             qsum_weight
 
 .PHONY: all rtl layout tables run tone crossings test pytest signoff $(BENCHES) clean
 

@@ -26,13 +26,18 @@ XMa5 en   enb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XMa6 en   enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMa5
 
 * gate sampling switches, lvt transmission gates
-XMs1n inp  sw   gip  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: 100 fF of gate and hold cap tracks in 140 ns of reset even at ss_cold
-XMs1p inp  swb  gip  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum L of the lvt pfet; conducts above 0.9 V where the nfet fades
-XMs2n refn sw   grn  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1n
+* Each channel leaves a charge that grows with the signal as the switch opens, and fifteen of them
+* sit on OTA2's output against two on each tap, so the nfet's and the pfet's must balance. Outer
+* threshold k = 1 at tt (quant_thresh scratch runs): nfet 0.42 with this pfet +4.8 mV; nfet 0.42,
+* standard pfet 0.42/0.15 -1.2 mV; nfet 1, standard pfet 0.84/0.15 -5.2 mV; these +0.8 mV
+* (+0.8 at ff_hot, -1.1 at ss_cold).
+XMs1n inp  sw   gip  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum: at ss_cold a minimum nfet beside a minimum standard pfet left 11 mV of X2 on the gate at pl, 30 ns after p1; this one 0.1-0.3 mV of memory (scratch runs)
+XMs1p inp  swb  gip  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum L of the lvt pfet; conducts above 0.9 V where the nfet fades, and its channel charge balances the nfet's (see above)
+XMs2n refn sw   grn  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1n
 XMs2p refn swb  grn  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
-XMs3n inn  sw   gin  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1n
+XMs3n inn  sw   gin  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1n
 XMs3p inn  swb  gin  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
-XMs4n refp sw   grp  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs1n
+XMs4n refp sw   grp  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1n
 XMs4p refp swb  grp  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
 
 * hold capacitors: without them a floating gate follows the tail and the pair barely turns on;
@@ -60,6 +65,11 @@ XM8  xb   xa   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 
 * reset while en is low; p and q reach vdd - Vth through XM5 and XM6, which saves 40% of their charge
 XMr1 xa   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges 30 fF in under 1 ns
 XMr2 xb   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMr1
+
+* p and q equalised while en is low. Reset through XM5 and XM6 alone leaves p and q creeping up
+* to vdd - Vth in subthreshold from where the last decision and X2 left them; the difference was
+* an input offset of up to 65 mV that followed X2 and the previous decision (quant_thresh, tt).
+XMeq p    en   q    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: 10 kOhm at ss_cold against 15 fF settles in ns of the 100 ns reset
 
 * equal inverters on xa and xb; a gate of the SR latch here would load them by its state
 XMi1 ya   xa   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pfet against a weak nfet: trips near 0.5 V
