@@ -104,7 +104,6 @@ Seen in the logs of the first whole CI run: no bench printed its run time. In ng
 `rusage totaltime` prints nothing; `rusage time` prints the total analysis time, and every bench now ends
 with it.
 
-<<<<<<< HEAD:doc/failures.md
 ## 15. The first integrator stepped by millivolts as phase 1 began
 
 Seen in a 24-cycle scratch copy of `mod_dc` at tt (commit ab7b2cb): OTA1's held output changed by
@@ -171,8 +170,7 @@ Seen in the kit's DRC of integ1 after the pairs were drawn: mcons 0.165 um wide 
 apart. Finger widths such as 16/3 um and centred contact rows put centres half a grid step off, and
 each edge was snapped alone. Contact centres and the start of each row are now snapped to the 5 nm
 grid first.
-=======
-## 15. The comparators remembered X2 and their last decision
+## 22. The comparators remembered X2 and their last decision
 
 Seen in the first `quant_thresh` runs at tt (all fifteen comparators on the ladder, X2 at +-0.6 V in
 the phase before each test, no mismatch): the thresholds moved by 41 mV at k = 8 and 65 mV at k = 1
@@ -183,7 +181,7 @@ XM5 and XM6 and crept towards vdd - Vth in subthreshold from where X2 and the la
 them, since the input devices kept drawing on them through the floating tail. A pfet now equalises
 p and q while en is low: 0.5 mV of memory at most over the fifteen thresholds at tt.
 
-## 16. The fifteen sampling switches kicked OTA2's output
+## 23. The fifteen sampling switches kicked OTA2's output
 
 Seen in `quant_thresh` at tt once the memory was gone: every threshold moved inwards in proportion
 to its level, 0.5 mV per step of the ladder and beyond 3.75 mV at k = 1, 14 and 15. One comparator
@@ -194,14 +192,14 @@ each ladder tap. A minimum standard pfet in place of the lvt pfet gave -1.2 mV a
 but see the next entry; the nfet's and the pfet's charges push opposite ways, and an lvt nfet of
 0.84 um beside the lvt pfet balances them: +0.8 mV at tt and ff_hot, -1.1 mV at ss_cold (scratch).
 
-## 17. The offset bench read the references during the gates' kick
+## 24. The offset bench read the references during the gates' kick
 
 Seen in the first 40-sample `comp_offset` run of the bisection: sample 2 at tt failed because a
 higher d had been decided high and a lower one low, 1.1 mV apart. The post script read d at the
 middle of pl's rising edge, where the sampling switches' charge moves the references through their
 3.75 kOhm by up to 1.5 mV. Both post scripts now read their inputs 1 ns before pl rises.
 
-## 18. The smaller gate switches could not follow Y at ss_cold
+## 25. The smaller gate switches could not follow Y at ss_cold
 
 Seen in `quant_thresh` at ss_cold with the minimum standard pfet of entry 16: thresholds moved by more
 than 7.5 mV between X2 = +0.6 and -0.6 V. A probe of one comparator showed the gate 11 mV from Y
@@ -209,4 +207,3 @@ when pl rose, 30 ns after p1: near mid-rail at -40 C neither a minimum lvt nfet 
 has much overdrive, so the gate, with about 130 fF on it, settled with a time constant near 12 ns.
 The gate switches are now an lvt nfet of 0.84 um and the lvt pfet (0.84/0.35): 0.1-0.3 mV of
 memory at ss_cold in the scratch runs, with the kick on Y balanced as in entry 16.
->>>>>>> quant:docs/failures.md
