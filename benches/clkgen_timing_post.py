@@ -7,7 +7,7 @@
     python3 benches/clkgen_timing_post.py [FILE]
 
 FILE defaults to $SIGNOFF_DIR/clkgen_timing.txt. Edges are taken at half the supply, except
-the check that pq falls only after Cc's switch is off (below).
+the checks that pq and pl fall only after Cc's switch is off (below).
 """
 import os
 import sys
@@ -19,7 +19,9 @@ SIGNALS = ["clk", "p1", "p1e", "p2", "p2e", "pl", "pq", "pd"]
 START = 400e-9          # s, the first cycles are left to settle
 PD_SKEW = 2e-9          # s, pd rises with p1 within this
 
-# Cc's switch is off once p1 is below 10% of the supply; pq has started to fall at 90%
+# A switch is off once its clock is below 10% of the supply; pq and pl have started to fall
+# at 90%. pq must wait for the summing node's switch (p1), and pl, whose fall reconnects the
+# comparators' gates to OTA2's output, for Cc's output switch (p1e).
 OFF_LEVEL = 0.1
 MOVE_LEVEL = 0.9
 
@@ -78,10 +80,12 @@ def figures(time, signal):
     for name in SIGNALS:
         rise[name], fall[name] = edges(time, signal[name], 0.5 * supply)
     p1_off = edges(time, signal["p1"], OFF_LEVEL * supply)[1]
+    p1e_off = edges(time, signal["p1e"], OFF_LEVEL * supply)[1]
     pq_move = edges(time, signal["pq"], MOVE_LEVEL * supply)[1]
+    pl_move = edges(time, signal["pl"], MOVE_LEVEL * supply)[1]
 
     gaps, leads, pl_delays, pq_delays = [], [], [], []
-    decide, window, after_p1 = [], [], []
+    decide, window, after_p1, after_p1e = [], [], [], []
     ok = True
     starts = rise["p1"][rise["p1"] > START]
     cycles = 0
@@ -104,9 +108,11 @@ def figures(time, signal):
         pq_down = first_after(fall["pq"], pq_up)
         pq_start = first_after(pq_move, pq_up)
         switch_off = first_after(p1_off, p1_up)
+        pl_start = first_after(pl_move, pl_up)
+        cc_off = first_after(p1e_off, p1e_up)
         pd_up = first_after(rise["pd"], p1_up - PD_SKEW)
         moments = [p1e_up, p1e_down, p2e_up, p2e_down, next_p1e, pl_up, pl_down, pq_up, pq_down,
-                   pq_start, switch_off, pd_up]
+                   pq_start, switch_off, pl_start, cc_off, pd_up]
         if any(np.isnan(moment) for moment in moments):
             ok = False
             continue
@@ -120,6 +126,7 @@ def figures(time, signal):
         decide.append(pq_up - pl_up)
         window.append(p1e_down - pq_up)
         after_p1.append(pq_start - switch_off)
+        after_p1e.append(pl_start - cc_off)
 
         # p1e, p1, then pq fall, each before phase 2 rises
         order = [
@@ -127,6 +134,7 @@ def figures(time, signal):
             p1_up < pl_up < pq_up < p1e_down,
             p1e_down < p1_down < pq_down < min(p2e_up, p2_up),
             switch_off < pq_start,
+            cc_off < pl_start,
             p2e_down < p2_down,
             pl_down < min(p2e_up, p2_up),
             abs(pd_up - p1_up) < PD_SKEW,
@@ -149,6 +157,7 @@ def figures(time, signal):
         "pq_after_pl_ns": min(decide) * ns,
         "pq_window_ns": min(window) * ns,
         "pq_after_p1_ns": min(after_p1) * ns,
+        "pl_after_p1e_ns": min(after_p1e) * ns,
         "lead_min_ns": min(leads) * ns,
         "lead_max_ns": max(leads) * ns,
         "cycles": cycles,

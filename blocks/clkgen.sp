@@ -43,13 +43,16 @@ XRf1 f1n rf1 vss sky130_fd_pr__res_high_po_0p35 l=30 $ 31 kOhm x 98 fF: 2 ns to 
 XCf1 rf1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xf1  rf1 f1   vdd vss clkgen_inv wn=0.84 $ logic stage, twice minimum: 61 ps at fanout 4 from delay_tt
 
-* pl: 30-38 ns after p1 over the corners, falls with p1e
+* pl: 30-38 ns after p1 over the corners, falls with p1
+* pl is gated by l1, not e1, so it falls with p1, about 1.3 ns after p1e. The comparators
+* reconnect their sampling switches when pl falls and put their decision-dependent gate charge
+* on OTA2's output; by then Cc's output switch has opened and the stored error is safe.
 XRl  l1 rl vss sky130_fd_pr__res_high_po_0p35 l=250 $ 260 kOhm into the pfet cap: 32 ns at tt, 30 ns at ff_hot
 XMcl vdd rl vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=4 nf=1 ad=2.2 as=2.2 pd=16 ps=16 $ inverted up to the trip point: 0.94-1.17 over the corners, against 0.97-1.26 for an nfet cap and 0.81-1.36 for MIM
 XMl  rl l1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3 $ empties the cap in phase 2
 Xpla rl  pln  vdd vss clkgen_inv wn=0.42 length=1 $ long L: the slow RC edge draws little crowbar current
 Xplb pln pld  vdd vss clkgen_inv wn=0.84 $ logic stage, twice minimum: 61 ps at fanout 4 from delay_tt
-Xplc pld e1 plx vdd vss clkgen_nand2 wn=0.84 $ gates the derived clock with its phase, logic stage as the inverters
+Xplc pld l1 plx vdd vss clkgen_nand2 wn=0.84 $ gates the derived clock with late phase 1, logic stage as the inverters
 Xpl  plx pl   vdd vss clkgen_inv wn=3 $ 0.2 pF: rdrive 1.1 kOhm from delay_tt, 0.5 ns edge
 
 * pq: 40-50 ns after p1 over the corners, falls only after p1 is low

@@ -26,7 +26,7 @@ def cycle_edges(pl=34.5, pq=45.0, gap12=2.5, gap21=2.0, **moves):
     edge = {
         "p1e_up": -0.6, "p1_up": 0.0, "pd_up": 0.3, "pd_down": 60.0,
         "pl_up": pl, "pq_up": pq,
-        "p1e_down": 93.0, "pl_down": 93.05, "p1_down": 94.3, "pq_down": 94.7,
+        "p1e_down": 93.0, "pl_down": 94.35, "p1_down": 94.3, "pq_down": 94.7,
     }
     edge["p2e_up"] = edge["p1_down"] + gap12
     edge["p2_up"] = edge["p2e_up"] + 0.4
@@ -80,6 +80,7 @@ def test_known_edges_give_known_figures(tmp_path):
     assert result["pq_after_pl_ns"] == pytest.approx(10.5, abs=0.005)
     assert result["pq_window_ns"] == pytest.approx(48.0, abs=0.005)
     assert result["pq_after_p1_ns"] == pytest.approx(0.4 - 0.16, abs=0.005)
+    assert result["pl_after_p1e_ns"] == pytest.approx(1.35 - 0.16, abs=0.005)
     assert result["lead_min_ns"] == pytest.approx(1.2, abs=0.005)
     assert result["lead_max_ns"] == pytest.approx(1.3, abs=0.005)
 
@@ -114,6 +115,8 @@ def test_earliest_and_latest_edges_over_cycles(tmp_path, order):
     {"pq_down": 97.0},                      # pq still high when p2e rises
     {"pl_up": 46.0},                        # pl after pq
     {"pl_down": 97.5},                      # pl runs into phase 2
+    {"pl_down": 93.05},                     # pl falls with p1e: gates reconnect while Cc's switch conducts
+    {"p1e_down": 94.4, "p1_down": 94.5},    # p1e falls after pl has started to fall
     {"p2e_down": 193.0},                    # p2 falls before p2e
     {"pd_up": 3.0},                         # pd late
 ])
