@@ -11,14 +11,17 @@ qsum_weight: coupling weight and Cdq/Cu of the passive sum on OTA2, fixed thermo
 .include ../blocks/comparator.sp
 .include ../blocks/ladder.sp
 .include ../blocks/quantizer.sp
+.include comparator_fixture.sp
 
 .param period = 195.3125n
 .param tfirst = 20n
-.param ncycles = 19
+.param ncycles = 39
+.param nwarm = 6
 .param tstop = {tfirst + ncycles*period}
 .csparam period = {period}
 .csparam tfirst = {tfirst}
 .csparam ncycles = {ncycles}
+.csparam nwarm = {nwarm}
 .csparam tstop = {tstop}
 
 * supplies and references, each through its own wiring
@@ -45,45 +48,98 @@ xbias vdd 0 iref1 iref2 bias
 xm1ref iref1 iref1 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * Per cycle: U tracked in phase 2 (it reaches Y one cycle later) and the code used at pq.
-* Cycles 0-6 warm up. Each load cycle L (7, 9, ... 17) stores E[L] = -30, +30, +30, -30, +30
-* and -30 mV at codes 12, 12, 3, 3, 15 and 0; the read cycle L+1 has U = X1 = X2 = 0, so Y[L+1]
-* is the charge left on Cc alone.
-*   cycle  0  1  2  3  4  5  6     7  8     9  10     11 12     13 14    15 16     17 18
-*   code   8  7  8  7  8  7  8    12  8    12  7      3  7      3  8    15  7      0  8
-*   U      0  0  0  0  0  0  0.43  0  0.34  0 -0.40   0 -0.34   0 0.58  0 -0.58   0  0
+* Cycles 0-5 warm up with U = 0. From cycle 6 every cycle both loads and reads: it stores
+* E[n] = V[n] - Y[n] (E in mV below, targets), with every code once for each sign of E in a
+* shuffled order, and its Y reads the previous cycle's stored error behind the U sampled one
+* cycle before. The last cycle only reads. The fit below separates the weight of the stored
+* error from the weight of U and from a term in the level V.
+*   cycle     0     1     2     3     4     5     6     7     8     9    10    11    12
+*   code      8     7     8     7     8     7    14     4     8     1     2    12     9
+*   U      0.00  0.00  0.00  0.00  0.00  0.49 -0.28  0.10 -0.52 -0.50  0.42  0.12  0.38
+*   E        40     0    40     0    40     0    30    30   -30   -30    30   -30   -30
+*   cycle    13    14    15    16    17    18    19    20    21    22    23    24    25
+*   code     13    15    11     6    13     0    12     0    14     8     5    11     3
+*   U      0.66  0.22 -0.06  0.44 -0.66  0.36 -0.54  0.52 -0.02 -0.14  0.28 -0.42  0.02
+*   E        30   -30    30   -30   -30    30    30   -30   -30    30   -30   -30    30
+*   cycle    26    27    28    29    30    31    32    33    34    35    36    37    38
+*   code      7     6     7     4     9     2     1    10     3     5    15    10     8
+*   U     -0.18 -0.04 -0.22  0.06 -0.38 -0.58  0.20 -0.30 -0.26  0.60  0.26 -0.03  0.00
+*   E       -30    30    30   -30    30   -30    30    30   -30    30    30   -30     -
 * U changes 30 ns into phase 1, the code 40 ns before phase 1; both with 1 ns edges.
 vu u 0 pwl(0 0
-+ 1221.88n 0 1222.88n 0.43
-+ 1417.19n 0.43 1418.19n 0
-+ 1612.50n 0 1613.50n 0.34
-+ 1807.81n 0.34 1808.81n 0
-+ 2003.12n 0 2004.12n -0.4
-+ 2198.44n -0.4 2199.44n 0
-+ 2393.75n 0 2394.75n -0.34
-+ 2589.06n -0.34 2590.06n 0
-+ 2784.38n 0 2785.38n 0.58
-+ 2979.69n 0.58 2980.69n 0
-+ 3175.00n 0 3176.00n -0.58
-+ 3370.31n -0.58 3371.31n 0)
++ 1025.56n 0 1026.56n 0.49
++ 1220.88n 0.49 1221.88n -0.28
++ 1416.19n -0.28 1417.19n 0.1
++ 1611.50n 0.1 1612.50n -0.52
++ 1806.81n -0.52 1807.81n -0.5
++ 2002.12n -0.5 2003.12n 0.42
++ 2197.44n 0.42 2198.44n 0.12
++ 2392.75n 0.12 2393.75n 0.38
++ 2588.06n 0.38 2589.06n 0.66
++ 2783.38n 0.66 2784.38n 0.22
++ 2978.69n 0.22 2979.69n -0.06
++ 3174.00n -0.06 3175.00n 0.44
++ 3369.31n 0.44 3370.31n -0.66
++ 3564.62n -0.66 3565.62n 0.36
++ 3759.94n 0.36 3760.94n -0.54
++ 3955.25n -0.54 3956.25n 0.52
++ 4150.56n 0.52 4151.56n -0.02
++ 4345.88n -0.02 4346.88n -0.14
++ 4541.19n -0.14 4542.19n 0.28
++ 4736.50n 0.28 4737.50n -0.42
++ 4931.81n -0.42 4932.81n 0.02
++ 5127.12n 0.02 5128.12n -0.18
++ 5322.44n -0.18 5323.44n -0.04
++ 5517.75n -0.04 5518.75n -0.22
++ 5713.06n -0.22 5714.06n 0.06
++ 5908.38n 0.06 5909.38n -0.38
++ 6103.69n -0.38 6104.69n -0.58
++ 6299.00n -0.58 6300.00n 0.2
++ 6494.31n 0.2 6495.31n -0.3
++ 6689.62n -0.3 6690.62n -0.26
++ 6884.94n -0.26 6885.94n 0.6
++ 7080.25n 0.6 7081.25n 0.26
++ 7275.56n 0.26 7276.56n -0.03
++ 7470.88n -0.03 7471.88n 0)
 vcode code 0 pwl(0 8
-+ 175.31n 8 176.31n 7
-+ 370.62n 7 371.62n 8
-+ 565.94n 8 566.94n 7
-+ 761.25n 7 762.25n 8
-+ 956.56n 8 957.56n 7
-+ 1151.88n 7 1152.88n 8
-+ 1347.19n 8 1348.19n 12
-+ 1542.50n 12 1543.50n 8
-+ 1737.81n 8 1738.81n 12
-+ 1933.12n 12 1934.12n 7
-+ 2128.44n 7 2129.44n 3
-+ 2323.75n 3 2324.75n 7
-+ 2519.06n 7 2520.06n 3
-+ 2714.38n 3 2715.38n 8
-+ 2909.69n 8 2910.69n 15
-+ 3105.00n 15 3106.00n 7
-+ 3300.31n 7 3301.31n 0
-+ 3495.62n 0 3496.62n 8)
++ 174.31n 8 175.31n 7
++ 369.62n 7 370.62n 8
++ 564.94n 8 565.94n 7
++ 760.25n 7 761.25n 8
++ 955.56n 8 956.56n 7
++ 1150.88n 7 1151.88n 14
++ 1346.19n 14 1347.19n 4
++ 1541.50n 4 1542.50n 8
++ 1736.81n 8 1737.81n 1
++ 1932.12n 1 1933.12n 2
++ 2127.44n 2 2128.44n 12
++ 2322.75n 12 2323.75n 9
++ 2518.06n 9 2519.06n 13
++ 2713.38n 13 2714.38n 15
++ 2908.69n 15 2909.69n 11
++ 3104.00n 11 3105.00n 6
++ 3299.31n 6 3300.31n 13
++ 3494.62n 13 3495.62n 0
++ 3689.94n 0 3690.94n 12
++ 3885.25n 12 3886.25n 0
++ 4080.56n 0 4081.56n 14
++ 4275.88n 14 4276.88n 8
++ 4471.19n 8 4472.19n 5
++ 4666.50n 5 4667.50n 11
++ 4861.81n 11 4862.81n 3
++ 5057.12n 3 5058.12n 7
++ 5252.44n 7 5253.44n 6
++ 5447.75n 6 5448.75n 7
++ 5643.06n 7 5644.06n 4
++ 5838.38n 4 5839.38n 9
++ 6033.69n 9 6034.69n 2
++ 6229.00n 2 6230.00n 1
++ 6424.31n 1 6425.31n 10
++ 6619.62n 10 6620.62n 3
++ 6814.94n 3 6815.94n 5
++ 7010.25n 5 7011.25n 15
++ 7205.56n 15 7206.56n 10
++ 7400.88n 10 7401.88n 8)
 
 * input U, through 1 kOhm a side
 binp inp_s 0 v = 'v(vcm_s) + v(u)/2'
@@ -150,12 +206,7 @@ xqsum vdd 0 inp inn x1p x1n x2p x2n vgp vgn vrefp vrefn vcm
 xquant vdd 0 x2p x2n vrefp vrefn pl
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 quantizer
 
-.subckt benchinv y a vdd vss wn=1 wp=2
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends benchinv
-
-.save v(vdd) v(vrefp) v(vrefn) v(code) v(x2p) v(x2n) v(pl) v(pq) v(p1e)
+.save v(vdd) v(vrefp) v(vrefn) v(code) v(u) v(x2p) v(x2n) v(pl) v(pq) v(p1e)
 
 .control
 set num_threads=1
@@ -165,72 +216,84 @@ let half = v(vdd)[0]/2
 let y = v(x2p) - v(x2n)
 let fullscale = mean(v(vrefp) - v(vrefn))
 
-* per cycle: Y at the latch, Y just before pq, and -E just before Cc floats on p1e
-let ylatch = vector(ncycles)*0
+* per cycle: Y just before pq (settled, gates isolated), -E just before Cc floats on p1e,
+* the U that the cycle's phase 2 samples, and the level that pq puts on Cdq
 let ybefore = vector(ncycles)*0
 let yafter = vector(ncycles)*0
+let usampled = vector(ncycles)*0
 let level = vector(ncycles)*0
 let n = 0
 while n < ncycles
   let tstart = tfirst + n*period
   let tend = tstart + period
-  let tl = -1
   let tq = -1
   let te = -1
-  meas tran tl when v(pl)=$&half rise=1 td=$&tstart
+  let t2 = -1
   meas tran tq when v(pq)=$&half rise=1 td=$&tstart
   meas tran te when v(p1e)=$&half fall=1 td=$&tstart
-  if tl < tstart or tq < tstart or te < tstart or tl > tend or tq > tend or te > tend
+  if tq < tstart or te < tstart or tq > tend or te > tend
     echo "qsum_weight: a clock edge is missing in cycle $&n"
     quit 1
   end
   let tq = tq - 0.2n
   let te = te - 0.5n
-  meas tran yl find y at=$&tl
+  let tu = tend - 5n
   meas tran yq find y at=$&tq
   meas tran ye find y at=$&te
   meas tran kc find v(code) at=$&tq
-  let ylatch[n] = yl
+  meas tran us find v(u) at=$&tu
   let ybefore[n] = yq
   let yafter[n] = ye
+  let usampled[n] = us
   let level[n] = (2*floor(kc + 0.5) - 15)/15*fullscale
   let n = n + 1
 end
 
-* (a) coupling weight: Y of each read cycle against the -E its load cycle left on Cc
-let stored = vector(6)*0
-let readback = vector(6)*0
-let p = 0
-while p < 6
-  let load = 7 + 2*p
-  let stored[p] = yafter[load]
-  let readback[p] = ylatch[load + 1]
-  let p = p + 1
-end
-* Fitted through zero: the stored errors are balanced about zero, so an offset barely moves
-* it, and a circuit that rails in one direction still reads as a weight far from one.
-let weight = mean(stored*readback)/mean(stored*stored)
-let offset = mean(readback - weight*stored)
-let residual = sqrt(mean((readback - weight*stored - offset)^2))
-let emin = -vecmax(stored)
-let emax = -vecmin(stored)
+* (a) least squares over the load cycles n: the read Y[n+1] against U[n], the stored -E[n]
+* and the level V[n], with an offset. Gram-Schmidt on the centred columns: the coefficient
+* of the column taken last is its multiple-regression coefficient.
+let last = ncycles - 2
+let r = ybefore[nwarm + 1, ncycles - 1]
+let su = usampled[nwarm, last]
+let ss = yafter[nwarm, last]
+let sv = level[nwarm, last]
+let rc = r - mean(r)
+let uc = su - mean(su)
+let sc = ss - mean(ss)
+let vc = sv - mean(sv)
+let q1 = uc
+let q2 = vc - mean(vc*q1)/mean(q1*q1)*q1
+let q3 = sc - mean(sc*q1)/mean(q1*q1)*q1 - mean(sc*q2)/mean(q2*q2)*q2
+let weight = mean(rc*q3)/mean(q3*q3)
+let q2 = sc - mean(sc*q1)/mean(q1*q1)*q1
+let q3 = vc - mean(vc*q1)/mean(q1*q1)*q1 - mean(vc*q2)/mean(q2*q2)*q2
+let vterm = mean(rc*q3)/mean(q3*q3)
+let uweight = mean(uc*(rc - weight*sc - vterm*vc))/mean(uc*uc)
+let offset = mean(r) - uweight*mean(su) - weight*mean(ss) - vterm*mean(sv)
+let residual = sqrt(mean((r - uweight*su - weight*ss - vterm*sv - offset)^2))
+let emin = -vecmax(ss)
+let emax = -vecmin(ss)
 
-* (b) Cdq/Cu: the step at pq against the level, cycles 1 on
-let stepsize = yafter[1,18] - ybefore[1,18]
-let dv = level[1,18] - mean(level[1,18])
+* (b) Cdq/Cu: the step at pq against the level, every cycle after the first
+let stepsize = yafter[1, ncycles - 1] - ybefore[1, ncycles - 1]
+let dv = level[1, ncycles - 1] - mean(level[1, ncycles - 1])
 let ds = stepsize - mean(stepsize)
 let ratio = -mean(dv*ds)/mean(dv*dv)
 
 let coupling_err = 100*(weight - 1)
+let capture_v = 1e3*vterm*fullscale
+let u_err = 100*(uweight - 1)
 let cdq_err = 100*(ratio - 1)
 let residual_uv = 1e6*residual
+let offset_uv = 1e6*offset
 let emin_mv = 1e3*emin
 let emax_mv = 1e3*emax
 echo "stored_error_min_mv = $&emin_mv"
 echo "stored_error_max_mv = $&emax_mv"
-let offset_uv = 1e6*offset
 echo "coupling_offset_uv = $&offset_uv"
 echo "coupling_fit_residual_uv = $&residual_uv"
+echo "u_weight_err_pct = $&u_err"
+echo "capture_v_mv = $&capture_v"
 echo "coupling_err_pct = $&coupling_err"
 echo "cdq_ratio_err_pct = $&cdq_err"
 rusage time
