@@ -7,7 +7,7 @@ CONFIG  := signoff/gatquill.toml
 SIM     := $(SIGNOFF) sim $(CONFIG)
 CORNER  ?= tt
 
-BENCHES := ota1_ac ota2_ac settle noise mod_dc comp_offset comp_speed qsum_weight \
+BENCHES := ota1_ac ota2_ac settle noise mod_dc comp_offset comp_speed qsum_weight phase1_timing \
            switch_ron sampler_thd clkgen_timing bias_start
 
 .PHONY: all rtl tables run test pytest signoff $(BENCHES) clean
