@@ -12,6 +12,8 @@ Vcm   vcm   0 {vcm}
 
 * clock, 5.12 MHz, 1 ns edges through 50 Ohm
 .param tc=195.3125n
+.param samples=128
+.csparam samples={samples}
 Vclk  clks 0 PULSE(0 {vdd} 0 1n 1n {tc/2-1n} {tc})
 Rclk  clks clk 50
 Xclk  vdd 0 clk 0 p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
@@ -28,8 +30,8 @@ XClq   pq   0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7    $ 0.1 pF: Cdq switches
 XClqb  pqb  0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF
 XCld   pd   0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5    $ 50 fF: DWA clock
 
-* -6 dBFS differential tone at fs/128 through 1 kOhm per side
-.param amp={0.3*10**(-6/20)} fin={1/(128*tc)}
+* -6 dBFS differential tone, one period over the record, through 1 kOhm per side
+.param amp={0.3*10**(-6/20)} fin={1/(samples*tc)}
 Vinp  inps 0 SIN({vcm} {amp} {fin})
 Vinn  inns 0 SIN({vcm} {-amp} {fin})
 Rinp  inps inp 1k
@@ -64,7 +66,7 @@ Xu15 vdd 0 inp inn vcm vcm tp tn 0   p1 p1b p2 p2b integ1_unit
 .control
 set num_threads=1
 let warm = 4
-let count = 128
+let count = samples
 let tstop = (warm + count + 1)*195.3125n
 set s_tstop = "$&tstop"
 * reltol 1e-5: at 1e-4 the floating plates drift by 10-50 uV, some -80 dB of the tone
@@ -112,7 +114,7 @@ end
 * samples against the cycle count, for sampler_thd_post.py
 set s_tran = $curplot
 setplot new
-let cycle = vector(128)
+let cycle = vector({$s_tran}.count)
 let sample = {$s_tran}.sample
 set wr_vecnames
 set wr_singlescale
