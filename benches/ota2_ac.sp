@@ -1,10 +1,14 @@
-ota2_ac: OTA2 loop gain and phase margin as integrator and as summing amplifier
+ota2_ac: OTA2 loop gain and phase margin as integrator and as summing amplifier, in its real phase-1 network
 * ----------------------------------------------------------------
 * ota2_ac.sp  OTA2 gain, phase margin and CM loop margin
 * ----------------------------------------------------------------
 .include ../blocks/tg.sp
 .include ../blocks/bias.sp
 .include ../blocks/ota2.sp
+.include ../blocks/qsum.sp
+.include ../blocks/comparator.sp
+.include ../blocks/ladder.sp
+.include ../blocks/quantizer.sp
 
 * supplies and bias
 Vdd   vdd   0 {vdd}
@@ -15,6 +19,10 @@ Xbias vdd 0 iref iref_other bias
 * the other output into a copy of OTA1's reference diode
 XMother iref_other iref_other 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
+* input U at zero, through 1 kOhm a side
+Rinp  vcm   inp   1k
+Rinn  vcm   inn   1k
+
 * integ1's output at vcm, through OTA1's closed-loop output resistance
 Vx1p  x1ps 0 {vcm}
 Vx1n  x1ns 0 {vcm}
@@ -23,8 +31,12 @@ Rx1n  x1ns x1n 100
 
 * clocks, 5.12 MHz, 1 ns edges, 50 Ohm source
 * Each clock is a pulse in series with a DC source, so the control block can freeze
-* either phase for .op and .ac by altering the DC part.
+* either phase for .op and .ac by altering the DC part. pl rises 36 ns into phase 1 and
+* falls with p1, after p1e; pq rises at 48 ns and falls after p1, as clkgen gives them.
 .param tc=195.3125n th=97.65625n
+.param ncycles=10
+.csparam tc={tc}
+.csparam tstop={ncycles*tc}
 Vp1   p1s   p1d   PULSE(0 {vdd} 1n 1n 1n {th-4n} {tc})
 Vp1b  p1bs  p1bd  PULSE({vdd} 0 1n 1n 1n {th-4n} {tc})
 Vp1e  p1es  p1ed  PULSE(0 {vdd} 1n 1n 1n {th-5.5n} {tc})
@@ -33,6 +45,9 @@ Vp2   p2s   p2d   PULSE(0 {vdd} {th+1n} 1n 1n {th-4n} {tc})
 Vp2b  p2bs  p2bd  PULSE({vdd} 0 {th+1n} 1n 1n {th-4n} {tc})
 Vp2e  p2es  p2ed  PULSE(0 {vdd} {th+1n} 1n 1n {th-5.5n} {tc})
 Vp2eb p2ebs p2ebd PULSE({vdd} 0 {th+1n} 1n 1n {th-5.5n} {tc})
+Vpl   pls   pld   PULSE(0 {vdd} 36n 1n 1n {th-39n} {tc})
+Vpq   pqs   pqd   PULSE(0 {vdd} 48n 1n 1n {th-49.5n} {tc})
+Vpqb  pqbs  pqbd  PULSE({vdd} 0 48n 1n 1n {th-49.5n} {tc})
 Vrst  rsts  rstd  PWL(0 {vdd} 400n {vdd} 401n 0)
 Vrstb rstbs rstbd PWL(0 0 400n 0 401n {vdd})
 Vp1d   p1d   0 0
@@ -43,6 +58,9 @@ Vp2d   p2d   0 0
 Vp2bd  p2bd  0 0
 Vp2ed  p2ed  0 0
 Vp2ebd p2ebd 0 0
+Vpld   pld   0 0
+Vpqd   pqd   0 0
+Vpqbd  pqbd  0 0
 Vrstd  rstd  0 0
 Vrstbd rstbd 0 0
 Rp1   p1s   p1   50
@@ -53,6 +71,9 @@ Rp2   p2s   p2   50
 Rp2b  p2bs  p2b  50
 Rp2e  p2es  p2e  50
 Rp2eb p2ebs p2eb 50
+Rpl   pls   pl   50
+Rpq   pqs   pq   50
+Rpqb  pqbs  pqb  50
 Rrst  rsts  rst  50
 Rrstb rstbs rstb 50
 
@@ -79,29 +100,14 @@ XCi2n c2an  c2bn  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 Xsi2d c2bn  outn  p2  p2b  vdd 0 tg
 Xrsn  c2an  c2bn  rst rstb vdd 0 tg
 
-* qsum as OTA2 sees it, p side: S (Cu + C1 + C2 + Cdq = 53 x 26.7 fF = 1.42 pF to AC ground)
-* joins vgn in phase 1 and sits at vcm in phase 2; Cc (0.4 pF) from S to x2p in phase 1;
-* C2 (0.21 pF) tracks x2p in phase 2
-Xsqp1 sp    vgn_y p1e p1eb vdd 0 tg wn=8 wp=16
-Xsqp2 sp    vcm   p2e p2eb vdd 0 tg wn=8 wp=16
-XCsgp sp    vcm   sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XCccp sp    ccp   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-Xsqp3 ccp   outp  p1  p1b  vdd 0 tg wn=8 wp=16
-Xsqp4 outp  c2qp  p2  p2b  vdd 0 tg
-XCc2p c2qp  vcm   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* n side
-Xsqn1 sn    vgp_y p1e p1eb vdd 0 tg wn=8 wp=16
-Xsqn2 sn    vcm   p2e p2eb vdd 0 tg wn=8 wp=16
-XCsgn sn    vcm   sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-XCccn sn    ccn   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-Xsqn3 ccn   outn  p1  p1b  vdd 0 tg wn=8 wp=16
-Xsqn4 outn  c2qn  p2  p2b  vdd 0 tg
-XCc2n c2qn  vcm   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* quantizer input: 15 comparators, 1.2 pF per side
-XCqp  outp  0     sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XCqn  outn  0     sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* qsum and the quantizer as they are: S joins the virtual ground on p1, Cc's bottom plate
+* joins OTA2's output on p1e, Cdq switches at pq on the quantizer's own decisions, and the
+* comparators sample OTA2's output until pl and float their gates from pl on
+xqsum vdd 0 inp inn x1p x1n outp outn vgp_y vgn_y vrefp vrefn vcm
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ p1 p1b p1e p1eb p2 p2b p2e p2eb pq pqb qsum
+xquant vdd 0 outp outn vrefp vrefn pl
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 quantizer
 
 * OTA2 from its two halves, as in ota2.sp, with the loops opened at the gates
 * Middlebrook double injection: V.A* measure the return side's current, V.I* inject voltage,
@@ -122,6 +128,10 @@ IIc 0     mc    DC 0 AC 0
 * 100 MOhm, not 1 TOhm: switch and junction leakage (pA at ff_hot, plus gmin) into 1 TOhm
 * moves the held nodes by tens of mV. They act below 1 kHz, far under every crossover.
 .options gmin=1e-15
+* 1 TOhm from every node to ground: the Cdq bottom plates and the comparators' isolated gates
+* float in phase 1, and at -40 C their switches leak too little for .op to converge. It moves
+* a 27 fF sampled node by a few uV in a phase and acts below 10 Hz.
+.options rshunt=1e12
 * Each virtual ground sits halfway between its output and a hold source, and the CMFB node
 * a third of the way from each output to its hold, which mirrors the capacitive dividers at DC.
 * The holds are set from the clocked transient, so .op lands on the transient's state.
@@ -138,186 +148,163 @@ Vhc hc    0     0.75
 
 .control
 set num_threads=1
-save v(vgn_y) v(vgp_y) v(vgn_x) v(vgp_x) v(outp) v(outn) v(cmfby) v(cmfbx) v(vdd) i(vdd) i(van) i(vap) i(vin) i(vip) i(vac) i(vic)
+save v(vgn_y) v(vgp_y) v(vgn_x) v(vgp_x) v(outp) v(outn) v(cmfby) v(cmfbx) v(vdd) v(pl) v(pq) i(vdd) i(van) i(vap) i(vin) i(vip) i(vac) i(vic)
 echo "loop break: Middlebrook double injection (voltage and current) at the OTA's inputs for the differential loop and at the CMFB gate node for the common-mode loop, T = (Tv Ti - 1)/(Tv + Ti + 2)"
 
-* ---- clocked transient: 20 cycles, reset for the first two ----
-tran 0.2n 3.90625u
+* ---- clocked transient: reset for two cycles, then the rest ----
+tran 0.2n $&tstop
+set tranplot = $curplot
 meas tran vddv find v(vdd) at=1n
-meas tran idd avg i(vdd) from=3.7109375u to=3.90625u
-let idd_ua = -idd*1e6
-print idd_ua
 set vddval = "$&vddv"
 let nvdd = -vddv
 set nvddval = "$&nvdd"
 
-* states at the end of phase 2 and of phase 1 in the last cycle
-meas tran vn2 find v(vgn_y) at=3.90425u
-meas tran vp2 find v(vgp_y) at=3.90425u
-meas tran op2 find v(outp)  at=3.90425u
-meas tran on2 find v(outn)  at=3.90425u
-meas tran vc2 find v(cmfby) at=3.90425u
-meas tran vn1 find v(vgn_y) at=3.80422u
-meas tran vp1 find v(vgp_y) at=3.80422u
-meas tran op1 find v(outp)  at=3.80422u
-meas tran on1 find v(outn)  at=3.80422u
-meas tran vc1 find v(cmfby) at=3.80422u
-let hn2 = 2*vn2 - op2
-let hp2 = 2*vp2 - on2
-let hc2 = 3*vc2 - op2 - on2
-let hn1 = 2*vn1 - op1
-let hp1 = 2*vp1 - on1
-let hc1 = 3*vc1 - op1 - on1
-set s_hn2 = "$&hn2"
-set s_hp2 = "$&hp2"
-set s_hc2 = "$&hc2"
-set s_hn1 = "$&hn1"
-set s_hp1 = "$&hp1"
-set s_hc1 = "$&hc1"
-set s_vn2 = "$&vn2"
-set s_vp2 = "$&vp2"
-set s_op2 = "$&op2"
-set s_on2 = "$&on2"
-set s_vc2 = "$&vc2"
-set s_vn1 = "$&vn1"
-set s_vp1 = "$&vp1"
-set s_op1 = "$&op1"
-set s_on1 = "$&on1"
-set s_vc1 = "$&vc1"
+* Three frozen states of the last cycle: 1 phase 1 before pl (gates sampling OTA2's output),
+* 2 phase 1 after pq (gates isolated, Cdq on the references), 3 phase 2 (integrator).
+let tlast = tstop - tc
+let tstate = vector(3)
+let tstate[0] = tlast + 30n
+let tstate[1] = tlast + 93.3n
+let tstate[2] = tstop - 2n
+let ta = tstate[0]
+let tb = tstate[1]
+meas tran plon find v(pl) at=$&ta
+meas tran pqon find v(pq) at=$&tb
+if (plon > 0.1*vddv) | (pqon < 0.9*vddv)
+  echo "error: the frozen states do not fall before pl and after pq"
+  quit 1
+end
+foreach st 1 2 3
+  let k = $st - 1
+  let tk = tstate[k]
+  meas tran vn$st find v(vgn_y) at=$&tk
+  meas tran vp$st find v(vgp_y) at=$&tk
+  meas tran op$st find v(outp)  at=$&tk
+  meas tran on$st find v(outn)  at=$&tk
+  meas tran vc$st find v(cmfby) at=$&tk
+  let hn$st = 2*vn$st - op$st
+  let hp$st = 2*vp$st - on$st
+  let hc$st = 3*vc$st - op$st - on$st
+end
 alter vrstd dc = $nvddval
 alter vrstbd dc = $vddval
+set s_opdev = 0
 
-* ================= phase 2: integrator, beta ~0.32 =================
-alter vp2d dc = $vddval
-alter vp2bd dc = $nvddval
-alter vp2ed dc = $vddval
-alter vp2ebd dc = $nvddval
-alter vhn dc = $s_hn2
-alter vhp dc = $s_hp2
-alter vhc dc = $s_hc2
-op
-let dev2 = 1000*max(max(abs(v(vgn_y)-$s_vn2), abs(v(vgp_y)-$s_vp2)), max(max(abs(v(outp)-$s_op2), abs(v(outn)-$s_on2)), abs(v(cmfby)-$s_vc2)))
-set s_dev2 = "$&dev2"
+foreach st 1 2 3
+  * clocks of the state
+  if $st = 3
+    alter vp1d dc = 0
+    alter vp1bd dc = 0
+    alter vp1ed dc = 0
+    alter vp1ebd dc = 0
+    alter vpld dc = 0
+    alter vpqd dc = 0
+    alter vpqbd dc = 0
+    alter vp2d dc = $vddval
+    alter vp2bd dc = $nvddval
+    alter vp2ed dc = $vddval
+    alter vp2ebd dc = $nvddval
+  else
+    alter vp1d dc = $vddval
+    alter vp1bd dc = $nvddval
+    alter vp1ed dc = $vddval
+    alter vp1ebd dc = $nvddval
+    if $st = 2
+      alter vpld dc = $vddval
+      alter vpqd dc = $vddval
+      alter vpqbd dc = $nvddval
+    end
+  end
 
-alter vin acmag = 1
-alter vip acmag = 1
-ac dec 20 100 10G
-let tv = -(v(vgn_y)-v(vgp_y))/(v(vgn_x)-v(vgp_x))
-let aol = db((v(outp)-v(outn))/(v(vgn_x)-v(vgp_x)))
-meas ac gain_db find aol at=100
-set pdv = $curplot
-alter vin acmag = 0
-alter vip acmag = 0
-alter iin acmag = 1
-alter iip acmag = 1
-ac dec 20 100 10G
-let ti = -(i(van)-i(vap))/(i(vin)-i(vip))
-let t = ({$pdv}.tv*ti - 1)/({$pdv}.tv + ti + 2)
-let tm = mag(t)
-let tp = 180/pi*cph(t)
-let fu = -1
-meas ac fu when tm=1 fall=1
-if fu < 0
-  echo "error: phase-2 differential loop has no unity-gain crossing"
-  quit 1
+  * .op on the transient's state: how far it lies (design review R8)
+  let hnv = {$tranplot}.hn$st
+  let hpv = {$tranplot}.hp$st
+  let hcv = {$tranplot}.hc$st
+  set s_hn = "$&hnv"
+  set s_hp = "$&hpv"
+  set s_hc = "$&hcv"
+  alter vhn dc = $s_hn
+  alter vhp dc = $s_hp
+  alter vhc dc = $s_hc
+  op
+  let dev = 1000*max(max(abs(v(vgn_y)-{$tranplot}.vn$st), abs(v(vgp_y)-{$tranplot}.vp$st)), max(max(abs(v(outp)-{$tranplot}.op$st), abs(v(outn)-{$tranplot}.on$st)), abs(v(cmfby)-{$tranplot}.vc$st)))
+  let dev = max(dev, $s_opdev)
+  set s_opdev = "$&dev"
+  let ytran = v(outp) - v(outn)
+  set s_ytran = "$&ytran"
+
+  * Y at 0 and +-0.3 V: the holds move the outputs apart, since at DC Y = v(hp) - v(hn)
+  foreach yv 0 0.3 -0.3
+    let hnv = {$tranplot}.hn$st - ($yv - $s_ytran)/2
+    let hpv = {$tranplot}.hp$st + ($yv - $s_ytran)/2
+    set s_hn = "$&hnv"
+    set s_hp = "$&hpv"
+    alter vhn dc = $s_hn
+    alter vhp dc = $s_hp
+    op
+    let y_v = v(outp) - v(outn)
+    if abs(y_v - $yv) > 0.02
+      echo "error: state $st did not reach Y = $yv V at .op: $&y_v V"
+      quit 1
+    end
+
+    alter vin acmag = 1
+    alter vip acmag = 1
+    ac dec 20 100 10G
+    let tv = -(v(vgn_y)-v(vgp_y))/(v(vgn_x)-v(vgp_x))
+    let aol = db((v(outp)-v(outn))/(v(vgn_x)-v(vgp_x)))
+    meas ac gain_db find aol at=100
+    echo "state $st, Y = $yv V"
+    print gain_db
+    set pdv = $curplot
+    alter vin acmag = 0
+    alter vip acmag = 0
+    alter iin acmag = 1
+    alter iip acmag = 1
+    ac dec 20 100 10G
+    let ti = -(i(van)-i(vap))/(i(vin)-i(vip))
+    let t = ({$pdv}.tv*ti - 1)/({$pdv}.tv + ti + 2)
+    let tm = mag(t)
+    let tp = 180/pi*cph(t)
+    let fu = -1
+    meas ac fu when tm=1 fall=1
+    if fu < 0
+      echo "error: state $st, Y = $yv V: the differential loop has no unity-gain crossing"
+      quit 1
+    end
+    meas ac tpu find tp at=fu
+    let pm_deg = 180 + tpu
+    let fu_mhz = fu/1e6
+    print pm_deg fu_mhz
+    alter iin acmag = 0
+    alter iip acmag = 0
+
+    alter vic acmag = 1
+    ac dec 20 100 10G
+    let tv = -v(cmfby)/v(cmfbx)
+    set pcv = $curplot
+    alter vic acmag = 0
+    alter iic acmag = 1
+    ac dec 20 100 10G
+    let ti = -i(vac)/i(vic)
+    let t = ({$pcv}.tv*ti - 1)/({$pcv}.tv + ti + 2)
+    let tm = mag(t)
+    let tp = 180/pi*cph(t)
+    let fc = -1
+    meas ac fc when tm=1 fall=1
+    if fc < 0
+      echo "error: state $st, Y = $yv V: the common-mode loop has no unity-gain crossing"
+      quit 1
+    end
+    meas ac tpc find tp at=fc
+    let cm_pm_deg = 180 + tpc
+    let fc_mhz = fc/1e6
+    print cm_pm_deg fc_mhz
+    alter iic acmag = 0
+  end
 end
-meas ac tpu find tp at=fu
-let pm_deg = 180 + tpu
-let fu_mhz = fu/1e6
-print pm_deg fu_mhz
-alter iin acmag = 0
-alter iip acmag = 0
-
-alter vic acmag = 1
-ac dec 20 100 10G
-let tv = -v(cmfby)/v(cmfbx)
-set pcv = $curplot
-alter vic acmag = 0
-alter iic acmag = 1
-ac dec 20 100 10G
-let ti = -i(vac)/i(vic)
-let t = ({$pcv}.tv*ti - 1)/({$pcv}.tv + ti + 2)
-let tm = mag(t)
-let tp = 180/pi*cph(t)
-let fc = -1
-meas ac fc when tm=1 fall=1
-if fc < 0
-  echo "error: phase-2 common-mode loop has no unity-gain crossing"
-  quit 1
-end
-meas ac tpc find tp at=fc
-let cm_pm_deg = 180 + tpc
-let fc_mhz = fc/1e6
-print cm_pm_deg fc_mhz
-alter iic acmag = 0
-
-* ================= phase 1: summing amplifier, beta ~0.21 =================
-alter vp2d dc = 0
-alter vp2bd dc = 0
-alter vp2ed dc = 0
-alter vp2ebd dc = 0
-alter vp1d dc = $vddval
-alter vp1bd dc = $nvddval
-alter vp1ed dc = $vddval
-alter vp1ebd dc = $nvddval
-alter vhn dc = $s_hn1
-alter vhp dc = $s_hp1
-alter vhc dc = $s_hc1
-op
-let dev1 = 1000*max(max(abs(v(vgn_y)-$s_vn1), abs(v(vgp_y)-$s_vp1)), max(max(abs(v(outp)-$s_op1), abs(v(outn)-$s_on1)), abs(v(cmfby)-$s_vc1)))
-let op_dev_mv = max($s_dev2, dev1)
+let op_dev_mv = $s_opdev
 print op_dev_mv
-
-alter vin acmag = 1
-alter vip acmag = 1
-ac dec 20 100 10G
-let tv = -(v(vgn_y)-v(vgp_y))/(v(vgn_x)-v(vgp_x))
-let aol = db((v(outp)-v(outn))/(v(vgn_x)-v(vgp_x)))
-meas ac gain_db find aol at=100
-set pdv = $curplot
-alter vin acmag = 0
-alter vip acmag = 0
-alter iin acmag = 1
-alter iip acmag = 1
-ac dec 20 100 10G
-let ti = -(i(van)-i(vap))/(i(vin)-i(vip))
-let t = ({$pdv}.tv*ti - 1)/({$pdv}.tv + ti + 2)
-let tm = mag(t)
-let tp = 180/pi*cph(t)
-let fu = -1
-meas ac fu when tm=1 fall=1
-if fu < 0
-  echo "error: phase-1 differential loop has no unity-gain crossing"
-  quit 1
-end
-meas ac tpu find tp at=fu
-let pm_deg = 180 + tpu
-let fu_mhz = fu/1e6
-print pm_deg fu_mhz
-alter iin acmag = 0
-alter iip acmag = 0
-
-alter vic acmag = 1
-ac dec 20 100 10G
-let tv = -v(cmfby)/v(cmfbx)
-set pcv = $curplot
-alter vic acmag = 0
-alter iic acmag = 1
-ac dec 20 100 10G
-let ti = -i(vac)/i(vic)
-let t = ({$pcv}.tv*ti - 1)/({$pcv}.tv + ti + 2)
-let tm = mag(t)
-let tp = 180/pi*cph(t)
-let fc = -1
-meas ac fc when tm=1 fall=1
-if fc < 0
-  echo "error: phase-1 common-mode loop has no unity-gain crossing"
-  quit 1
-end
-meas ac tpc find tp at=fc
-let cm_pm_deg = 180 + tpc
-let fc_mhz = fc/1e6
-print cm_pm_deg fc_mhz
 
 rusage time
 .endc

@@ -32,7 +32,8 @@ Each cycle starts with phase 1 (clk high). OTA2 sums the input, both integrator 
 error onto its output, the comparators latch on pl, and on pq the coupling DAC turns OTA2's output into
 the new quantization error. Phase 1 ends in a fixed order: p1e frees Cc's bottom plate, which then
 holds the error, p1 takes the summing node off OTA2's virtual ground, and pq falls last, so that no
-charge moves on Cc after it floats. In phase 2 the first integrator takes
+charge moves on Cc after it floats. pl falls with p1, so the comparators reconnect their gates to OTA2's
+output, with their decision-dependent charge, only after Cc's switch is off. In phase 2 the first integrator takes
 the input sampled at the end of phase 1 less the DAC level, and the second integrator follows it without
 delay. The derived clocks of phase 1 are gated by it and fall with it.
 

@@ -103,3 +103,32 @@ devices to 8 um2 at the same time raised the offset sigma to 2.78 mV, so they st
 Seen in the logs of the first whole CI run: no bench printed its run time. In ngspice 45
 `rusage totaltime` prints nothing; `rusage time` prints the total analysis time, and every bench now ends
 with it.
+
+## 15. OTA2 lost its margin once the comparators floated their gates
+
+Seen in `ota2_ac` at ss_cold once the bench took its phase-1 network from qsum and the quantizer
+themselves: 52.7 deg after pq at Y = 0 and 65.3 deg at Y = +-0.3 V, against 60. The old bench held
+1.2 pF of comparator load through the whole phase and read 82.5 deg. From pl on the comparators isolate
+their gates and OTA2's crossover rises from 37 to 79 MHz. A 0.2 pF capacitor across OTA2's outputs
+halved that crossover (39.6 MHz) but raised the margin at Y = 0 only to 53.8 deg and took 1.5 deg
+before pl, so it was not kept. The margin at Y = 0 lies 10 to 14 deg under the margins at +-0.3 V in
+both phase-1 states, while tt shows no such dip (78.4 and 77.7 deg before pl, 71.6 and 70.7 deg after
+pq). The cause is open; one not yet checked is the bench's .op solving the middle comparator and its SR
+latch at their balance point, where Y = 0 puts them exactly.
+
+## 16. The weight fit could not tell a capture error that follows the level
+
+Seen in reading `qsum_weight`: its six stored errors and their levels were correlated, so a capture
+error of 0.15% of the level read as a 1% weight error. The bench now stores every code with both signs
+of E, each cycle reading the one before, and fits the weight, a term in the level and the weight of U
+apart. At tt the level term is -0.012 mV at full scale and the weight +0.69%, with a 25 uV residual.
+
+## 17. pl fell with p1e
+
+Seen in reading `clkgen`: pl and p1e were both cut from e1, so the comparators reconnected their gates,
+with charge that depends on the decision, onto OTA2's output while Cc's switch could still conduct.
+pl is now gated by l1 and falls with p1; `clkgen_timing` checks that pl starts to fall (90%) only
+after p1e is below 10%, which the old gate missed (-0.07 ns at tt, order_ok 0) and the new one keeps by 1.05 ns
+(ff_hot) to 1.72 ns (ss_cold). At tt the old order left no level term that `qsum_weight` could
+measure (-0.017 mV with it, -0.012 mV without). Whether it caused the residual seen at ss_cold has
+not been run.
