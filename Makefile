@@ -17,7 +17,7 @@ CROSSINGS := x_ss_lowrc_cold x_ff_highrc_hot_lowv x_ff_lowrc_hot_lowv x_ff_highr
 SHORTEST  := bias_start clkgen_timing switch_ron ota1_ac ota2_ac settle noise comp_speed quant_thresh \
              qsum_weight
 
-.PHONY: all rtl layout tables run tone crossings test pytest signoff $(BENCHES) clean
+.PHONY: all rtl layout tables run tone crossings test pytest signoff signoff-gatquill signoff-integ1 $(BENCHES) clean
 
 all: rtl
 
@@ -50,6 +50,7 @@ run: rtl
 # ---- Outside CI: the tone on transistors and each block's shortest bench at the crossings ----
 tone: rtl
 	$(SIGNOFF) sim $(SWEEPS) tone --corner tt --out build/sweeps/tone
+	$(PYTHON) tools/plot_tone.py build/sweeps/tone/spec/tone/tt doc/tone_tt.png
 
 crossings: rtl
 	mkdir -p build/sweeps
@@ -64,8 +65,15 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the two configurations side by side: the drawn integ1's runs fill the cores that the
+# whole design's last long benches leave idle
 signoff: rtl layout
+	$(MAKE) -j2 signoff-gatquill signoff-integ1
+
+signoff-gatquill:
 	$(SIGNOFF) run $(CONFIG)
+
+signoff-integ1:
 	$(SIGNOFF) run signoff/integ1.toml
 
 # ---- One bench at one corner: make BENCH [CORNER=ss_cold] ----------------------------------

@@ -15,6 +15,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.waves import WaveError, read_wrdata  # noqa: E402
+
 SIGNALS = ["clk", "p1", "p1e", "p2", "p2e", "pl", "pq", "pd"]
 START = 400e-9          # s, the first cycles are left to settle
 PD_SKEW = 2e-9          # s, pd rises with p1 within this
@@ -32,25 +35,11 @@ def fail(message):
 
 def read(path):
     """Columns of wrdata (time and value pairs), as one time vector and a dict of signals."""
-    if not path.exists():
-        fail(f"no waveform file {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        fail(f"{path} is empty")
-    header = lines[0].split()
-    names = [header[index] for index in range(1, len(header), 2)]
-    if names != [f"v({name})" for name in SIGNALS]:
-        fail(f"{path} holds {names}, expected {SIGNALS}")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        fail(f"{path} has a line that is not numbers")
-    if data.ndim != 2 or data.shape[1] != 2 * len(SIGNALS) or not np.all(np.isfinite(data)):
-        fail(f"{path} is garbled")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0) or any(np.any(data[:, 2 * index] != time) for index in range(len(SIGNALS))):
-        fail(f"{path} has time columns that differ or run backwards")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
+        time, waves = read_wrdata(path, [f"v({name})" for name in SIGNALS])
+    except WaveError as problem:
+        fail(problem)
+    return time, {name: waves[f"v({name})"] for name in SIGNALS}
 
 
 def edges(time, value, level):

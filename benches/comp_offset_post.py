@@ -11,11 +11,13 @@ rise of pl, and the decision 40 ns later (held by the SR latch). A threshold lie
 highest d decided high (Y > d) and the lowest d decided low.
 """
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.waves import WaveError, read_counts, read_wrdata, rising  # noqa: E402
 
 READ_AFTER = 40e-9      # s, the decision is read this long after pl rises
 READ_BEFORE = 1e-9      # s, inputs are read this long before pl rises, ahead of the gates' kick
@@ -25,45 +27,6 @@ NAMES = ["dref", "yin", "v(pl)", "v(ncy)", "v(outp)"]
 
 def fail(message):
     sys.exit(f"comp_offset_post: {message}")
-
-
-def read_counts(folder):
-    log = folder / "run.log"
-    if not log.exists():
-        fail(f"no {log}")
-    found = re.search(r"comp_offset: cycles (\S+) (\S+)", log.read_text())
-    if not found:
-        fail("run.log does not give the cycle counts")
-    return [int(round(float(word))) for word in found.groups()]
-
-
-def read_waves(path):
-    if not path.exists():
-        fail(f"no waveform file {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        fail(f"{path} is empty")
-    header = lines[0].split()
-    names = [header[index] for index in range(1, len(header), 2)]
-    if names != NAMES:
-        fail(f"{path} holds {names}, expected {NAMES}")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        fail(f"{path} has a line that is not numbers")
-    if data.ndim != 2 or data.shape[1] != 2 * len(NAMES) or not np.all(np.isfinite(data)):
-        fail(f"{path} is garbled")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        fail(f"{path} runs backwards in time")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(NAMES)}
-
-
-def rising(time, value, level):
-    above = value > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    share = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def bracket(tests, label):
@@ -81,9 +44,12 @@ def bracket(tests, label):
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    warm, ntest = read_counts(folder)
+    try:
+        warm, ntest = read_counts(folder, "comp_offset", 2)
+        time, wave = read_wrdata(folder / "comp_offset.txt", NAMES)
+    except WaveError as problem:
+        fail(problem)
     per_ab = 2 * ntest
-    time, wave = read_waves(folder / "comp_offset.txt")
     half = 0.5 * np.max(wave["v(pl)"])
     blocks = {0: [], 1: [], 2: []}
     for edge in rising(time, wave["v(pl)"], half):

@@ -11,16 +11,19 @@ the rise of pl, and comparator k's decision 40 ns later (held by its SR latch). 
 of block (k, P) lies between the highest Y decided low and the lowest Y decided high.
 """
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.waves import WaveError, read_counts, read_wrdata, rising  # noqa: E402
+
 LSB = 0.08              # V, the level step D; threshold k is ideally at (k - 8) D
 PREV = (+0.6, -0.6)     # V, X2 in the previous phase for the even and odd blocks
 READ_AFTER = 40e-9      # s, the decision is read this long after pl rises
 READ_BEFORE = 1e-9      # s, inputs are read this long before pl rises, ahead of the gates' kick
+NAMES = ["yd", "v(pl)", "v(ncy)"] + [f"v(t{k})" for k in range(1, 16)]
 WINDOW = 0.00375        # V, the bisection reaches 2 + 1 + 0.5 mV from the ideal, and 0.25 beyond
 
 
@@ -28,53 +31,15 @@ def fail(message):
     sys.exit(f"quant_thresh_post: {message}")
 
 
-def read_counts(folder):
-    """Warm-up cycles, cycles a block and blocks, as the deck echoed them."""
-    log = folder / "run.log"
-    if not log.exists():
-        fail(f"no {log}")
-    found = re.search(r"quant_thresh: cycles (\S+) (\S+) (\S+)", log.read_text())
-    if not found:
-        fail("run.log does not give the cycle counts")
-    return [int(round(float(word))) for word in found.groups()]
-
-
-def read_waves(path):
-    if not path.exists():
-        fail(f"no waveform file {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        fail(f"{path} is empty")
-    header = lines[0].split()
-    names = [header[index] for index in range(1, len(header), 2)]
-    expected = ["yd", "v(pl)", "v(ncy)"] + [f"v(t{k})" for k in range(1, 16)]
-    if names != expected:
-        fail(f"{path} holds {names}, expected {expected}")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        fail(f"{path} has a line that is not numbers")
-    if data.ndim != 2 or data.shape[1] != 2 * len(expected) or not np.all(np.isfinite(data)):
-        fail(f"{path} is garbled")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        fail(f"{path} runs backwards in time")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(expected)}
-
-
-def rising(time, value, level):
-    above = value > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    share = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    warm, per_block, blocks = read_counts(folder)
+    try:
+        warm, per_block, blocks = read_counts(folder, "quant_thresh", 3)
+        time, wave = read_wrdata(folder / "quant_thresh.txt", NAMES)
+    except WaveError as problem:
+        fail(problem)
     if blocks != 2 * 15:
         print(f"note: {blocks} blocks, not all 30 (a scratch run)")
-    time, wave = read_waves(folder / "quant_thresh.txt")
     half = 0.5 * np.max(wave["v(pl)"])
     tests = {}
     for edge in rising(time, wave["v(pl)"], half):

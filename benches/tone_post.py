@@ -18,8 +18,9 @@ def main():
     try:
         settings = read_settings((folder / "tone.txt").read_text(), ["period", "fin", "warm_cycles", "run_cycles"])
         count = int(settings["run_cycles"])
+        # the deck echoes the period to six digits
         periods = settings["fin"] * count * settings["period"]
-        if abs(periods - round(periods)) > 1e-6:
+        if abs(periods - round(periods)) > 1e-3:
             raise MeasureError(f"{periods} periods of the tone in the record: not coherent")
         record = Record(read_vcd((folder / "tone.vcd").read_text()), settings["period"])
         levels = [level(ones) for ones in record.codes(int(settings["warm_cycles"]), count)]

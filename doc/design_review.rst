@@ -2,131 +2,288 @@
 Gatquill design review record
 =============================
 
-The plan was reviewed twice before circuit work: once as a whole by three reviewers hunting one kind of
-failure each, and a second time by reading the plan against the specification. Each case below was
-worked through by hand or with difference-equation scripts of the loop; the fix, or the reason for none,
-went into the architecture. The status of each case's test is kept in ``docs/review.md``.
+The plan was reviewed before circuit work, once as a whole by three reviewers hunting one kind of
+failure each and once against the specification. The first cut and the plan of the later work were
+reviewed again, and a transistor tone run of the first cut gave two more cases. Each case was worked
+through by hand, with difference-equation scripts of the loop or with the named run. The tables give the
+failing case, its severity, the fix or the reason for none, the test or run that covers it, its status
+and its figure. Figures are schematic simulations from the CI run of commit (pending) unless the row says
+otherwise; figures of the extracted integ1 come from ``signoff/integ1.toml`` in the same run.
 
 1. First review
 ===============
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 40 8 30 17
+   :widths: 5 26 7 24 16 12 10
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Status
+     - Figure
    * - R1
-     - Comparators on a passive summing node see the sum attenuated by five, so a 5 mV offset is a
-       third of a step at the quantizer input and overloads it at -5 dBFS in every draw.
+     - Comparators on a passive summing node see the sum attenuated by five, so a 5 mV offset is a third of a step at the quantizer input and overloads it at -5 dBFS in every draw.
      - High
      - OTA2 sums in phase 1 and drives the quantizer at full scale; offset sigma <= 3 mV.
      - ``comp_offset`` (40 samples); ``no_overload`` with drawn offsets
+     - Comparator part met at the four corners; the model part is not built
+     - (pending the run)
    * - R2
-     - Unit and branch capacitors of unlike shape move Cdq/Cu and the threshold scale with the cap
-       corner.
+     - Unit and branch capacitors of unlike shape move Cdq/Cu and the threshold scale with the cap corner.
      - Medium
-     - Every qsum branch is whole units of one capacitor; the ladder sets the thresholds from the
-       reference.
+     - Every qsum branch is whole units of one capacitor; the ladder sets the thresholds from the reference.
      - ``qsum_weight`` at every corner
+     - Met at the four corners; the model does not read the ratios yet
+     - (pending the run)
    * - R3
      - Standard-threshold transmission gates are near 90 kOhm at mid-rail at ss_cold.
      - High
      - Sampling gates of low-threshold devices, with an on-resistance budget per switch class.
      - ``switch_ron``, ``sampler_thd``
+     - Met at the four corners
+     - (pending the run)
    * - R4
-     - The signal transfer function is 5 at fs/2, so a step reaches the quantizer three times its
-       size and an unclipped loop diverges.
+     - The signal transfer function is 5 at fs/2, so a step reaches the quantizer three times its size and an unclipped loop diverges.
      - Medium
      - Benches apply their input while reset is held; the model clips at the OTAs' swings.
      - Model burst test; overload recovery run at tt
+     - Open: the loop does not recover in 50 cycles; the model burst test is not built
+     - (pending the run)
    * - R5
      - A capture clock made by delaying p1 runs 13.5 ns into phase 2.
      - High
      - Every derived clock is gated by its phase and falls with it.
      - ``clkgen_timing`` edge order at every corner
+     - Met at the four corners
+     - (pending the run)
    * - R6
-     - A DWA clock after the decision advances the pointer before phase 2 uses it, and mismatch is
-       no longer shaped; the mean code does not show it.
+     - A DWA clock after the decision advances the pointer before phase 2 uses it, and mismatch is no longer shaped; the mean code does not show it.
      - High
      - pd rises with p1; the selection is the held code rotated by the pointer.
      - ``mod_dc`` against the Python DWA, cycle by cycle
+     - Met at the four corners
+     - (pending the run)
    * - R7
-     - OTA1's feedback factor nearly doubles in its hold phase and its load falls, leaving about
-       14 degrees.
+     - OTA1's feedback factor nearly doubles in its hold phase and its load falls, leaving about 14 degrees.
      - High
      - Both phases judged; a switched dummy load in phase 1.
      - ``ota1_ac``, ``ota2_ac``: a margin for each configuration
+     - OTA1 met; OTA2 open after pq at ss_cold (R12)
+     - (pending the run)
    * - R8
      - Under a switched-capacitor load the OTA benches have no DC operating point.
      - Medium
-     - Operating point from a clocked transient, held by bench-only resistors; the bench prints the
-       difference.
+     - Operating point from a clocked transient, held by bench-only resistors; the bench prints the difference.
      - ``op_dev_mv`` of both OTA benches
+     - Met at the four corners
+     - (pending the run)
    * - R9
-     - The quantizer input on transistors was known only at an unknown scale, so the model agreement
-       could not be measured.
+     - The quantizer input on transistors was known only at an unknown scale, so the model agreement could not be measured.
      - Medium
-     - The quantizer input is OTA2's output at the latch instant; the model uses the corner's
-       systematic offsets.
+     - The quantizer input is OTA2's output at the latch instant; the model uses the corner's systematic offsets.
      - ``mod_tone``; reversed coupling branch as a planted fault on ``qsum_weight``
+     - Fault part met; mod_tone is not built
+     - (pending the run)
    * - R10
      - The kT/C term was written four times too small.
      - High
      - 4kT/(Cs OSR), 24.8 uV for 2 pF at 85 C.
      - ``tests/test_noise.py``; ``noise`` prints both terms
+     - Met
+     - (pending the run)
    * - R11
      - The drawn integrator had no configuration of its own.
      - Medium
      - ``signoff/integ1.toml`` of kind analog.
-     - That configuration in CI
+     - ``signoff/integ1.toml`` in CI
+     - Met: DRC, LVS and C-only extraction pass
+     - (pending the run)
 
-2. Second review
-================
+Second reading of the plan
+--------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 40 8 30 17
+   :widths: 5 26 7 24 16 12 10
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Status
+     - Figure
    * - S1
-     - pl and pq come from untrimmed on-chip delays. Scaled by 0.7 or 1.5 over the corners, pl can
-       arrive before OTA2 has settled the sum, or pq so late that OTA2 cannot settle to -E.
+     - pl and pq come from untrimmed on-chip delays. Scaled by 0.7 or 1.5 over the corners, pl can arrive before OTA2 has settled the sum, or pq so late that OTA2 cannot settle to -E.
      - High
-     - Earliest and latest pl and pq are measured at every corner and held by rows; pq triggered
-       from the comparators' decision is the intended fix.
+     - Earliest and latest pl and pq are measured at every corner and held by rows; pq triggered from the comparators' decision is the intended fix.
      - ``clkgen_timing``: ``pl_min_ns``, ``pq_after_pl_ns``, ``pq_window_ns``
+     - Met at the four corners; pq from the decision is not built
+     - (pending the run)
    * - S2
-     - Nothing showed that the self-biased current source leaves its zero-current state; benches
-       that start from an operating point can hide a dead chip.
+     - Nothing showed that the self-biased current source leaves its zero-current state; benches that start from an operating point can hide a dead chip.
      - High
-     - A bench ramps the supply from 0 V with every node discharged, fast and slow, and rows hold
-       both outputs to 16-24 uA at every corner.
+     - A bench ramps the supply from 0 V with every node discharged, fast and slow, and rows hold both outputs to 16-24 uA at every corner.
      - ``bias_start``
+     - Met at the four corners
+     - (pending the run)
    * - S3
-     - Comparator offsets of one sigma, with the thresholds' scale error, can drive the quantizer
-       past its range at -5 dBFS, and the no-overload row took no offset samples.
+     - Comparator offsets of one sigma, with the thresholds' scale error, can drive the quantizer past its range at -5 dBFS, and the no-overload row took no offset samples.
      - High
      - The no-overload figure is to be the largest over many fixed-seed offset and scale draws.
      - ``model_sndr`` (``vq_peak_ratio``)
+     - Open: the model is not built
+     - none
    * - S4
      - Rows that require the extracted first integrator could pass on its schematic.
      - High
-     - The integrator's own configuration is to judge settling, noise and the model rows on the
-       extracted netlist, and feed the model its parameters.
+     - The integrator's own configuration is to judge settling, noise and the model rows on the extracted netlist, and feed the model its parameters.
      - ``signoff/integ1.toml``
+     - Settling and noise met extracted at the four corners; the model rows are not built
+     - (pending the run)
    * - S5
-     - If pq falls before Cc's bottom plate is free, Cdq's return to vcm moves the summing node and
-       corrupts the stored error.
+     - If pq falls before Cc's bottom plate is free, Cdq's return to vcm moves the summing node and corrupts the stored error.
      - High
-     - pq falls after p1; Cdq's bottom plates keep the reference after pq and return to vcm only in
-       phase 2, so pq's falling edge moves no charge. Cc's bottom plate is freed on p1e, before the
-       summing node leaves OTA2 on p1, so OTA2 is never open-loop while Cc is still on its output.
+     - pq falls after p1; Cdq's bottom plates keep the reference after pq and return to vcm only in phase 2, so pq's falling edge moves no charge. Cc's bottom plate is freed on p1e, before the summing node leaves OTA2 on p1, so OTA2 is never open-loop while Cc is still on its output.
      - ``clkgen_timing`` ``order_ok`` (p1e, then p1, then pq, before phase 2)
+     - Met at the four corners
+     - (pending the run)
+
+2. Review of the first cut
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 16 12 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+     - Figure
+   * - R12
+     - ``ota2_ac`` held 1.2 pF of comparator load through phase 1, with switches unlike qsum's, so OTA2 was never judged in the network it drives once the comparators float their gates.
+     - High
+     - The bench builds phase 1 from qsum and the quantizer themselves and prints a margin for each frozen state (before pl, after pq, phase 2) at Y = 0 and +-0.3 V. One mend (0.2 pF across the outputs) was tried and dropped.
+     - ``ota2_ac``
+     - Open (listed): 52.7 deg after pq at Y = 0, ss_cold
+     - (pending the run)
+   * - R13
+     - ``settle`` took its final value 1 ns before phase 2 ended, so a slow tail could pass.
+     - Medium
+     - Phase 2 of the measured cycle is stretched to 500 ns and the final value taken at its end; the overshoot is printed.
+     - ``settle``
+     - Met at the four corners
+     - (pending the run)
+   * - R14
+     - ``qsum_weight`` could not tell a capture error that follows the level from a weight error; pl and p1e fell together.
+     - Medium
+     - Every code with both signs of E, the weight and a level term fitted apart; pl now falls with p1, after Cc floats, and ``order_ok`` checks it.
+     - ``qsum_weight`` (row ``capture_v_term``), ``clkgen_timing``
+     - Met at the four corners
+     - (pending the run)
+   * - R15
+     - ``noise`` fixed Cs at 2 pF.
+     - Low
+     - Cs is read from fifteen of the netlist's units at each corner.
+     - ``noise`` (``cs_pf``)
+     - Met
+     - (pending the run)
+   * - R16
+     - OTA1's sink degeneration was said to cut its noise current three times.
+     - Low
+     - The reason now gives 0.50 of the noise power (1.4 times in current); the resistor stays for its 0.14 V.
+     - Reading of ``blocks/ota1.sp``; ``noise``
+     - Corrected
+     - none
+   * - R17
+     - OTA1's untrimmed offset reaches the mean code directly.
+     - Medium
+     - The input pair is three times its old width (72 um2 a device).
+     - ``integ1_offset``, 40 samples at tt (row ``integ1_offset_sigma``, 1.45 mV)
+     - Met
+     - (pending the run)
+
+3. Review of the corner, layout and model work
+==============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 16 12 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+     - Figure
+   * - R18
+     - The crossings covered the timing blocks only.
+     - Medium
+     - Each block's shortest bench at four crossings (``make crossings``).
+     - ``benches/sweeps.toml``
+     - Partly run (listed): quant_thresh and qsum_weight not yet run there
+     - (pending the run)
+   * - R19
+     - The extracted OTA1 was judged only in phase 2 with a differential step.
+     - High
+     - Phase-1 differential step and a vcm step on the extracted integ1, overshoots as rows.
+     - ``integ1_step`` on ``integ1.toml``
+     - Met at the four corners
+     - (pending the run)
+   * - R20
+     - The model could not take a comparator sigma from simulation at three corners.
+     - Medium
+     - ``comp_offset`` with 40 samples at all four corners, memory and scale error printed.
+     - ``comp_offset`` (rows ``comp_offset_sigma``, ``comparator_memory``)
+     - Met; the per-comparator scale error is listed
+     - (pending the run)
+   * - R21
+     - A 16-cycle mean code cannot time an overload recovery.
+     - Medium
+     - The last cycle at which X1, X2 or Y leaves the range kept over the final 100 cycles; a run whose final cycles still overload counts as not recovered.
+     - ``overload`` (row ``overload_recovery``)
+     - Bench built; the row is unmet (R4)
+     - (pending the run)
+   * - R22
+     - integ1's schematic, drawn, would run with no wire loads.
+     - Medium
+     - ``integ1_wires`` beside integ1, from its extraction, and ``gatquill_wires`` between the blocks, included by ``gatquill.toml`` only.
+     - ``settle``, ``noise``, ``mod_dc`` on ``gatquill.toml``
+     - Met
+     - (pending the run)
+
+4. Review of a transistor tone run
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 16 12 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+     - Figure
+   * - R23
+     - The quantizer's decisions did not follow its thresholds: the comparators remembered X2 and their last decision, and the fifteen gate switches kicked OTA2's output.
+     - High
+     - p and q equalised in reset; balanced low-threshold gate switches (nfet 0.84 um).
+     - ``quant_thresh`` at the four corners (rows ``quant_thresh_static``, ``quant_thresh_memory``)
+     - Met with Y at the ladder's common mode; the common-mode sensitivity is listed
+     - (pending the run)
+   * - R24
+     - The first integrator stepped by millivolts as phase 1 began: its virtual-ground switch raced the gated reference switches on p2.
+     - High
+     - The top-plate switches to the virtual grounds run on p2e, before the bottom plates float.
+     - ``integ1_transfer`` at the four corners; ``mod_dc`` (row ``integ1_phase1_step``); ``make tone``
+     - Met
+     - (pending the run)
