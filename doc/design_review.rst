@@ -7,7 +7,7 @@ failure each and once against the specification. The first cut and the plan of t
 reviewed again, and a transistor tone run of the first cut gave two more cases. Each case was worked
 through by hand, with difference-equation scripts of the loop or with the named run. The tables give the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, its status
-and its figure. Figures are schematic simulations from the CI run of commit (pending) unless the row says
+and its figure. Figures are schematic simulations from the CI run of commit 983dab3 unless the row says
 otherwise; figures of the extracted integ1 come from ``signoff/integ1.toml`` in the same run.
 
 1. First review
@@ -30,77 +30,77 @@ otherwise; figures of the extracted integ1 come from ``signoff/integ1.toml`` in 
      - OTA2 sums in phase 1 and drives the quantizer at full scale; offset sigma <= 3 mV.
      - ``comp_offset`` (40 samples); ``no_overload`` with drawn offsets
      - Comparator part met at the four corners; the model part is not built
-     - (pending the run)
+     - offset sigma 2.54 mV, tt, 40 samples (2.45 to 2.66 mV at the other corners, signoff sim of e9f085e)
    * - R2
      - Unit and branch capacitors of unlike shape move Cdq/Cu and the threshold scale with the cap corner.
      - Medium
      - Every qsum branch is whole units of one capacitor; the ladder sets the thresholds from the reference.
      - ``qsum_weight`` at every corner
      - Met at the four corners; the model does not read the ratios yet
-     - (pending the run)
+     - see R14
    * - R3
      - Standard-threshold transmission gates are near 90 kOhm at mid-rail at ss_cold.
      - High
      - Sampling gates of low-threshold devices, with an on-resistance budget per switch class.
      - ``switch_ron``, ``sampler_thd``
      - Met at the four corners
-     - (pending the run)
+     - sampling gate 5.04 kOhm at ss_cold; sampler -89.2 dBc at ss_cold
    * - R4
      - The signal transfer function is 5 at fs/2, so a step reaches the quantizer three times its size and an unclipped loop diverges.
      - Medium
      - Benches apply their input while reset is held; the model clips at the OTAs' swings.
      - Model burst test; overload recovery run at tt
      - Open: the loop does not recover in 50 cycles; the model burst test is not built
-     - (pending the run)
+     - not recovered in 149 cycles (about 113 by reading the run)
    * - R5
      - A capture clock made by delaying p1 runs 13.5 ns into phase 2.
      - High
      - Every derived clock is gated by its phase and falls with it.
      - ``clkgen_timing`` edge order at every corner
      - Met at the four corners
-     - (pending the run)
+     - order kept every cycle at the four corners; non-overlap 2.28 ns at ff_hot
    * - R6
      - A DWA clock after the decision advances the pointer before phase 2 uses it, and mismatch is no longer shaped; the mean code does not show it.
      - High
      - pd rises with p1; the selection is the held code rotated by the pointer.
      - ``mod_dc`` against the Python DWA, cycle by cycle
      - Met at the four corners
-     - (pending the run)
+     - 0 of 212 cycles differ at each corner
    * - R7
      - OTA1's feedback factor nearly doubles in its hold phase and its load falls, leaving about 14 degrees.
      - High
      - Both phases judged; a switched dummy load in phase 1.
      - ``ota1_ac``, ``ota2_ac``: a margin for each configuration
      - OTA1 met; OTA2 open after pq at ss_cold (R12)
-     - (pending the run)
+     - OTA1 75.7 deg (ff_hot); OTA2 52.6 deg (ss_cold, after pq)
    * - R8
      - Under a switched-capacitor load the OTA benches have no DC operating point.
      - Medium
      - Operating point from a clocked transient, held by bench-only resistors; the bench prints the difference.
      - ``op_dev_mv`` of both OTA benches
      - Met at the four corners
-     - (pending the run)
+     - 1.16 mV worst (OTA1, ss_hot)
    * - R9
      - The quantizer input on transistors was known only at an unknown scale, so the model agreement could not be measured.
      - Medium
      - The quantizer input is OTA2's output at the latch instant; the model uses the corner's systematic offsets.
      - ``mod_tone``; reversed coupling branch as a planted fault on ``qsum_weight``
      - Fault part met; mod_tone is not built
-     - (pending the run)
+     - the reversed branch fails coupling_weight_typical (fault run of the same CI)
    * - R10
      - The kT/C term was written four times too small.
      - High
      - 4kT/(Cs OSR), 24.8 uV for 2 pF at 85 C.
      - ``tests/test_noise.py``; ``noise`` prints both terms
      - Met
-     - (pending the run)
+     - 24.86 uV; noise 35.4 uVrms at ff_hot
    * - R11
      - The drawn integrator had no configuration of its own.
      - Medium
      - ``signoff/integ1.toml`` of kind analog.
      - ``signoff/integ1.toml`` in CI
      - Met: DRC, LVS and C-only extraction pass
-     - (pending the run)
+     - 155,890 um2; LVS match
 
 Second reading of the plan
 --------------------------
@@ -122,14 +122,14 @@ Second reading of the plan
      - Earliest and latest pl and pq are measured at every corner and held by rows; pq triggered from the comparators' decision is the intended fix.
      - ``clkgen_timing``: ``pl_min_ns``, ``pq_after_pl_ns``, ``pq_window_ns``
      - Met at the four corners; pq from the decision is not built
-     - (pending the run)
+     - latch error 2.58 mV (tt); last decision to pq 6.98 ns (tt)
    * - S2
      - Nothing showed that the self-biased current source leaves its zero-current state; benches that start from an operating point can hide a dead chip.
      - High
      - A bench ramps the supply from 0 V with every node discharged, fast and slow, and rows hold both outputs to 16-24 uA at every corner.
      - ``bias_start``
      - Met at the four corners
-     - (pending the run)
+     - 16.8 uA at ss_cold, 23.2 uA at ff_hot
    * - S3
      - Comparator offsets of one sigma, with the thresholds' scale error, can drive the quantizer past its range at -5 dBFS, and the no-overload row took no offset samples.
      - High
@@ -143,14 +143,14 @@ Second reading of the plan
      - The integrator's own configuration is to judge settling, noise and the model rows on the extracted netlist, and feed the model its parameters.
      - ``signoff/integ1.toml``
      - Settling and noise met extracted at the four corners; the model rows are not built
-     - (pending the run)
+     - settling 81.6 ns, noise 35.3 uVrms (extracted)
    * - S5
      - If pq falls before Cc's bottom plate is free, Cdq's return to vcm moves the summing node and corrupts the stored error.
      - High
      - pq falls after p1; Cdq's bottom plates keep the reference after pq and return to vcm only in phase 2, so pq's falling edge moves no charge. Cc's bottom plate is freed on p1e, before the summing node leaves OTA2 on p1, so OTA2 is never open-loop while Cc is still on its output.
      - ``clkgen_timing`` ``order_ok`` (p1e, then p1, then pq, before phase 2)
      - Met at the four corners
-     - (pending the run)
+     - pq falls after p1 and pl after p1e, every cycle at the four corners
 
 2. Review of the first cut
 ==========================
@@ -172,28 +172,28 @@ Second reading of the plan
      - The bench builds phase 1 from qsum and the quantizer themselves and prints a margin for each frozen state (before pl, after pq, phase 2) at Y = 0 and +-0.3 V. One mend (0.2 pF across the outputs) was tried and dropped.
      - ``ota2_ac``
      - Open (listed): 52.7 deg after pq at Y = 0, ss_cold
-     - (pending the run)
+     - 52.6 deg (ss_cold, after pq, Y = 0); 42.7 deg at the ss, low R and C crossing
    * - R13
      - ``settle`` took its final value 1 ns before phase 2 ended, so a slow tail could pass.
      - Medium
      - Phase 2 of the measured cycle is stretched to 500 ns and the final value taken at its end; the overshoot is printed.
      - ``settle``
      - Met at the four corners
-     - (pending the run)
+     - 87.8 ns at ss_cold; overshoot under 0.01 %
    * - R14
      - ``qsum_weight`` could not tell a capture error that follows the level from a weight error; pl and p1e fell together.
      - Medium
      - Every code with both signs of E, the weight and a level term fitted apart; pl now falls with p1, after Cc floats, and ``order_ok`` checks it.
      - ``qsum_weight`` (row ``capture_v_term``), ``clkgen_timing``
      - Met at the four corners
-     - (pending the run)
+     - weight +0.75 % (ff_hot), level term -0.21 mV (ss_cold)
    * - R15
      - ``noise`` fixed Cs at 2 pF.
      - Low
      - Cs is read from fifteen of the netlist's units at each corner.
      - ``noise`` (``cs_pf``)
      - Met
-     - (pending the run)
+     - Cs 1.73 pF (ff_hot) to 2.27 pF (ss corners)
    * - R16
      - OTA1's sink degeneration was said to cut its noise current three times.
      - Low
@@ -207,7 +207,7 @@ Second reading of the plan
      - The input pair is three times its old width (72 um2 a device).
      - ``integ1_offset``, 40 samples at tt (row ``integ1_offset_sigma``, 1.45 mV)
      - Met
-     - (pending the run)
+     - 1.18 mV sigma (1.78 mV before); budget 0.13 %FS + 3 sigma = 0.73 %FS
 
 3. Review of the corner, layout and model work
 ==============================================
@@ -229,35 +229,35 @@ Second reading of the plan
      - Each block's shortest bench at four crossings (``make crossings``).
      - ``benches/sweeps.toml``
      - Partly run (listed): quant_thresh and qsum_weight not yet run there
-     - (pending the run)
+     - see the datasheet, section 6
    * - R19
      - The extracted OTA1 was judged only in phase 2 with a differential step.
      - High
      - Phase-1 differential step and a vcm step on the extracted integ1, overshoots as rows.
      - ``integ1_step`` on ``integ1.toml``
      - Met at the four corners
-     - (pending the run)
+     - phase 1 0.006 %, CM 0 %
    * - R20
      - The model could not take a comparator sigma from simulation at three corners.
      - Medium
      - ``comp_offset`` with 40 samples at all four corners, memory and scale error printed.
      - ``comp_offset`` (rows ``comp_offset_sigma``, ``comparator_memory``)
      - Met; the per-comparator scale error is listed
-     - (pending the run)
+     - memory 0.16 mV worst at tt (0.21 mV at ss_hot, signoff sim of e9f085e)
    * - R21
      - A 16-cycle mean code cannot time an overload recovery.
      - Medium
      - The last cycle at which X1, X2 or Y leaves the range kept over the final 100 cycles; a run whose final cycles still overload counts as not recovered.
      - ``overload`` (row ``overload_recovery``)
      - Bench built; the row is unmet (R4)
-     - (pending the run)
+     - not recovered in 149 cycles (about 113 by reading the run)
    * - R22
      - integ1's schematic, drawn, would run with no wire loads.
      - Medium
      - ``integ1_wires`` beside integ1, from its extraction, and ``gatquill_wires`` between the blocks, included by ``gatquill.toml`` only.
      - ``settle``, ``noise``, ``mod_dc`` on ``gatquill.toml``
      - Met
-     - (pending the run)
+     - settling 87.8 ns at ss_cold with the estimates
 
 4. Review of a transistor tone run
 ==================================
@@ -279,11 +279,11 @@ Second reading of the plan
      - p and q equalised in reset; balanced low-threshold gate switches (nfet 0.84 um).
      - ``quant_thresh`` at the four corners (rows ``quant_thresh_static``, ``quant_thresh_memory``)
      - Met with Y at the ladder's common mode; the common-mode sensitivity is listed
-     - (pending the run)
+     - static 2.18 mV (ff_hot), memory 0.90 mV (ss_cold)
    * - R24
      - The first integrator stepped by millivolts as phase 1 began: its virtual-ground switch raced the gated reference switches on p2.
      - High
      - The top-plate switches to the virtual grounds run on p2e, before the bottom plates float.
      - ``integ1_transfer`` at the four corners; ``mod_dc`` (row ``integ1_phase1_step``); ``make tone``
-     - Met
-     - (pending the run)
+     - Met in the whole modulator; ``integ1_transfer`` missed with its wire loads (listed)
+     - mod_dc 24.8 uV rms (ff_hot); tone 79.1 dB SNDR at tt; integ1_transfer 46.1 uV rms, missed (listed)

@@ -21,57 +21,68 @@ cycle later at the summing node, which adds a third zero, NTF = (1 - z^-1)^3.
 
 ## 1. Results
 
-The figures below are from the CI run (`.ci/run`, whole `signoff run`) of commit 9001d85, on the
-schematics with junction areas; nothing is drawn yet. "Worst" is the worst of the four corners (tt,
-ss_cold, ss_hot, ff_hot) unless the row names one. The run ended `SIGNOFF OPEN`: the rows marked not
-built, and every other open item, are on `signoff/pending`.
+The figures below are from the CI run (`.ci/run` on a clean clone, whole `signoff run` of both
+configurations) of commit 983dab3. "Schematic" figures simulate every block as its schematic with
+junction areas and estimated wire loads; "extracted" figures simulate the drawn first integrator from
+`signoff/integ1.toml`. "Worst" is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) unless
+the row names one. The run ended `SIGNOFF OPEN`: every open item is on `signoff/pending`.
 
-| Row of the specification | Limit | Worst | Bench, corner | Status |
-|---|---|---|---|---|
-| Peak SNDR at <= -5 dBFS (`sndr_peak`) | >= 68 dB | none | `model_sndr` | not built |
-| No quantizer overload at -5 dBFS (`no_overload`) | <= 1 | none | `model_sndr` | not built |
-| THD at -6 dBFS, 40 kHz, worst of 40 samples (`thd`) | <= -72 dBc | none | `model_thd` | not built |
-| In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.1 uVrms | `noise`, ff_hot | met on the schematic |
-| Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 79.1 ns | `settle`, ss_cold | met on the schematic |
-| Mean code against a half-scale DC input (`dc_accuracy`) | <= 1 %FS | 0.267 %FS | `mod_dc`, tt | met |
-| OTA1 DC gain (`ota1_gain`) | >= 60 dB | 74.0 dB | `ota1_ac`, ss_hot | met |
-| OTA1 phase margin, both phases (`ota1_pm`) | >= 60 deg | 79.6 deg | `ota1_ac`, ff_hot | met |
-| OTA1 common-mode margin (`ota1_cm_pm`) | >= 45 deg | 93.0 deg | `ota1_ac`, ff_hot | met |
-| OTA2 DC gain (`ota2_gain`) | >= 60 dB | 70.7 dB | `ota2_ac`, ss_hot | met |
-| OTA2 phase margin, both configurations (`ota2_pm`) | >= 60 deg | 82.5 deg | `ota2_ac`, ss_cold | met |
-| OTA2 common-mode margin (`ota2_cm_pm`) | >= 45 deg | 88.2 deg | `ota2_ac`, ss_cold | met |
-| Power at typical (`power`) | <= 2.0 mW | 1.22 mW | `mod_dc`, tt | met |
-| Model against transistors (`model_agreement`) | <= 10 % | none | `mod_tone` | not built |
-| Stretch: peak SNDR, SFDR | >= 72 dB, >= 82 dB | none | `model_sndr`, `model_thd` | not built |
+| Row of the specification | Limit | Worst | Source | Bench, corner | Status |
+|---|---|---|---|---|---|
+| Peak SNDR at <= -5 dBFS (`sndr_peak`) | >= 68 dB | none | model | `model_sndr` | not built |
+| No quantizer overload at -5 dBFS (`no_overload`) | <= 1 | none | model | `model_sndr` | not built |
+| THD at -6 dBFS, 40 kHz, worst of 40 samples (`thd`) | <= -72 dBc | none | model | `model_thd` | not built |
+| In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.4 uVrms / 35.3 uVrms | schematic / extracted | `noise`, ff_hot | met |
+| Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 87.8 ns / 81.6 ns | schematic / extracted | `settle`, ss_cold / ss_hot | met |
+| Mean code against a half-scale DC input (`dc_accuracy`, `function_tt`) | <= 1 %FS | 0.133 %FS | schematic | `mod_dc`, ss_cold | met |
+| OTA1 DC gain, phase margin, CM margin | 60 dB, 60 deg, 45 deg | 74.4 dB, 75.7 deg, 92.2 deg | schematic | `ota1_ac` | met |
+| OTA2 DC gain, CM margin | 60 dB, 45 deg | 70.1 dB, 87.3 deg | schematic | `ota2_ac` | met |
+| OTA2 phase margin in its phase-1 network (`ota2_pm`) | >= 60 deg | 52.6 deg | schematic | `ota2_ac`, ss_cold, after pq | missed (listed) |
+| Start-up of both bias outputs (`startup_iref1`, `startup_iref2`) | 16 to 24 uA | 16.8 / 23.2 uA | schematic | `bias_start`, ss_cold / ff_hot | met |
+| Power at typical (`power`) | <= 2.0 mW | 1.27 mW | schematic | `mod_dc`, tt | met |
+| Model against transistors (`model_agreement`) | <= 10 % | none | model | `mod_tone` | not built |
+| DWA bench, reset test, flow (`dwa_*`) | 0, 0, >= 0 ns | none | logic | `dwa_bench`, `dwa_flow` | not built |
+| Stretch: peak SNDR, SFDR | >= 72 dB, >= 82 dB | none | model | `model_sndr`, `model_thd` | not built |
 
-The project's own rows answer the design review; the main ones are below, from the same run.
+The project's own rows answer the design review (`doc/design_review.rst`); the main ones are below,
+from the same run.
 
 | Project row | Limit | Worst | Bench, corner |
 |---|---|---|---|
-| `first_cut_dc_tt` | <= 1 %FS | 0.267 %FS | `mod_dc`, tt |
+| `integ1_phase1_step` (X1's step as phase 1 begins, whole modulator) | <= 50 uV rms | 24.8 uV rms | `mod_dc`, ff_hot |
+| `integ1_transfer_rms`, `integ1_transfer_worst` (integ1 alone) | <= 25 / 50 uV | 46.1 / 183 uV | `integ1_transfer`, ff_hot (missed, listed) |
+| `integ1_offset_sigma` | <= 1.45 mV | 1.18 mV | `integ1_offset`, tt, 40 samples |
+| `quant_thresh_static`, `quant_thresh_memory` | <= 3 mV | 2.18 / 0.90 mV | `quant_thresh`, ff_hot / ss_cold |
+| `comp_offset_sigma` | <= 3 mV | 2.54 mV | `comp_offset`, tt, 40 samples |
+| `overload_recovery` | <= 50 cycles | not recovered in 149 | `overload`, tt (missed, listed) |
 | `dwa_match` (DWA selection against the Python reference) | 0 cycles | 0 of 212 | `mod_dc`, every corner |
-| `comp_offset_sigma` | <= 3 mV | 2.28 mV | `comp_offset`, tt, 40 samples |
-| `coupling_weight` | within 1 % | +0.88 % | `qsum_weight`, ff_hot |
-| `cdq_ratio` | within 1 % | -0.18 % | `qsum_weight`, ss_cold |
-| `sampler_thd` | <= -85 dBc | -89.1 dBc | `sampler_thd`, ss_cold |
-| `clkgen_pl_delay` | >= 30 ns | 30.2 ns | `clkgen_timing`, ff_hot |
-| `bias_iref1`, `bias_iref2` | 16 to 24 uA | 16.8 / 23.2 uA | `bias_start`, ss_cold / ff_hot |
+| `clkgen_order`, `clkgen_pq_window` | 1, >= 40 ns | 1, 41.1 ns | `clkgen_timing`, ss_hot |
+| `sampling_switch_ron` | <= 6 kOhm | 5.04 kOhm | `switch_ron`, ss_cold |
+| `ota1_overshoot_p1`, `ota1_cm_overshoot` (extracted) | <= 9 %, <= 23 % | 0.006 %, 0 % | `integ1_step` |
 
-The codes of the whole modulator at tt are plotted in `docs/mod_dc_tt.png` (same run).
+A -6 dBFS, 40 kHz tone on transistors at tt (`make tone`, 512 codes after 16 cycles of reset and 32 of
+warm-up, working tree of commit 0967ae0, before the comparator's memory fix) gives 79.1 dB SNDR in
+160 kHz, with H2 at -92.8 dBc and H3 at -82.3 dBc; the same analysis of an ideal loop's codes gives
+81.5 dB. The spectrum is in `doc/tone_tt.png`, the codes of a DC run in `doc/mod_dc_tt.png` and the
+drawn first integrator in `doc/integ1_layout.png`.
 
 ## 2. Set-up and use
 
-The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, the sky130A PDK under
-`$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off
+The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, Magic, netgen and KLayout, the
+sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off
 command. The last line of `signoff run` is its verdict: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every item still failing is on `signoff/pending`.
 
 ```
-make run     # the whole modulator at typical on transistors: prints its figures, plots docs/mod_dc_tt.png
-make test    # what CI runs: pytest, then signoff run signoff/gatquill.toml
+make run     # the whole modulator at typical on transistors: prints its figures, plots doc/mod_dc_tt.png
+make test    # what CI runs: pytest, the layout, then signoff run of signoff/gatquill.toml and signoff/integ1.toml
 ```
 
-One bench at one corner runs as `make BENCH CORNER=ss_cold` (for example `make settle`).
+One bench at one corner runs as `make BENCH CORNER=ss_cold` (for example `make settle`). Two runs are
+too long for CI and are made by hand, with their results recorded in the datasheet: `make tone` (the
+tone above, about 100 minutes) and `make crossings` (each block's shortest bench at the four crossings
+of transistor and passive corners, from `benches/sweeps.toml`). `make layout` draws integ1
+(`build/layout/integ1.gds`, never committed) and its picture.
 `.ci/run` installs the Python packages, checks the tools, runs `make test` with an empty HOME and
 prints `signoff/pending`.
 
@@ -79,12 +90,12 @@ prints `signoff/pending`.
 
 | Folder | Content |
 |---|---|
-| `blocks/` | one hand-written subcircuit a file; `gatquill.sp` is the analog top |
+| `blocks/` | one hand-written subcircuit a file; `gatquill.sp` is the analog top; `*_wires.sp` hold estimated wire loads |
 | `benches/` | ngspice decks and their post scripts, one a row of the specification or a review finding |
 | `rtl/` | the DWA in SystemVerilog and its d_cosim wrapper |
 | `model/` | the Python DWA reference and the measurement code of the benches |
+| `layout/` | the gdstk script that draws integ1, and its schematic and empty wire-load files for `integ1.toml` |
 | `tests/` | pytest: the DWA against its reference, the measurement code, planted faults |
 | `tools/` | gm/ID and inverter delay tables built from the kit, and plot scripts |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `docs/` | datasheet, plots, design failures, the review table |
-| `doc/` | the design review record |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `doc/` | datasheet, plots, design failures (`failures.md`) and the design review table (`design_review.rst`) |

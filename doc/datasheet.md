@@ -43,34 +43,74 @@ the supply rail; until then the quantizer's thresholds are wrong.
 
 ## 4. Performance
 
-Every figure below is a schematic simulation (sky130 device models, junction areas, no layout) from
-the CI run of commit 9001d85; the bench and the worst corner are named beside it. The conditions are the
-four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V,
-85 C), with the resistor and capacitor corners that go with them.
+Every figure below is from the CI run of commit 983dab3. Schematic figures simulate each block as its
+schematic with junction areas and estimated wire loads; extracted figures simulate the drawn first
+integrator's C-only extraction from `signoff/integ1.toml`. The conditions are the four sign-off
+corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with
+the resistor and capacitor corners that go with them. The bench and the worst corner are named beside
+each figure.
 
-| Parameter | Worst | Limit | Bench, corner |
-|---|---|---|---|
-| Mean code error, half-scale DC input, 200 cycles | 0.267 %FS | 1 %FS | `mod_dc`, tt |
-| Power, every supply and reference | 1.22 mW | 2.0 mW | `mod_dc`, tt |
-| In-band input-referred noise at 85 C (estimate from .noise and kT/C) | 35.1 uVrms | 50 uVrms | `noise`, ff_hot |
-| integ1 settling to 0.02% of a full-scale step | 79.1 ns | 90 ns | `settle`, ss_cold |
-| OTA1 DC gain / phase margin / common-mode margin | 74.0 dB / 79.6 deg / 93.0 deg | 60 dB / 60 deg / 45 deg | `ota1_ac` |
-| OTA2 DC gain / phase margin / common-mode margin | 70.7 dB / 82.5 deg / 88.2 deg | 60 dB / 60 deg / 45 deg | `ota2_ac` |
-| Input sampler distortion, -6 dBFS, 40 kHz | -89.1 dBc | -85 dBc | `sampler_thd`, ss_cold |
-| Coupling weight error / Cdq/Cu error | +0.88 % / -0.18 % | 1 % | `qsum_weight` |
-| Comparator offset sigma (40 samples) | 2.66 mV | 3 mV | `comp_offset`, ss_hot (worst of four corners; `signoff sim` of commit e9f085e) |
-| Comparator memory of its last decision (40 samples) | 0.21 mV | 3 mV | `comp_offset`, ss_hot (same runs) |
-| Quantizer threshold error, static / memory of X2 | 2.18 / 0.90 mV | 3 / 3 mV | `quant_thresh`, ff_hot / ss_cold (same runs) |
-| Comparator decision, 1 mV / energy a decision | 3.70 ns / 0.458 pJ | 10 ns / 0.5 pJ | `comp_speed`, ss_cold / tt (same runs) |
-| Bias outputs after a supply ramp from 0 V | 16.8 to 23.2 uA | 16 to 24 uA | `bias_start` |
-| Clock non-overlap / earliest pl / window after pq | 2.30 ns / 30.2 ns / 41.1 ns | 1.5 ns / 30 ns / 40 ns | `clkgen_timing` |
-| Clock generator power with its loads | 63.1 uW | 100 uW | `clkgen_timing`, tt |
+| Parameter | Worst | Limit | Source | Bench, corner |
+|---|---|---|---|---|
+| Mean code error, half-scale DC input, 200 cycles | 0.133 %FS | 1 %FS | schematic | `mod_dc`, ss_cold (0.000 at tt) |
+| Power, every supply and reference | 1.27 mW | 2.0 mW | schematic | `mod_dc`, tt |
+| In-band input-referred noise at 85 C (estimate from .noise and kT/C) | 35.4 uVrms | 50 uVrms | schematic | `noise`, ff_hot |
+| The same | 35.3 uVrms | 50 uVrms | extracted | `noise`, ff_hot |
+| integ1 settling to 0.02% of a full-scale step | 87.8 ns | 90 ns | schematic | `settle`, ss_cold |
+| The same | 81.6 ns | 90 ns | extracted | `settle`, ss_hot |
+| integ1 overshoot, phase-1 step / CM step | 0.006 % / 0 % | 9 % / 23 % | extracted | `integ1_step` |
+| X1's step as phase 1 begins, whole modulator | 24.8 uV rms | 50 uV rms | schematic | `mod_dc`, ff_hot |
+| integ1 input-referred offset sigma, 40 samples | 1.18 mV | 1.45 mV | schematic | `integ1_offset`, tt |
+| OTA1 DC gain / phase margin / common-mode margin | 74.4 dB / 75.7 deg / 92.2 deg | 60 dB / 60 deg / 45 deg | schematic | `ota1_ac` |
+| OTA2 DC gain / common-mode margin | 70.1 dB / 87.3 deg | 60 dB / 45 deg | schematic | `ota2_ac` |
+| OTA2 phase margin, phase 1 after pq, Y = 0 | 52.6 deg | 60 deg | schematic | `ota2_ac`, ss_cold (missed) |
+| Input sampler distortion, -6 dBFS, 40 kHz | -89.2 dBc | -85 dBc | schematic | `sampler_thd`, ss_cold |
+| Coupling weight error / level term of the capture | +0.75 % (ff_hot) / -0.21 mV (ss_cold) | 1 % | schematic | `qsum_weight` |
+| Comparator offset sigma, 40 samples | 2.54 mV | 3 mV | schematic | `comp_offset`, tt |
+| Quantizer threshold error, static / memory of X2 | 2.18 / 0.90 mV | 3 / 3 mV | schematic | `quant_thresh`, ff_hot / ss_cold |
+| Error on Y at the latch / last decision to pq | 2.58 mV (tt) / 6.98 ns (tt) | 3 mV / 2 ns | schematic | `phase1_timing` |
+| Comparator decision, 1 mV / energy a decision | 3.70 ns / 0.458 pJ | 10 ns / 0.5 pJ | schematic | `comp_speed`, ss_cold / tt |
+| Bias outputs after a supply ramp from 0 V | 16.8 to 23.2 uA | 16 to 24 uA | schematic | `bias_start` |
+| Clock non-overlap / window after pq | 2.28 ns / 41.1 ns | 1.5 ns / 40 ns | schematic | `clkgen_timing`, ff_hot / ss_hot |
+| Overload recovery, +1.2 FS for 30 cycles then half scale | not recovered in 149 cycles | 50 cycles | schematic | `overload`, tt (missed) |
 
-The noise, settling and peak SNDR rows of the specification ask for the extracted first integrator; the
-figures above are of its schematic.
+The drawn first integrator is 155,890 um2, clean in the kit's KLayout deck and
+Magic's full rules, and matched by netgen against its schematic (`doc/integ1_layout.png`).
 
-## 5. Status
+## 5. Tone on transistors
 
-The first integrator is not drawn yet, so no figure comes from an extracted netlist. The Python model
-of the loop (peak SNDR, overload, THD and the model's agreement with the transistors), the sinc3
-decimator and the chopped input stage are not built. `signoff/pending` lists every item still open.
+The whole modulator on transistors at tt with the DWA in d_cosim was run with a -6 dBFS, 40 kHz tone
+(`make tone`, working tree of commit 0967ae0, before the comparator's memory fix). Its 512 codes after
+16 cycles of reset and 32 of warm-up, four periods of the tone, were analysed with a Hann window: the
+tone takes its bin and the two beside it, bins 0 and 1 are left out, and every other bin up to 160 kHz
+(bin 16) counts as noise and distortion. The same analysis gives 81.5 dB on the codes of an ideal loop
+(`tests/test_band_sndr.py`).
+
+| Figure | Value |
+|---|---|
+| SNDR in 160 kHz | 79.1 dB |
+| H2 / H3 | -92.8 / -82.3 dBc |
+
+## 6. Crossings
+
+Each block's shortest bench was run once outside CI (`make crossings`, commits d209e53 and ef7bc77) at
+four crossings of the transistor corners with the passive corners. Every row that these benches judge
+holds there, with the exceptions in the last column.
+
+| Crossing | Worst figures | Exceptions |
+|---|---|---|
+| ss, low R and C, -40 C, 1.7 V | settling 52.4 ns, sampling switch 5.04 kOhm, bias 23.5 uA | OTA2 margin after pq 42.7 deg |
+| ff, high R and C, 85 C, 1.7 V | settling 83.9 ns, bias 16.1 uA, window after pq 40.04 ns | none |
+| ff, low R and C, 85 C, 1.7 V | settling 84.5 ns, noise 35.4 uVrms, bias 22.6 uA | none |
+| ff, high R and C, 85 C, 1.9 V | settling 79.3 ns, bias 16.6 uA | window after pq 38.55 ns |
+
+The comparator's energy reads 0.54 to 0.72 pJ at the fast crossings, where its typical-only budget
+does not apply. `quant_thresh`, `qsum_weight` and `phase1_timing` have not run at the crossings yet.
+
+## 7. Status
+
+The Python model of the loop (peak SNDR, overload, THD and the model's agreement with the
+transistors), the DWA's bench and OpenROAD flow, the sinc3 decimator and the chopped input stage are
+not built. OTA2's phase-1 margin after pq at ss_cold, the first integrator's transfer error with its
+wire loads, and the overload recovery are missed. `signoff/pending` lists every item still open with
+its figure.

@@ -236,3 +236,14 @@ after p1e is below 10%, which the old gate missed (-0.07 ns at tt, order_ok 0) a
 (ff_hot) to 1.72 ns (ss_cold). At tt the old order left no level term that `qsum_weight` could
 measure (-0.017 mV with it, -0.012 mV without). Whether it caused the residual seen at ss_cold has
 not been run.
+
+## 29. The first integrator's transfer error grew with its wire loads
+
+Seen in the CI run of commit 983dab3: `integ1_transfer` left 37.4 uV rms and 138 uV worst at tt after
+its linear terms, and 46.1 uV rms and 183 uV worst at ff_hot, against 25 and 50 uV. The same bench before
+`integ1_wires` joined its fixture, and before OTA1's input pair was tripled, gave 2.2 to 19.1 uV rms and
+6 to 42 uV worst at the four corners. The whole modulator's phase-1 step in the same CI run stays
+small (`mod_dc`: 1.9 uV rms at ss_cold to 24.8 uV at ff_hot), so the error is in the bench's own
+pattern, which swings U by up to 1.4 V from cycle to cycle, or in the couplings that the wire loads add
+between the top plates and the virtual grounds. The cause has not been separated yet; both rows are
+listed.
