@@ -84,7 +84,8 @@ tone above, about 100 minutes) and `make crossings` (each block's shortest bench
 of transistor and passive corners, from `benches/sweeps.toml`). `make layout` draws integ1
 (`build/layout/integ1.gds`, never committed) and its picture.
 `.ci/run` installs the Python packages, checks the tools, runs `make test` with an empty HOME and
-prints `signoff/pending`.
+prints `signoff/pending`. On 8 cores it took 94 minutes for commit 983dab3, over the 30 minutes that
+the specification aims at; `signoff/pending` keeps that as `ci_time`.
 
 ## 3. Layout of the repository
 
