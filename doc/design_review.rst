@@ -8,7 +8,8 @@ reviewed again, and a transistor tone run of the first cut gave two more cases. 
 through by hand, with difference-equation scripts of the loop or with the named run. The tables give the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, its status
 and its figure. Figures are schematic simulations from the CI run of commit 983dab3 unless the row says
-otherwise; figures of the extracted integ1 come from ``signoff/integ1.toml`` in the same run.
+otherwise; figures of the extracted integ1 come from ``signoff run signoff/integ1.toml`` of commit bede9b1,
+whose integ1 is that of 983dab3.
 
 1. First review
 ===============

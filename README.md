@@ -21,11 +21,14 @@ cycle later at the summing node, which adds a third zero, NTF = (1 - z^-1)^3.
 
 ## 1. Results
 
-The figures below are from the CI run (`.ci/run` on a clean clone, whole `signoff run` of both
-configurations) of commit 983dab3. "Schematic" figures simulate every block as its schematic with
-junction areas and estimated wire loads; "extracted" figures simulate the drawn first integrator from
-`signoff/integ1.toml`. "Worst" is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) unless
-the row names one. The run ended `SIGNOFF OPEN`: every open item is on `signoff/pending`.
+The figures below are from the CI run (`.ci/run` on a clean clone) of commit 983dab3. "Schematic"
+figures simulate every block as its schematic with junction areas and estimated wire loads.
+"Extracted" figures simulate the drawn first integrator's C-only extraction, from `signoff run
+signoff/integ1.toml` of commit bede9b1, whose integ1 is that of 983dab3 (the CI run stopped after
+`gatquill.toml`). "Worst" is the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row
+names one. `gatquill.toml` ended `SIGNOFF FAIL` there only on the two `integ1_transfer` rows, which it
+measured for the first time and which `signoff/pending` lists since; `integ1.toml` ended `SIGNOFF
+OPEN` on the two model rows.
 
 | Row of the specification | Limit | Worst | Source | Bench, corner | Status |
 |---|---|---|---|---|---|

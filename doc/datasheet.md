@@ -43,9 +43,10 @@ the supply rail; until then the quantizer's thresholds are wrong.
 
 ## 4. Performance
 
-Every figure below is from the CI run of commit 983dab3. Schematic figures simulate each block as its
-schematic with junction areas and estimated wire loads; extracted figures simulate the drawn first
-integrator's C-only extraction from `signoff/integ1.toml`. The conditions are the four sign-off
+Schematic figures below are from the CI run of commit 983dab3 and simulate each block as its schematic
+with junction areas and estimated wire loads. Extracted figures simulate the drawn first integrator's
+C-only extraction, from `signoff run signoff/integ1.toml` of commit bede9b1, whose integ1 is that of
+983dab3. The conditions are the four sign-off
 corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with
 the resistor and capacitor corners that go with them. The bench and the worst corner are named beside
 each figure.
