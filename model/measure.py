@@ -121,23 +121,10 @@ def read_settings(text, names):
 
 def read_transfer(text):
     """Per-cycle rows of integ1_transfer: (cycle, X1 held in phase 1, X1 at the end of phase 2, U, ones)."""
-    rows = []
-    for line in text.splitlines():
-        if not line.startswith("cycle "):
-            continue
-        fields = line.split()[1:]
-        if len(fields) != 5:
-            raise MeasureError(f"unreadable transfer line {line!r}")
-        try:
-            cycle, held, end, u, ones = (float(field) for field in fields)
-        except ValueError:
-            raise MeasureError(f"unreadable transfer line {line!r}") from None
-        rows.append((int(cycle), held, end, u, ones))
+    rows = read_cycles(text, 4)
     if len(rows) < 3:
         raise MeasureError(f"{len(rows)} transfer cycles, at least 3 needed")
-    if [row[0] for row in rows] != list(range(rows[0][0], rows[0][0] + len(rows))):
-        raise MeasureError("the transfer cycles are not consecutive")
-    return rows
+    return [(cycle, *rows[cycle]) for cycle in sorted(rows)]
 
 
 def transfer_errors(rows, ratio=1.0):
@@ -183,41 +170,30 @@ def spread(values):
 
 def read_phase1_steps(text):
     """X1's change from the end of phase 2 to its held value in phase 1, from the bench's 'x1' rows."""
-    steps, cycles = [], []
-    for line in text.splitlines():
-        if not line.startswith("x1 "):
-            continue
-        fields = line.split()[1:]
-        try:
-            cycle, end, held = int(fields[0]), float(fields[1]), float(fields[2])
-        except (ValueError, IndexError):
-            raise MeasureError(f"unreadable X1 line {line!r}") from None
-        if len(fields) != 3:
-            raise MeasureError(f"unreadable X1 line {line!r}")
-        cycles.append(cycle)
-        steps.append(held - end)
-    if len(steps) < 2:
-        raise MeasureError(f"{len(steps)} X1 rows, at least 2 needed")
-    if cycles != list(range(cycles[0], cycles[0] + len(cycles))):
-        raise MeasureError("the X1 rows are not consecutive cycles")
-    return steps
+    rows = read_cycles(text, 2, "x1")
+    if len(rows) < 2:
+        raise MeasureError(f"{len(rows)} X1 rows, at least 2 needed")
+    return [rows[cycle][1] - rows[cycle][0] for cycle in sorted(rows)]
 
 
-def read_cycles(text, columns):
-    """Rows 'cycle N a b ...' of a bench with `columns` values each, as {N: (a, b, ...)}, consecutive."""
+def read_cycles(text, columns, prefix="cycle"):
+    """Rows 'PREFIX N a b ...' of a bench with `columns` values each, as {N: (a, b, ...)}, consecutive."""
     rows = {}
     for line in text.splitlines():
-        if not line.startswith("cycle "):
+        if not line.startswith(prefix + " "):
             continue
         fields = line.split()[1:]
         if len(fields) != columns + 1:
-            raise MeasureError(f"unreadable cycle line {line!r}")
+            raise MeasureError(f"unreadable {prefix} line {line!r}")
         try:
-            rows[int(fields[0])] = tuple(float(field) for field in fields[1:])
+            cycle, values = int(fields[0]), tuple(float(field) for field in fields[1:])
         except ValueError:
-            raise MeasureError(f"unreadable cycle line {line!r}") from None
+            raise MeasureError(f"unreadable {prefix} line {line!r}") from None
+        if cycle in rows:
+            raise MeasureError(f"{prefix} row {cycle} stands twice")
+        rows[cycle] = values
     if not rows or sorted(rows) != list(range(min(rows), min(rows) + len(rows))):
-        raise MeasureError("the cycle rows are missing or not consecutive")
+        raise MeasureError(f"the {prefix} rows are missing or not consecutive")
     return rows
 
 
