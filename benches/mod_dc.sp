@@ -33,7 +33,7 @@ set num_threads=1
 * XSPICE drops trtol to 1 for the bridges' sake; the analog part needs no such care.
 set xtrtol=7
 tran 0.2n $&tstop 0 1n
-eprvcd dpd drst dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
+eprvcd dpd drst dorst dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
 + ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 ds9 ds10 ds11 ds12 ds13 ds14 ds15 > mod_dc.vcd
 
 * power from every supply and reference over the counted cycles

@@ -105,7 +105,7 @@ Xrsn  c2an  c2bn  rst rstb vdd 0 tg
 * comparators sample OTA2's output until pl and float their gates from pl on
 xqsum vdd 0 inp inn x1p x1n outp outn vgp_y vgn_y vrefp vrefn vcm
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb pq pqb qsum
++ p1 p1b p1e p1eb p2 p2b p2e p2eb pq pqb 0 qsum
 xquant vdd 0 outp outn vrefp vrefn pl
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 quantizer
 

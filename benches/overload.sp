@@ -26,7 +26,7 @@ overload: whole modulator on transistors at +1.2 of full scale for 30 cycles, th
 Vinp inp_src 0 pwl(0 {vcm} 1n {vcm + over/2} {tstep} {vcm + over/2} {tstep + 1n} {vcm + vin/2})
 Vinn inn_src 0 pwl(0 {vcm} 1n {vcm - over/2} {tstep} {vcm - over/2} {tstep + 1n} {vcm - vin/2})
 
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.pl) v(vdd)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.pl) v(vdd) v(orst)
 
 .control
 set num_threads=1
@@ -40,6 +40,8 @@ let x2 = v(xdut.x2p) - v(xdut.x2n)
 echo "period = $&period" > overload.txt
 let first = reset_cycles + over_cycles + 1
 echo "first_cycle = $&first" >> overload.txt
+let vddv = v(vdd)[0]
+echo "vdd = $&vddv" >> overload.txt
 let n = reset_cycles
 while n < reset_cycles + over_cycles + after_cycles
   let tend = period/4 + (n + 1)*period
@@ -54,6 +56,10 @@ while n < reset_cycles + over_cycles + after_cycles
   meas tran x1v find x1 at=$&tend
   meas tran x2v find x2 at=$&tend
   echo "cycle $&n $&x1v $&x2v $&y" >> overload.txt
+* the overload detector's reset (rtl/ovld.sv) in the middle of phase 2
+  let tmid = tcycle + 0.75*period
+  meas tran orstv find v(orst) at=$&tmid
+  echo "orst $&n $&orstv" >> overload.txt
   let n = n + 1
 end
 rusage time

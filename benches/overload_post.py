@@ -19,6 +19,8 @@ def main():
         text = (folder / "overload.txt").read_text()
         first = int(read_settings(text, ["first_cycle"])["first_cycle"])
         rows = read_cycles(text, 3)
+        resets = read_cycles(text, 1, "orst")
+        half = read_settings(text, ["vdd"])["vdd"] / 2
         final_peak_y = max(abs(rows[n][2]) for n in sorted(rows)[-SETTLED:])
         after = max(rows) - first + 1
 
@@ -31,6 +33,8 @@ def main():
     # X1, X2 and Y each against the range it keeps over the run's last 100 cycles
     print(f"recovery_cycles = {cycles}")
     print(f"settled_y_peak_v = {final_peak_y:.4f}")
+    # cycles in which the overload detector cleared the integrators and the stored error
+    print(f"overload_resets = {sum(1 for (value,) in resets.values() if value > half)}")
 
 
 if __name__ == "__main__":

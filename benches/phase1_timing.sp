@@ -92,7 +92,7 @@ rx1n x1n_s x1n 1k
 xinteg2 vdd 0 x1p x1n x2p x2n vgp vgn vcm iref2 rst p1 p1b p2 p2b integ2
 xqsum vdd 0 inp inn x1p x1n x2p x2n vgp vgn vrefp vrefn vcm
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb pq pqb qsum
++ p1 p1b p1e p1eb p2 p2b p2e p2eb pq pqb 0 qsum
 xquant vdd 0 x2p x2n vrefp vrefn pl
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 quantizer
 

@@ -2,7 +2,7 @@
 * qsum.sp  passive feedforward sum and quantization-error branch
 * ----------------------------------------------------------------
 * Budget: 2 x 68 units of 26.7 fF; coupling weight and Cdq/Cu within 1%
-.subckt qsum vdd vss inp inn x1p x1n x2p x2n vgp vgn vrefp vrefn vcm t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 p1 p1b p1e p1eb p2 p2b p2e p2eb pq pqb
+.subckt qsum vdd vss inp inn x1p x1n x2p x2n vgp vgn vrefp vrefn vcm t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 p1 p1b p1e p1eb p2 p2b p2e p2eb pq pqb orst
 
 * Unit Cq: cap_mim_m3_1 3.5 x 3.5 um, 2 fF/um2 on (w + 0.15)(l + 0.15): 26.7 fF. Every branch is a
 * whole number of units, so the ratios hold at both cap corners.
@@ -171,6 +171,19 @@ XCc13n sn bcn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCc14n sn bcn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCc15n sn bcn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xccnout bcn x2n p1e p1eb vdd vss tg wn=1 wp=2 $ as xccpout
+
+* ---- overload reset of the stored error -----------------------
+* orst (from rtl/ovld.sv) clears Cc in phase 2 of its cycle, while Cc floats and S sits at vcm: its
+* bottom plates go to vcm, so E = 0. In an overload the stored error is what holds the loop: with the
+* quantizer stuck at one end it integrates through the weight -1 and keeps Y at OTA2's rail after the
+* integrators are cleared (doc/failures.md 30). p2 gates it so that in phase 1 it never pulls on OTA2's
+* output through Cc's switch. The device on Cc's side takes the static orst, so no clock edge couples
+* onto the floating plate. Low-threshold devices: a standard pair (w=2) is 770 kOhm near vcm at
+* ss_cold (scratch .op), the mid-rail dead zone of design review R3.
+XMccrp1 bcp orst ccrp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ stack of two, scratch .op: 1.9 kOhm near vcm at tt, 20 kOhm at ss_cold (8 ns with 0.42 pF, of a 90 ns phase); 3 pA off at ff_hot with 20 mV across
+XMccrp2 ccrp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMccrp1; only in phase 2
+XMccrn1 bcn orst ccrn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMccrp1
+XMccrn2 ccrn p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMccrp2
 
 * ---- coupling DAC: one unit a level on each side, gated by t_k and pq ----
 xdq1 vdd vss sp sn t1 pq pqb p2 p2b vrefp vrefn vcm qsum_unit

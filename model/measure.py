@@ -74,7 +74,8 @@ class Record:
         releases = [when for (_, before), (when, after) in zip(changes["drst"], changes["drst"][1:]) if before == "1" and after == "0"]
         if not releases:
             raise MeasureError("reset is never released")
-        self.edges = [when for when in rising_edges(changes["dpd"]) if when > releases[-1]]
+        self.release = releases[-1]
+        self.edges = [when for when in rising_edges(changes["dpd"]) if when > self.release]
 
     def bits(self, prefix, time):
         return [value_at(self.changes[f"{prefix}{k}"], time) for k in range(1, UNITS + 1)]
@@ -88,6 +89,12 @@ class Record:
         if len(self.edges) < first + count + 1:
             raise MeasureError(f"{len(self.edges)} pd edges after reset, {first + count + 1} needed")
         return [sum(self.held(edge)) for edge in self.edges[first + 1:first + count + 1]]
+
+    def overload_resets(self):
+        """Pulses of the overload detector's reset (dorst) after the power-up reset is released."""
+        if "dorst" not in self.changes:
+            raise MeasureError("the VCD lacks dorst")
+        return sum(1 for when in rising_edges(self.changes["dorst"]) if when > self.release)
 
     def dwa_differences(self):
         """Cycles whose selection in phase 2 differs from the reference DWA fed the same codes."""
