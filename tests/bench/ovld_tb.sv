@@ -1,0 +1,42 @@
+// ------------------------------------------------------------------------------------------
+// ovld_tb.sv  replays thermometer codes through the overload detector
+// ------------------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module ovld_tb;
+    logic        clk = 0;
+    logic        rst = 0;
+    logic [14:0] therm = '0;
+    logic        orst;
+    integer      input_file, output_file, status;
+    string       path_in, path_out;
+
+    ovld dut (.clk(clk), .rst(rst), .therm(therm), .orst(orst));
+
+    // each line is a decision held as pd rises; orst is read in the cycle that follows
+    initial begin
+        if (!$value$plusargs("codes=%s", path_in) || !$value$plusargs("out=%s", path_out))
+            $fatal(1, "give +codes=FILE +out=FILE");
+        input_file = $fopen(path_in, "r");
+        output_file = $fopen(path_out, "w");
+        if (input_file == 0 || output_file == 0)
+            $fatal(1, "cannot open %s or %s", path_in, path_out);
+        #1 rst = 1;
+        #2 if (orst !== 1'b1)
+            $fatal(1, "orst does not follow the power-up reset");
+        #3 rst = 0;
+        while (!$feof(input_file)) begin
+            status = $fscanf(input_file, "%b\n", therm);
+            if (status != 1)
+                $fatal(1, "unreadable line in %s", path_in);
+            #10 clk = 1;
+            #5;
+            if ($isunknown(orst))
+                $fatal(1, "unknown output after reset");
+            $fdisplay(output_file, "%b", orst);
+            #5 clk = 0;
+        end
+        $fclose(output_file);
+        $finish;
+    end
+endmodule
