@@ -247,3 +247,26 @@ small (`mod_dc`: 1.9 uV rms at ss_cold to 24.8 uV at ff_hot), so the error is in
 pattern, which swings U by up to 1.4 V from cycle to cycle, or in the couplings that the wire loads add
 between the top plates and the virtual grounds. The cause has not been separated yet; both rows are
 listed.
+
+## 30. The stored error, not the integrators, held the loop after an overload
+
+Second attempt at entry 17's row (`overload_recovery`). A behavioural loop of the
+architecture's equations (scratch, OTA swings clipped at X1 0.7 to 1.2 V and Y 1.2 to 1.77 V) never
+recovered with X1 clipped at 0.9 V, as on transistors. With the quantizer stuck at one end, the stored
+error fed back with weight -1 integrates, E[n] = E[n-1] + V - U - X1 - b2 X2, and holds Y at OTA2's
+rail: clearing X1 and X2 alone after runs of outer codes left 8 to 108 of 576 overload cases
+unrecovered. Clamps were tried in the model only: hard clamps of X1 at 0.3 to 0.5 V did recover,
+but a diode pair does not clamp there (scratch .op at tt: an lvt nfet pair passes 1 uA at 0.65 V and
+24 uA at 1.0 V, where OTA1 sources about 40 uA), and a Y clamp just beyond 0.64 V would load Y at
+0.65 V with about 1 uA, some 3 mV through OTA2's estimated closed-loop output resistance (1/(gm beta),
+2.8 kOhm); neither was built. Kept:
+`rtl/ovld.sv` counts decisions on comparator 15 high or comparator 1 low, and after four in a row
+raises orst for one cycle, which clears Ci1 and Ci2 through their reset switches and, in phase 2,
+Cc through a new switch pair in `qsum` (E = 0). The behavioural loop at -5 and -4.6 dBFS gives at most
+one such decision in a row (two with the outer thresholds 40 mV off) and never fires in 48 runs of
+8192 cycles. `overload` at tt (commit d5136fd): 21 cycles (limit 50), the loop inside its
+no-overload range from 3 cycles after the step, with one reset after it and 7 in all; the rest of
+the 21 is the settled loop's own pattern against its final 100-cycle range, which in the
+behavioural loop alone reads up to 49 cycles with no overload at all (quarter scale, outer
+thresholds 25 to 31 mV off). `mod_dc` at tt on the same commit: 0.133 %FS, 1.27 mW, no reset fired, DWA
+matched in every cycle (`doc/overload_tt.png`).
