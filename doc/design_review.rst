@@ -49,10 +49,10 @@ whose integ1 is that of 983dab3.
    * - R4
      - The signal transfer function is 5 at fs/2, so a step reaches the quantizer three times its size and an unclipped loop diverges.
      - Medium
-     - Benches apply their input while reset is held; the model clips at the OTAs' swings.
+     - Benches apply their input while reset is held; the model clips at the OTAs' swings. On transistors the stored error on Cc integrated to OTA2's rail and held the loop there, so an overload detector beside the DWA (``rtl/ovld.sv``) clears Ci1, Ci2 and Cc for one cycle after four outer decisions in a row.
      - Model burst test; overload recovery run at tt
-     - Open: the loop does not recover in 50 cycles; the model burst test is not built
-     - not recovered in 149 cycles (about 113 by reading the run)
+     - Transistor run met; the model burst test is not built
+     - 21 cycles at tt (signoff sim of d5136fd; was not recovered in 149)
    * - R5
      - A capture clock made by delaying p1 runs 13.5 ns into phase 2.
      - High
@@ -250,8 +250,8 @@ Second reading of the plan
      - Medium
      - The last cycle at which X1, X2 or Y leaves the range kept over the final 100 cycles; a run whose final cycles still overload counts as not recovered.
      - ``overload`` (row ``overload_recovery``)
-     - Bench built; the row is unmet (R4)
-     - not recovered in 149 cycles (about 113 by reading the run)
+     - Met at tt with the overload reset (R4)
+     - 21 cycles at tt (signoff sim of d5136fd)
    * - R22
      - integ1's schematic, drawn, would run with no wire loads.
      - Medium

@@ -57,7 +57,7 @@ from the same run.
 | `integ1_offset_sigma` | <= 1.45 mV | 1.18 mV | `integ1_offset`, tt, 40 samples |
 | `quant_thresh_static`, `quant_thresh_memory` | <= 3 mV | 2.18 / 0.90 mV | `quant_thresh`, ff_hot / ss_cold |
 | `comp_offset_sigma` | <= 3 mV | 2.54 mV | `comp_offset`, tt, 40 samples |
-| `overload_recovery` | <= 50 cycles | not recovered in 149 | `overload`, tt (missed, listed) |
+| `overload_recovery` | <= 50 cycles | 21 | `overload`, tt, signoff sim of d5136fd |
 | `dwa_match` (DWA selection against the Python reference) | 0 cycles | 0 of 212 | `mod_dc`, every corner |
 | `clkgen_order`, `clkgen_pq_window` | 1, >= 40 ns | 1, 41.1 ns | `clkgen_timing`, ss_hot |
 | `sampling_switch_ron` | <= 6 kOhm | 5.04 kOhm | `switch_ron`, ss_cold |

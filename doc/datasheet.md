@@ -25,6 +25,7 @@ The analog top level `blocks/gatquill.sp` has the following ports.
 | t1..t15 | output | thermometer code from the comparators, held through phase 2 |
 | s1..s15 | input | DAC selection from the DWA, valid in phase 2 |
 | pd | output | DWA clock, rises with phase 1 |
+| orst | input | overload reset from the logic (`rtl/ovld.sv`), active high for one cycle: clears both integrators and the stored error on Cc; the logic raises it with rst and after four outer decisions in a row |
 
 ## 3. Operation
 
@@ -36,6 +37,10 @@ charge moves on Cc after it floats. pl falls with p1, so the comparators reconne
 output, with their decision-dependent charge, only after Cc's switch is off. In phase 2 the first integrator takes
 the input sampled at the end of phase 1 less the DAC level, and the second integrator follows it without
 delay. The derived clocks of phase 1 are gated by it and fall with it.
+
+After four decisions in a row at either end of the range (comparator 15 high, or comparator 1 low)
+the logic raises orst for one cycle, which clears Ci1, Ci2 and Cc; the loop is then back in range
+within a few cycles (21 cycles by the `overload` bench's measure at tt, signoff sim of d5136fd).
 
 Reset must be held for at least 16 cycles after the supply and the clock start. Each OTA's
 switched-capacitor common-mode feedback starts from 0 V and needs about 8 cycles to bring its outputs off
@@ -73,7 +78,7 @@ each figure.
 | Comparator decision, 1 mV / energy a decision | 3.70 ns / 0.458 pJ | 10 ns / 0.5 pJ | schematic | `comp_speed`, ss_cold / tt |
 | Bias outputs after a supply ramp from 0 V | 16.8 to 23.2 uA | 16 to 24 uA | schematic | `bias_start` |
 | Clock non-overlap / window after pq | 2.28 ns / 41.1 ns | 1.5 ns / 40 ns | schematic | `clkgen_timing`, ff_hot / ss_hot |
-| Overload recovery, +1.2 FS for 30 cycles then half scale | not recovered in 149 cycles | 50 cycles | schematic | `overload`, tt (missed) |
+| Overload recovery, +1.2 FS for 30 cycles then half scale | 21 cycles | 50 cycles | schematic | `overload`, tt, signoff sim of d5136fd |
 
 The drawn first integrator is 155,890 um2, clean in the kit's KLayout deck and
 Magic's full rules, and matched by netgen against its schematic (`doc/integ1_layout.png`).
@@ -113,5 +118,5 @@ does not apply. `quant_thresh`, `qsum_weight` and `phase1_timing` have not run a
 The Python model of the loop (peak SNDR, overload, THD and the model's agreement with the
 transistors), the DWA's bench and OpenROAD flow, the sinc3 decimator and the chopped input stage are
 not built. OTA2's phase-1 margin after pq at ss_cold, the first integrator's transfer error with its
-wire loads, and the overload recovery are missed. `signoff/pending` lists every item still open with
+and wire loads are missed. `signoff/pending` lists every item still open with
 its figure.
