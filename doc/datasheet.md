@@ -117,6 +117,6 @@ does not apply. `quant_thresh`, `qsum_weight` and `phase1_timing` have not run a
 
 The Python model of the loop (peak SNDR, overload, THD and the model's agreement with the
 transistors), the DWA's bench and OpenROAD flow, the sinc3 decimator and the chopped input stage are
-not built. OTA2's phase-1 margin after pq at ss_cold, the first integrator's transfer error with its
-and wire loads are missed. `signoff/pending` lists every item still open with
+not built. OTA2's phase-1 margin after pq at ss_cold and the first integrator's transfer error with its
+wire loads are missed. `signoff/pending` lists every item still open with
 its figure.
