@@ -2,11 +2,10 @@
 # test_dwa.py  the DWA logic against its Python reference
 # ------------------------------------------------------------------------------------------
 import random
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from icarus import run_codes
 
 from model.dwa import UNITS, Dwa, thermometer
 
@@ -23,19 +22,10 @@ def reference(codes):
 
 
 def simulate(codes, folder):
-    if not (shutil.which("iverilog") and shutil.which("vvp")):
-        pytest.fail("Icarus Verilog is not installed")
-    image = folder / "dwa.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)], check=True)
-    (folder / "codes.txt").write_text("".join("".join(map(str, reversed(therm))) + "\n" for therm in codes))
-    done = subprocess.run(["vvp", "-n", str(image), f"+codes={folder / 'codes.txt'}", f"+out={folder / 'out.txt'}"],
-                          capture_output=True, text=True)
-    assert done.returncode == 0 and "FATAL" not in done.stdout.upper(), done.stdout + done.stderr
     rows = []
-    for line in (folder / "out.txt").read_text().splitlines():
+    for line in run_codes(SOURCES, codes, folder, "dwa"):
         bits, code = line.split()
         rows.append(([int(bit) for bit in reversed(bits)], int(code)))
-    assert len(rows) == len(codes), "the bench stopped early"
     return rows
 
 
