@@ -3,22 +3,13 @@
 # plot_mod_dc.py  codes of a mod_dc run against its input
 # ------------------------------------------------------------------------------------------
 """python3 tools/plot_mod_dc.py RUN_FOLDER OUT.png: the run folder of signoff's mod_dc bench."""
-import sys
-from pathlib import Path
+from plotting import arguments, plt  # also puts the repository's root on the path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import Record, level, mean_error_pct, read_settings, read_vcd  # noqa: E402
+from model.measure import Record, level, mean_error_pct, read_settings, read_vcd
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
-    folder, out = Path(sys.argv[1]), Path(sys.argv[2])
+    folder, out = arguments(__doc__)
     settings = read_settings((folder / "mod_dc.txt").read_text(), ["period", "vin", "warm_cycles", "run_cycles"])
     record = Record(read_vcd((folder / "mod_dc.vcd").read_text()), settings["period"])
     warm, run = int(settings["warm_cycles"]), int(settings["run_cycles"])

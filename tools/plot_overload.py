@@ -3,22 +3,13 @@
 # plot_overload.py  X1, X2 and Y of an overload run, cycle by cycle, with the detector's resets
 # ------------------------------------------------------------------------------------------
 """python3 tools/plot_overload.py RUN_FOLDER OUT.png: the run folder of signoff's overload bench."""
-import sys
-from pathlib import Path
+from plotting import arguments, plt  # also puts the repository's root on the path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import read_cycles, read_settings  # noqa: E402
+from model.measure import read_cycles, read_settings
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
-    folder, out = Path(sys.argv[1]), Path(sys.argv[2])
+    folder, out = arguments(__doc__)
     text = (folder / "overload.txt").read_text()
     settings = read_settings(text, ["first_cycle", "vdd"])
     rows, resets = read_cycles(text, 3), read_cycles(text, 1, "orst")

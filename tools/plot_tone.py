@@ -3,24 +3,15 @@
 # plot_tone.py  output spectrum of a tone run
 # ------------------------------------------------------------------------------------------
 """python3 tools/plot_tone.py RUN_FOLDER OUT.png: the run folder of the tone bench (make tone)."""
-import sys
-from pathlib import Path
+import numpy as np
+from plotting import arguments, plt  # also puts the repository's root on the path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import Record, level, read_settings, read_vcd  # noqa: E402
-from model.spectrum import band_sndr  # noqa: E402
+from model.measure import Record, level, read_settings, read_vcd
+from model.spectrum import band_sndr
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
-    folder, out = Path(sys.argv[1]), Path(sys.argv[2])
+    folder, out = arguments(__doc__)
     settings = read_settings((folder / "tone.txt").read_text(), ["period", "fin", "warm_cycles", "run_cycles"])
     record = Record(read_vcd((folder / "tone.vcd").read_text()), settings["period"])
     count = int(settings["run_cycles"])
