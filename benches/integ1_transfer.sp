@@ -7,7 +7,10 @@ integ1_transfer: per-cycle charge transfer of the first integrator over every co
 .param period = 195.3125n
 .param fs = 0.6
 .param delta = 0.1
-.param warm = 3
+* warm-up: reset ends 20 ns into cycle 2; OTA1's output and input common modes then settle over about
+* ten cycles (CMFB from its initial condition, and the virtual grounds from the output common mode that
+* reset leaves on them), so the counted cycles start at 16 and vg_cm_drift_mv shows they are settled
+.param warm = 16
 .param ncycles = {warm + 32 + 1}
 .csparam period = {period}
 .csparam warm = {warm}
@@ -16,8 +19,9 @@ integ1_transfer: per-cycle charge transfer of the first integrator over every co
 
 * stimulus, cycle m after warm-up: pairs (k ones, U = Vk + d), then (15 - k ones, U = -(Vk + d)), so X1
 * returns after each pair; d = -delta, +delta in turn; k = 0..7, so every code meets both signs of U - V
+* The warm-up cycles replay the pattern's last pairs (m = n - warm + 32), so X1 stays in its counted range.
 * ngspice's floor of a max() can land one below a whole number, so each floor gets a quarter added.
-.func mcyc(n) {max(n - warm, 0)}
+.func mcyc(n) {n - warm + 32*floor((warm - n)/32 + 0.99)}
 .func grp(n) {floor(mcyc(n)/2 + 0.25)}
 .func pair(n) {mcyc(n) - 2*grp(n)}
 .func kcode(n) {floor(grp(n)/2 + 0.25) - 8*floor(grp(n)/16 + 0.01)}
@@ -57,12 +61,14 @@ Bones selected 0 V=(v(s1)+v(s2)+v(s3)+v(s4)+v(s5)+v(s6)+v(s7)+v(s8)+v(s9)+v(s10)
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(inps) v(inns) v(selected) v(p1) v(p2) v(p1e) v(p2e) v(clk)
+save v(x1p) v(x1n) v(xinteg1.vgp) v(xinteg1.vgn) v(inps) v(inns) v(selected) v(p1) v(p2) v(p1e) v(p2e) v(clk)
 tran 0.1n $&tstop 0 0.1n
 
 * per cycle: X1 held at the end of phase 1, X1 at the end of phase 2, U as sampled, ones in phase 2
 let x1 = v(x1p) - v(x1n)
 let u = v(inps) - v(inns)
+let x1cm = (v(x1p) + v(x1n))/2
+let vgcm = (v(xinteg1.vgp) + v(xinteg1.vgn))/2
 echo "period = $&period" > integ1_transfer.txt
 let n = warm
 while n < ncycles
@@ -74,6 +80,9 @@ while n < ncycles
   meas tran uh find u at=$&th
   meas tran oh find v(selected) at=$&tv
   echo "cycle $&n $&xh $&xe $&uh $&oh" >> integ1_transfer.txt
+  meas tran xc find x1cm at=$&te
+  meas tran gc find vgcm at=$&te
+  echo "cm $&n $&xc $&gc" >> integ1_transfer.txt
   let n = n + 1
 end
 rusage time

@@ -247,3 +247,25 @@ small (`mod_dc`: 1.9 uV rms at ss_cold to 24.8 uV at ff_hot), so the error is in
 pattern, which swings U by up to 1.4 V from cycle to cycle, or in the couplings that the wire loads add
 between the top plates and the virtual grounds. The cause has not been separated yet; both rows are
 listed.
+
+## 30. The transfer bench counted OTA1's common-mode start-up as transfer error
+
+Seen in `integ1_transfer` (entry 29; 37.4 uV rms, 138 uV worst at tt, CI run of 983dab3, and again on
+cb45ed7). Cause, from scratch copies of the tt deck on cb45ed7: the bench counted from the first cycle
+after reset, while OTA1's output common mode still settled from the CMFB's initial condition (94 mV high,
+about ten cycles) and its input common mode from what reset leaves on the virtual grounds (about 20 mV low,
+about two thirds of it left each cycle). The p/n asymmetry of the top-plate and virtual-ground wire loads
+(`integ1_wires`: Ctpg 30 against Ctng 21 fF, Cvgp 122 against Cvgn 113 fF) turns that drift into a
+differential error. Wire groups left out one at a time (rms/worst uV, tt): output loads 37.0/134, input
+and reference loads 36.7/134, top-plate and virtual-ground loads 15.6/35.4, all 14.7/33.4; the same
+wiring made symmetric p/n 9.0/21.8. X1 moves 1-2 uV over the last 10 ns of phase 2 at every code and
+level, so it is not incomplete settling. In operation the modulator leaves reset once; `mod_dc` counts only after 10 cycles.
+Attempts: (1) reset the virtual grounds to vcm as well (two nfet_01v8_lvt w=2 on rst): 16.4/58.2 at tt,
+not kept, as the output common mode still settles after reset and drags the virtual grounds through
+Ci1. (2) The bench counts from cycle 16 after a warm-up that replays the pattern's last pairs (X1 stays
+in its counted range), prints both common-mode drifts over the counted cycles, and a row
+(`integ1_transfer_settled`, at most 1 mV) fails it if they have not settled; kept. Figures (commit of
+this entry): tt 8.38/16.82, ss_cold 0.77/1.71, ss_hot 4.17/7.21, ff_hot 2.28/8.57, input common-mode
+drift at most 0.21 mV.
+The wiring asymmetry stays in the drawn integ1; symmetric top-plate and virtual-ground tracks would
+remove the converter. Not separated by a run: the tripled input pair and the clock-line loads.
