@@ -247,3 +247,24 @@ small (`mod_dc`: 1.9 uV rms at ss_cold to 24.8 uV at ff_hot), so the error is in
 pattern, which swings U by up to 1.4 V from cycle to cycle, or in the couplings that the wire loads add
 between the top plates and the virtual grounds. The cause has not been separated yet; both rows are
 listed.
+
+## 30. OTA2's dip at Y = 0 was Cc's output switch at mid-rail
+
+Seen in `ota2_ac` (entry 26): at ss_cold 52.6 deg after pq and 63.4 deg before pl at Y = 0, against
+65.3 and 73.2 deg at Y = +-0.3 V; 42.7 deg after pq at ss transistors, low R and C, -40 C. Not the
+bench's .op: a scratch copy of the bench at ss_cold (cb45ed7) read the margin after pq as 52.57, 52.58,
+52.59, 52.83, 55.5, 60.9 and 65.3 deg at Y = 0, 2, 10, 30, 100, 200 and 300 mV, with the middle
+comparator's latch at balance at 2 mV and decided at 10 mV; before pl the Cdq switches are off, so the
+latches' state cannot act. What follows Y is qsum's Cc output switch (tg wn=1 wp=2 on p1e): 10.6 kOhm
+a side at Y = 0, where both outputs sit at 0.877 V, against 6.9 and 3.3 kOhm at +-0.3 V. With Cc in
+series with the summing node (about 0.32 pF) it lags the feedback near crossover; with that switch at
+wn=4 wp=8 (scratch only) the dip was gone (75.9 deg after pq, 88.3 before pl at Y = 0). After pq Y is
+-E, within 40 mV of zero, so Y = 0 is the case in operation and the bench stays. The 0.2 pF across the
+outputs lowered both the crossover and this pole, hence its 1.2 deg. At the crossing the low poly
+raises the bias and gm, and crossover after pq rose from 69 to 103 MHz.
+Second attempt, kept: 2 x 8 kOhm res_high_po and 0.25 pF in series across OTA2's outputs (a1675f1,
+swept in scratch runs over 8-36 kOhm and 0.1-0.35 pF). Worst margins: 73.4 deg at ss_cold (before pl,
+Y = 0; 75.9 after pq), 68.0 deg at the crossing (after pq), 87.1 deg at tt, 82.9 at ss_hot, 89.7 at ff_hot.
+Crossover before pl falls from 36.2 to 29.6 MHz at ss_cold, yet `phase1_timing` at tt reads 1.60 mV at the
+latch and 7.87 ns to pq (2.58 mV and 6.98 ns in the CI run of 983dab3); `qsum_weight` at tt +0.73%.
+qsum's switch keeps wn=1 for its charge on Cc.
