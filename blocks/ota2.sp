@@ -37,18 +37,19 @@ XMbp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=
 XMbp3 vbnc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8.67 l=1 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9  $ copy of XMbp1: 10 uA
 XMbn3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W/L 1/3: 0.28 V across XMsink at tt (swept)
 
-* differential lead network across the outputs, 16 kOhm in series with 0.25 pF
+* differential lead network across the outputs, 20 kOhm in series with 0.146 pF
 * In phase 1 the feedback runs through qsum's Cc output switch (tg wn=1 wp=2 on p1e), 10.6 kOhm at
 * mid-rail at ss_cold against 3.3-6.9 kOhm at Y = +-0.3 V: with Cc's 0.32 pF in series it put a pole
-* near crossover and cost 10-14 deg at Y = 0 (doc/failures.md). Above 1/(2 pi 16k 0.25p) = 40 MHz
-* the outputs see 16 kOhm, which cancels most of that lag, and the 0.25 pF lowers crossover.
+* near crossover and cost 10-14 deg at Y = 0 (doc/failures.md). Above 1/(2 pi 20k 0.146p) = 55 MHz
+* the outputs see 20 kOhm, which cancels most of that lag, and the 0.146 pF lowers crossover a little.
+* 16 kOhm with 0.25 pF gave more margin but slowed Y: phase1_timing 4.0 mV at the latch at ss_cold.
 * Swept in scratch runs at ss_cold and x_ss_lowrc_cold (R 8-36 kOhm, C 0.1-0.35 pF); the poly
 * resistor tracks the constant-gm bias, so R gm holds over the resistor corners. No DC flows; the
 * common-mode loop does not see it.
-XRz1 outp za vss sky130_fd_pr__res_high_po_0p69 l=16  $ 8.06 kOhm at tt (scratch op); half of the 16 kOhm, one a side for symmetry
-XRz2 outn zb vss sky130_fd_pr__res_high_po_0p69 l=16  $ as XRz1
-XCz1 za zb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75  $ 2 fF/um2 on 7.9 x 7.9 um: 125 fF; with XCz2 0.25 pF
-XCz2 zb za sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75  $ as XCz1, plates reversed so each side carries one bottom plate
+XRz1 outp za vss sky130_fd_pr__res_high_po_0p69 l=20  $ 9.95 kOhm at tt (scratch op); half of the 20 kOhm, one a side for symmetry
+XRz2 outn zb vss sky130_fd_pr__res_high_po_0p69 l=20  $ as XRz1
+XCz1 za zb sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9  $ 2 fF/um2 on 6.05 x 6.05 um: 73 fF; with XCz2 0.146 pF
+XCz2 zb za sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9  $ as XCz1, plates reversed so each side carries one bottom plate
 .ends ota2_core
 
 * ----------------------------------------------------------------
