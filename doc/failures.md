@@ -262,9 +262,12 @@ wn=4 wp=8 (scratch only) the dip was gone (75.9 deg after pq, 88.3 before pl at 
 -E, within 40 mV of zero, so Y = 0 is the case in operation and the bench stays. The 0.2 pF across the
 outputs lowered both the crossover and this pole, hence its 1.2 deg. At the crossing the low poly
 raises the bias and gm, and crossover after pq rose from 69 to 103 MHz.
-Second attempt, kept: 2 x 8 kOhm res_high_po and 0.25 pF in series across OTA2's outputs (a1675f1,
-swept in scratch runs over 8-36 kOhm and 0.1-0.35 pF). Worst margins: 73.4 deg at ss_cold (before pl,
-Y = 0; 75.9 after pq), 68.0 deg at the crossing (after pq), 87.1 deg at tt, 82.9 at ss_hot, 89.7 at ff_hot.
-Crossover before pl falls from 36.2 to 29.6 MHz at ss_cold, yet `phase1_timing` at tt reads 1.60 mV at the
-latch and 7.87 ns to pq (2.58 mV and 6.98 ns in the CI run of 983dab3); `qsum_weight` at tt +0.73%.
-qsum's switch keeps wn=1 for its charge on Cc.
+Second attempt, not kept: 2 x 8 kOhm res_high_po and 0.25 pF in series across OTA2's outputs (a1675f1).
+Worst margins 73.4 deg at ss_cold, 68.0 at the crossing, 87.1 at tt, 82.9 at ss_hot, 89.7 at ff_hot, but
+crossover before pl fell from 36.2 to 29.6 MHz at ss_cold and Y settled too slowly: `phase1_timing` read
+4.0 mV at the latch at ss_cold and 4.2 mV at ss_hot (limit 3; 1.60 mV at tt, and `qsum_weight` +0.73%).
+Third attempt, kept: 2 x 10 kOhm and 0.146 pF (64a0d67; between the 0.1 and 0.2 pF points of a scratch
+sweep over 8-36 kOhm and 0.1-0.35 pF): 68.8 deg at ss_cold, 60.0 deg at the crossing (after pq, Y = 0), and
+0.66 mV at the latch at ss_cold (scratch copy of the bench with this network), 0.74 at ss_hot and 1.01
+at tt (`phase1_timing`, 64a0d67). qsum's switch keeps wn=1 for its charge on Cc; a wider one (wn=4 wp=8
+above) is the other way to margin.
