@@ -292,3 +292,27 @@ this entry): tt 8.38/16.82, ss_cold 0.77/1.71, ss_hot 4.17/7.21, ff_hot 2.28/8.5
 drift at most 0.21 mV.
 The wiring asymmetry stays in the drawn integ1; symmetric top-plate and virtual-ground tracks would
 remove that conversion of common mode into a differential error. Not separated by a run: the tripled input pair and the clock-line loads.
+
+## 32. OTA2's dip at Y = 0 was Cc's output switch at mid-rail
+
+Seen in `ota2_ac` (entry 26): at ss_cold 52.6 deg after pq and 63.4 deg before pl at Y = 0, against
+65.3 and 73.2 deg at Y = +-0.3 V; 42.7 deg after pq at ss transistors, low R and C, -40 C. Not the
+bench's .op: a scratch copy of the bench at ss_cold (cb45ed7) read the margin after pq as 52.57, 52.58,
+52.59, 52.83, 55.5, 60.9 and 65.3 deg at Y = 0, 2, 10, 30, 100, 200 and 300 mV, with the middle
+comparator's latch at balance at 2 mV and decided at 10 mV; before pl the Cdq switches are off, so the
+latches' state cannot act. What follows Y is qsum's Cc output switch (tg wn=1 wp=2 on p1e): 10.6 kOhm
+a side at Y = 0, where both outputs sit at 0.877 V, against 6.9 and 3.3 kOhm at +-0.3 V. With Cc in
+series with the summing node (about 0.32 pF) it lags the feedback near crossover; with that switch at
+wn=4 wp=8 (scratch only) the dip was gone (75.9 deg after pq, 88.3 before pl at Y = 0). After pq Y is
+-E, within 40 mV of zero, so Y = 0 is the case in operation and the bench stays. The 0.2 pF across the
+outputs lowered both the crossover and this pole, hence its 1.2 deg. At the crossing the low poly
+raises the bias and gm, and crossover after pq rose from 69 to 103 MHz.
+Second attempt, not kept: 2 x 8 kOhm res_high_po and 0.25 pF in series across OTA2's outputs (a1675f1).
+Worst margins 73.4 deg at ss_cold, 68.0 at the crossing, 87.1 at tt, 82.9 at ss_hot, 89.7 at ff_hot, but
+crossover before pl fell from 36.2 to 29.6 MHz at ss_cold and Y settled too slowly: `phase1_timing` read
+4.0 mV at the latch at ss_cold and 4.2 mV at ss_hot (limit 3; 1.60 mV at tt, and `qsum_weight` +0.73%).
+Third attempt, kept: 2 x 10 kOhm and 0.146 pF (64a0d67; between the 0.1 and 0.2 pF points of a scratch
+sweep over 8-36 kOhm and 0.1-0.35 pF): 68.8 deg at ss_cold, 60.0 deg at the crossing (after pq, Y = 0), and
+0.66 mV at the latch at ss_cold (scratch copy of the bench with this network), 0.74 at ss_hot and 1.01
+at tt (`phase1_timing`, 64a0d67). qsum's switch keeps wn=1 for its charge on Cc; a wider one (wn=4 wp=8
+above) is the other way to margin.
