@@ -72,8 +72,8 @@ whose integ1 is that of 983dab3.
      - High
      - Both phases judged; a switched dummy load in phase 1.
      - ``ota1_ac``, ``ota2_ac``: a margin for each configuration
-     - OTA1 met; OTA2 open after pq at ss_cold (R12)
-     - OTA1 75.7 deg (ff_hot); OTA2 52.6 deg (ss_cold, after pq)
+     - Met (OTA2 since its lead network, R12)
+     - OTA1 75.7 deg (ff_hot); OTA2 68.8 deg (ss_cold, after pq, signoff sim of 64a0d67)
    * - R8
      - Under a switched-capacitor load the OTA benches have no DC operating point.
      - Medium
@@ -170,10 +170,10 @@ Second reading of the plan
    * - R12
      - ``ota2_ac`` held 1.2 pF of comparator load through phase 1, with switches unlike qsum's, so OTA2 was never judged in the network it drives once the comparators float their gates.
      - High
-     - The bench builds phase 1 from qsum and the quantizer themselves and prints a margin for each frozen state (before pl, after pq, phase 2) at Y = 0 and +-0.3 V. One mend (0.2 pF across the outputs) was tried and dropped.
-     - ``ota2_ac``
-     - Open (listed): 52.7 deg after pq at Y = 0, ss_cold
-     - 52.6 deg (ss_cold, after pq, Y = 0); 42.7 deg at the ss, low R and C crossing
+     - The bench builds phase 1 from qsum and the quantizer themselves and prints a margin for each frozen state (before pl, after pq, phase 2) at Y = 0 and +-0.3 V. The dip at Y = 0 was real: Cc's output switch is at its highest resistance at mid-rail and delays the feedback near crossover. A lead network across OTA2's outputs (20 kOhm and 0.146 pF) mends it; 0.2 pF alone and 16 kOhm with 0.25 pF (latch error 4.2 mV) were tried and dropped (failures.md 26, 32).
+     - ``ota2_ac``; ``phase1_timing`` for the sum's speed
+     - Met at the four corners and the ss, low R and C crossing
+     - after pq: 68.8 deg ss_cold, 83.0 tt, 78.6 ss_hot, 85.7 ff_hot, 60.02 deg at the ss, low R and C crossing (signoff sim of 64a0d67 and its merge 343113c)
    * - R13
      - ``settle`` took its final value 1 ns before phase 2 ended, so a slow tail could pass.
      - Medium
@@ -279,12 +279,12 @@ Second reading of the plan
      - High
      - p and q equalised in reset; balanced low-threshold gate switches (nfet 0.84 um).
      - ``quant_thresh`` at the four corners (rows ``quant_thresh_static``, ``quant_thresh_memory``)
-     - Met with Y at the ladder's common mode; the common-mode sensitivity is listed
-     - static 2.18 mV (ff_hot), memory 0.90 mV (ss_cold)
+     - Met at the four corners with Y at the ladder's common mode; in operation OTA2's output common mode sits 14 to 19 mV below the ladder's, which moves the thresholds past 3.75 mV (listed, quantizer_cm_sensitivity); missed at the two ff, 1.7 V crossings
+     - static 2.18 mV (ff_hot), memory 0.90 mV (ss_cold) (CI run of 983dab3); 3.75 mV at ff, 85 C, 1.7 V crossings (make crossings, f501048)
    * - R24
      - The first integrator stepped by millivolts as phase 1 began: its virtual-ground switch raced the gated reference switches on p2.
      - High
      - The top-plate switches to the virtual grounds run on p2e, before the bottom plates float.
      - ``integ1_transfer`` at the four corners; ``mod_dc`` (row ``integ1_phase1_step``); ``make tone``
-     - Met in the whole modulator; ``integ1_transfer`` missed with its wire loads (listed)
-     - mod_dc 24.8 uV rms (ff_hot); tone 79.1 dB SNDR at tt; integ1_transfer 46.1 uV rms, missed (listed)
+     - Met: the transfer bench had counted OTA1's common-mode start-up after reset, which the p/n asymmetry of the wire loads turns into a differential error; it now counts the steady state, guarded by row ``integ1_transfer_settled`` (failures.md 31)
+     - mod_dc 24.8 uV rms (ff_hot, CI run of 983dab3); tone 79.1 dB SNDR at tt; integ1_transfer 8.38 uV rms, 16.8 uV worst (tt, signoff sim of a6f5b31)

@@ -99,19 +99,23 @@ tone takes its bin and the two beside it, bins 0 and 1 are left out, and every o
 
 ## 6. Crossings
 
-Each block's shortest bench was run once outside CI (`make crossings`, commits d209e53 and ef7bc77) at
-four crossings of the transistor corners with the passive corners. Every row that these benches judge
-holds there, with the exceptions in the last column.
+Each block's shortest bench was run once outside CI (`make crossings`, configuration
+`benches/sweeps.toml`) at four crossings of the transistor corners with the passive corners:
+`bias_start`, `switch_ron`, `ota1_ac`, `settle`, `noise`, `comp_speed` and `ota2_ac` at commits d209e53
+and ef7bc77; `clkgen_timing`, `phase1_timing`, `quant_thresh` and `qsum_weight` at commits 4ca46de to
+f501048, after pq's RC was shortened by 5%. OTA2's lead network (commit 64a0d67) came later: its
+margin at the first crossing is from `ota2_ac` on that commit. Every row that these benches judge holds
+at the crossings, with the exceptions in the last column.
 
 | Crossing | Worst figures | Exceptions |
 |---|---|---|
-| ss, low R and C, -40 C, 1.7 V | settling 52.4 ns, sampling switch 5.04 kOhm, bias 23.5 uA | OTA2 margin after pq 42.7 deg |
-| ff, high R and C, 85 C, 1.7 V | settling 83.9 ns, bias 16.1 uA, window after pq 40.04 ns | none |
-| ff, low R and C, 85 C, 1.7 V | settling 84.5 ns, noise 35.4 uVrms, bias 22.6 uA | none |
-| ff, high R and C, 85 C, 1.9 V | settling 79.3 ns, bias 16.6 uA | window after pq 38.55 ns |
+| ss, low R and C, -40 C, 1.7 V | settling 52.4 ns, sampling switch 5.04 kOhm, bias 23.5 uA, OTA2 margin after pq 60.02 deg (64a0d67; 42.7 deg before), last decision to pq 2.03 ns, thresholds 1.14 mV | coupling weight +1.06 % (limit 1 %), fit residual 579 uV, before OTA2's lead network |
+| ff, high R and C, 85 C, 1.7 V | settling 83.9 ns, bias 16.1 uA, window after pq 42.59 ns, latch error 2.92 mV, coupling weight +0.52 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
+| ff, low R and C, 85 C, 1.7 V | settling 84.5 ns, noise 35.4 uVrms, bias 22.6 uA, coupling weight +0.78 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
+| ff, high R and C, 85 C, 1.9 V | settling 79.3 ns, bias 16.6 uA, window after pq 41.2 ns (38.55 ns before pq's RC was shortened), thresholds 1.88 mV, coupling weight +0.52 % | none |
 
 The comparator's energy reads 0.54 to 0.72 pJ at the fast crossings, where its typical-only budget
-does not apply. `quant_thresh`, `qsum_weight` and `phase1_timing` have not run at the crossings yet.
+does not apply.
 
 ## 7. Status
 
