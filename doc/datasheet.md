@@ -109,7 +109,7 @@ at the crossings, with the exceptions in the last column.
 
 | Crossing | Worst figures | Exceptions |
 |---|---|---|
-| ss, low R and C, -40 C, 1.7 V | settling 52.4 ns, sampling switch 5.04 kOhm, bias 23.5 uA, OTA2 margin after pq 60.02 deg (64a0d67; 42.7 deg before), last decision to pq 2.03 ns, thresholds 1.14 mV | coupling weight +1.06 % (limit 1 %), fit residual 579 uV, before OTA2's lead network |
+| ss, low R and C, -40 C, 1.7 V | settling 52.4 ns, sampling switch 5.04 kOhm, bias 23.5 uA, OTA2 margin after pq 60.02 deg (64a0d67; 42.7 deg before), last decision to pq 2.03 ns, thresholds 1.14 mV, coupling weight +0.74 % (343113c; +1.06 % before OTA2's lead network) | none |
 | ff, high R and C, 85 C, 1.7 V | settling 83.9 ns, bias 16.1 uA, window after pq 42.59 ns, latch error 2.92 mV, coupling weight +0.52 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
 | ff, low R and C, 85 C, 1.7 V | settling 84.5 ns, noise 35.4 uVrms, bias 22.6 uA, coupling weight +0.78 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
 | ff, high R and C, 85 C, 1.9 V | settling 79.3 ns, bias 16.6 uA, window after pq 41.2 ns (38.55 ns before pq's RC was shortened), thresholds 1.88 mV, coupling weight +0.52 % | none |
