@@ -14,7 +14,7 @@ BENCHES := ota1_ac ota2_ac settle noise mod_dc overload integ1_transfer integ1_o
 # Runs too long for CI, with their own configuration outside signoff/
 SWEEPS    := benches/sweeps.toml
 CROSSINGS := x_ss_lowrc_cold x_ff_highrc_hot_lowv x_ff_lowrc_hot_lowv x_ff_highrc_hot
-SHORTEST  := bias_start clkgen_timing switch_ron ota1_ac ota2_ac settle noise comp_speed quant_thresh \
+SHORTEST  := bias_start clkgen_timing switch_ron ota1_ac ota2_ac settle noise comp_speed quant_thresh phase1_timing \
              qsum_weight
 
 .PHONY: all rtl layout tables run tone crossings test pytest signoff signoff-gatquill signoff-integ1 $(BENCHES) clean
