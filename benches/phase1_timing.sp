@@ -16,11 +16,16 @@ phase1_timing: OTA2's sum at the latch instant and the comparators' decisions be
 .param tfirst = 20n
 .param ncycles = 16
 .param nwarm = 4
-.param tstop = {tfirst + ncycles*period}
+* Y's common mode is read after the pattern, in cycles ncm - 4 to ncm - 1 with U = X1 = 0: OTA2's
+* CMFB starts some 200 mV high after the reset and closes on its final value by about 0.6 a cycle
+* (tt, scratch run), so it has settled to a tenth of a mV by cycle 20
+.param ncm = 24
+.param tstop = {tfirst + ncm*period}
 .csparam period = {period}
 .csparam tfirst = {tfirst}
 .csparam ncycles = {ncycles}
 .csparam nwarm = {nwarm}
+.csparam ncm = {ncm}
 .csparam tstop = {tstop}
 
 * supplies and references, each through its own wiring
@@ -97,7 +102,7 @@ xquant vdd 0 x2p x2n vrefp vrefn pl
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 quantizer
 
 * the comparators' latch outputs: one of ya and yb rises when the comparator decides
-.save v(vdd) v(x2p) v(x2n) v(pl) v(pq) v(p1e) v(xquant.xcomp8.sw)
+.save v(vdd) v(x2p) v(x2n) v(pl) v(pq) v(p1e) v(xquant.xcomp8.sw) v(vrefp) v(vrefn)
 .save v(xquant.xcomp1.ya) v(xquant.xcomp1.yb) v(xquant.xcomp2.ya) v(xquant.xcomp2.yb) v(xquant.xcomp3.ya) v(xquant.xcomp3.yb) v(xquant.xcomp4.ya) v(xquant.xcomp4.yb) v(xquant.xcomp5.ya) v(xquant.xcomp5.yb) v(xquant.xcomp6.ya) v(xquant.xcomp6.yb) v(xquant.xcomp7.ya) v(xquant.xcomp7.yb) v(xquant.xcomp8.ya) v(xquant.xcomp8.yb) v(xquant.xcomp9.ya) v(xquant.xcomp9.yb) v(xquant.xcomp10.ya) v(xquant.xcomp10.yb) v(xquant.xcomp11.ya) v(xquant.xcomp11.yb) v(xquant.xcomp12.ya) v(xquant.xcomp12.yb) v(xquant.xcomp13.ya) v(xquant.xcomp13.yb) v(xquant.xcomp14.ya) v(xquant.xcomp14.yb) v(xquant.xcomp15.ya) v(xquant.xcomp15.yb)
 
 .control
@@ -177,6 +182,38 @@ while n < ncycles
   let n = n + 1
 end
 
+* Y's common mode against the ladder's at pl: the comparators see a difference as a scale error of
+* every threshold (about 2.25 mV at threshold 1 or 15 for each mV, quant_thresh scratch runs, tt);
+* the worst of the last four cycles, with the change across them as a check that the CMFB settled
+let ycm = (v(x2p) + v(x2n))/2 - (v(vrefp) + v(vrefn))/2
+let cm_worst = 0
+let cm_first = 0
+let cm_last = 0
+let n = ncm - 4
+while n < ncm
+  let tstart = tfirst + n*period
+  let tl = -1
+  meas tran tl when v(pl)=$&half rise=1 td=$&tstart
+  if tl < tstart or tl > tstart + period
+    echo "phase1_timing: pl is missing in cycle $&n"
+    quit 1
+  end
+  * read 1 ns before pl rises, as the comparators' gates sample Y, ahead of their switches' kick
+  let tcm = tl - 1n
+  meas tran ycml find ycm at=$&tcm
+  if n = ncm - 4
+    let cm_first = ycml
+  end
+  let cm_last = ycml
+  let cm_worst = max(cm_worst, abs(ycml))
+  let ycm_mv = 1e3*ycml
+  echo "cycle $&n: Y's common mode $&ycm_mv mV from the ladder's at pl"
+  let n = n + 1
+end
+let cm_drift_mv = 1e3*(cm_last - cm_first)
+echo "Y's common mode moved $&cm_drift_mv mV over the last four cycles"
+
+let y_cm_mv = 1e3*cm_worst
 let latch_error_mv = 1e3*latch_err
 let decision_to_pq_ns = 1e9*decide_margin
 let decision_ns = 1e9*decide_latest
@@ -186,6 +223,7 @@ echo "latch_error_cycle = $&latch_worst"
 echo "decision_ns = $&decision_ns"
 echo "decision_to_pq_ns = $&decision_to_pq_ns"
 echo "reconnect_after_cc_ns = $&reconnect_after_cc_ns"
+echo "y_cm_mv = $&y_cm_mv"
 rusage time
 .endc
 .end

@@ -41,7 +41,32 @@ XMbn3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=
 * ----------------------------------------------------------------
 * switched-capacitor CMFB, one refresh set per phase
 * ----------------------------------------------------------------
+* The switched capacitors hold outp + outn - 2 cmfb at 2 (vcm - vbr), so the output common mode
+* sits at vcm + (cmfb - vbr), where cmfb is the gate voltage the sinks need. With vbr = vbn the
+* core's mirrors (XMtop at 0.28 V against its diode's 1.2 V, the sinks and tail at 0.3 V against
+* their diode's 0.74 V) made that need 11 to 23 mV below vbn over the corners: Y's common mode
+* sat that far under the ladder's at pl (phase1_timing scratch, tt: cmfb - vbn = -14.0 mV, Y's
+* CM -14.7 mV at cycle 15; ideal-loop .op: -14.2 tt, -19.6 ss_cold, -22.9 ss_hot, -11.4 ff_hot).
+* vbr now comes from a 1/4 replica of one output branch with the core's own bias voltages and
+* drain voltages, whose cascoded output drives its own sink's gate: vbr is the gate voltage at
+* which a sink carries what the folding source leaves after the input device.
 .subckt ota2_cmfb vdd vss outp outn vcm vbn cmfb p1 p1b p2 p2b
+* replica bias: copies of the core's bias branches, so vbpr, vbpcr, vbncr = vbp, vbpc, vbnc (half-width
+* copies fall in other model bins: vbpr 19 mV above vbp at tt, vbr 35 mV off, scratch .op)
+XMrbn1 vbpr  vbn   vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of ota2_core XMbn1: 10 uA
+XMrbp1 vbpr  vbpr  vdd vdd sky130_fd_pr__pfet_01v8 w=8.67 l=1 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9  $ copy of XMbp1
+XMrbn2 vbpcr vbn   vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of XMbn2
+XMrbp2 vbpcr vbpcr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of XMbp2
+XMrbp3 vbncr vbpr  vdd vdd sky130_fd_pr__pfet_01v8 w=8.67 l=1 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9  $ copy of XMbp3
+XMrbn3 vbncr vbncr vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XMbn3
+* replica branch, 1/6 of one side of the core at the same densities and drain voltages
+XMrt   tailr vbn   vss vss sky130_fd_pr__nfet_01v8 w=7.35 l=1 nf=1 ad=2.13 as=2.13 pd=15.3 ps=15.3  $ 1/8 of XMtail: a quarter of one input device's share
+XMri   foldr vcm   tailr vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ 1/4 of XMin1, gate at the inputs' common mode
+XMrtop foldr vbpr  vdd vdd sky130_fd_pr__pfet_01v8 w=39 l=1 nf=3 ad=5.66 as=5.66 pd=42.9 ps=42.9  $ 1/4 of XMtop1, its 13 um fingers: 39 uA at tt
+XMrpc  vbr   vbpcr foldr vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ 1/4 of XMpc1, one of its fingers
+XMrnc  vbr   vbncr sinkr vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58  $ 1/4 of XMnc1
+XMrs   sinkr vbr   vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ 1/4 of XMsink1, one of its fingers; gate on the cascoded drain: sinks what the branch leaves
+XCr    vbr   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ~200 fF: holds vbr against the refresh sets' charge, 35 fF a side each half period
 * CMFB sense caps
 XCfp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ ~100 fF: 0.55 of cmfb swing reaches the sinks
 XCfn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matched to XCfp
@@ -53,14 +78,14 @@ XMa1  lap p1  outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMa2  lap p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the nfet
 XMa3  lan p1  outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
 XMa4  lan p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
-XMa5  rap p1  cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nfet alone: cmfb sits near 0.75 V
+XMa5  rap p1  cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nfet alone: cmfb sits near 0.72 V
 XMa6  ran p1  cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
 XMa7  lap p2  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
 XMa8  lap p2b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
 XMa9  lan p2  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
 XMa10 lan p2b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
-XMa11 rap p2  vbn  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
-XMa12 ran p2  vbn  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+XMa11 rap p2  vbr  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+XMa12 ran p2  vbr  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
 
 * set b: senses in phase 2, refreshed in phase 1
 XCbp lbp rbp sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ as XCap
@@ -75,6 +100,6 @@ XMb7  lbp p1  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMb8  lbp p1b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
 XMb9  lbn p1  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
 XMb10 lbn p1b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
-XMb11 rbp p1  vbn  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
-XMb12 rbn p1  vbn  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+XMb11 rbp p1  vbr  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+XMb12 rbn p1  vbr  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
 .ends ota2_cmfb
