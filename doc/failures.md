@@ -270,3 +270,25 @@ the 21 is the settled loop's own pattern against its final 100-cycle range, whic
 behavioural loop alone reads up to 49 cycles with no overload at all (quarter scale, outer
 thresholds 25 to 31 mV off). `mod_dc` at tt on the same commit: 0.133 %FS, 1.27 mW, no reset fired, DWA
 matched in every cycle (`doc/overload_tt.png`).
+
+## 31. OTA2's output common mode sat 11 to 23 mV under the ladder's
+
+Seen in a scratch copy of `phase1_timing` (commit 0370a36, tt): at pl Y's common mode was 14.7 mV under
+(vrefp + vrefn)/2 by cycle 15 and still falling, while cmfb - vbn stayed at -14.0 mV in every cycle.
+The two-pair comparators read such an offset as a scale error: scratch copies of `quant_thresh`
+(thresholds 1, 15 and 8 only, bisection from 8 mV to 0.5 mV, tt) moved thresholds 1 and 15 by 2.0 to
+2.4 mV for each mV at +-2 and +-5 mV (0.58 and -0.32 mV at zero; +5 mV: +11.34 and -11.09), and the
+middle one by none; the new row `y_common_mode` allows 1 mV. Cause: the switched-capacitor CMFB is
+proportional, so the output settles at vcm + (cmfb - vbn), and the core's mirrors work at other drain
+voltages than their diodes (XMtop at 0.28 V against 1.2 V), so the sinks need a gate 14.2 (tt), 19.6
+(ss_cold), 22.9 (ss_hot) and 11.4 mV (ff_hot) under vbn (.op with an ideal common-mode loop). Charge
+injection gave under 1 mV. Fix: the refresh sets take vbr from a quarter-scale replica of one output
+branch, built on copies of the core's bias branches, its cascoded drain on its sink's gate.
+Attempts (ideal-loop .op, cmfb - vbr over the four corners): half-width bias copies and a 1/6 replica,
++21.6 to +58.6 mV, as narrower devices land in other model bins (not kept); full bias copies, 1/6
+replica, -5.6 to -10.9 mV (not kept); 1/4 replica with one 6 um sink finger, +1.7 to +3.6 mV; its
+cascode at 4.5 um, no better; tail 7.3 um, -0.04 to -2.1 mV; tail 7.35 um kept. `phase1_timing`
+(commit 6cce4d4, worst of cycles 20-23, 1 ns before pl): 0.05 mV at tt, 0.72 ss_cold, 1.10 ss_hot
+(missed), 0.57 ff_hot, each steady to 0.013 mV; latch error 2.40, 1.39, 2.14, 2.96 mV, all at
+cycle 5, against 1.59 mV at tt before; `ota2_ac` at tt 71.3 dB, 70.6 deg, CM 91.3 deg. Open: ss_hot,
+the replica's bin steps, and mismatch of the replica, which no bench draws yet.
