@@ -277,10 +277,10 @@ Second reading of the plan
    * - R23
      - The quantizer's decisions did not follow its thresholds: the comparators remembered X2 and their last decision, and the fifteen gate switches kicked OTA2's output.
      - High
-     - p and q equalised in reset; balanced low-threshold gate switches (nfet 0.84 um).
-     - ``quant_thresh`` at the four corners (rows ``quant_thresh_static``, ``quant_thresh_memory``)
-     - Met at the four corners with Y at the ladder's common mode; in operation OTA2's output common mode sits 14 to 19 mV below the ladder's, which moves the thresholds past 3.75 mV (listed, quantizer_cm_sensitivity); missed at the two ff, 1.7 V crossings
-     - static 2.18 mV (ff_hot), memory 0.90 mV (ss_cold) (CI run of 983dab3); 3.75 mV at ff, 85 C, 1.7 V crossings (make crossings, f501048)
+     - p and q equalised in reset; balanced low-threshold gate switches (nfet 0.84 um); OTA2's common mode held to the ladder's by a replica-referenced CMFB (failures.md 33).
+     - ``quant_thresh`` at the four corners (rows ``quant_thresh_static``, ``quant_thresh_memory``); ``phase1_timing`` (row ``y_common_mode``)
+     - Met at the four corners with Y at the ladder's common mode. In operation OTA2's output common mode sat 14 to 23 mV below the ladder's, which scales the outer thresholds by 2.2 mV a mV; OTA2's CMFB now refreshes to a replica of its output branch (row ``y_common_mode``, at most 1 mV, missed at ss_hot, listed). Missed at the two ff, 1.7 V crossings
+     - static 2.18 mV (ff_hot), memory 0.90 mV (ss_cold) (CI run of 983dab3); 3.75 mV at ff, 85 C, 1.7 V crossings (make crossings, f501048); Y's common mode 1.10 mV at ss_hot (signoff sim of 6cce4d4)
    * - R24
      - The first integrator stepped by millivolts as phase 1 began: its virtual-ground switch raced the gated reference switches on p2.
      - High
