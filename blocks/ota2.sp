@@ -73,14 +73,17 @@ XMrbn2 vbpcr vbn   vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 
 XMrbp2 vbpcr vbpcr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of XMbp2
 XMrbp3 vbncr vbpr  vdd vdd sky130_fd_pr__pfet_01v8 w=8.67 l=1 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9  $ copy of XMbp3
 XMrbn3 vbncr vbncr vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XMbn3
-* replica branch, 1/4 of one side of the core at the same densities and drain voltages; the sink sets the
-* scale, since its 6 um fingers are the model bin of the core's. About 65 uA with the bias copies (.op, tt)
-XMrt   tailr vbn   vss vss sky130_fd_pr__nfet_01v8 w=7.35 l=1 nf=1 ad=2.13 as=2.13 pd=15.3 ps=15.3  $ a quarter of one input's share of XMtail is 7.5 um, but one 7.5 um finger is in another bin than XMtail's 6 um: at 7.5 vbr sat 1.7-3.6 mV low, at 7.3 0.04-2.1 mV high (ideal-loop .op); 7.35 centres it
-XMri   foldr vcm   tailr vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ 1/4 of XMin1, gate at the inputs' common mode
-XMrtop foldr vbpr  vdd vdd sky130_fd_pr__pfet_01v8 w=39 l=1 nf=3 ad=5.66 as=5.66 pd=42.9 ps=42.9  $ 1/4 of XMtop1, its 13 um fingers: 39 uA at tt
-XMrpc  vbr   vbpcr foldr vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ 1/4 of XMpc1, one of its fingers
-XMrnc  vbr   vbncr sinkr vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58  $ 1/4 of XMnc1; 4.5 put sinkr 11-16 mV above the core's sinkn and moved vbr by 0.3 mV only
-XMrs   sinkr vbr   vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ 1/4 of XMsink1, one of its fingers; gate on the cascoded drain: sinks what the branch leaves
+* replica branch: one whole side of the core, each device a copy of the core's (the tail half of
+* XMtail), in the core's finger widths, so every device sits in its core twin's model bin at the core's
+* densities and drain voltages. Smaller replicas cannot keep all fingers whole: the tail's 5 fingers a
+* side and the nfet cascode's 2 make one side the least. 1/4 and 1/2 replicas with other finger widths
+* in the tail set vbr 2.5 to 5.8 mV off (failures.md 33, 34). About 183 uA with the bias copies at tt.
+XMrt   tailr vbn   vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=5 ad=5.22 as=5.22 pd=37.7 ps=37.7  $ half of XMtail, 5 of its 6 um fingers: one input's share
+XMri   foldr vcm   tailr vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=11.6 as=11.6 pd=82.3 ps=82.3  $ copy of XMin1, gate at the inputs' common mode
+XMrtop foldr vbpr  vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=1 nf=12 ad=26.4 as=26.4 pd=186 ps=186  $ copy of XMtop1
+XMrpc  vbr   vbpcr foldr vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=4 ad=13 as=13 pd=91.7 ps=91.7  $ copy of XMpc1
+XMrnc  vbr   vbncr sinkr vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2  $ copy of XMnc1
+XMrs   sinkr vbr   vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7  $ copy of XMsink1; gate on the cascoded drain: sinks what the branch leaves
 XCr    vbr   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ~200 fF: holds vbr against the refresh sets' charge, 35 fF a side each half period
 * CMFB sense caps
 XCfp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ ~100 fF: 0.55 of cmfb swing reaches the sinks
