@@ -90,8 +90,8 @@ XCfp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ ~100 fF: 0.55 of cmfb swing
 XCfn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matched to XCfp
 
 * set a: senses in phase 1, refreshed in phase 2
-XCap lap rap sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ ~35 fF: CM settles in a few cycles, small ripple
-XCan lan ran sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ matched to XCap
+XCap lap rap sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75  $ 2 fF/um2 on 5.9 x 5.9 um: 70 fF
+XCan lan ran sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75  $ matched to XCap
 XMa1  lap p1  outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small TG: 35 fF needs no speed
 XMa2  lap p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the nfet
 XMa3  lan p1  outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
@@ -106,8 +106,8 @@ XMa11 rap p2  vbr  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMa12 ran p2  vbr  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
 
 * set b: senses in phase 2, refreshed in phase 1
-XCbp lbp rbp sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ as XCap
-XCbn lbn rbn sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ as XCap
+XCbp lbp rbp sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75  $ as XCap
+XCbn lbn rbn sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75  $ as XCap
 XMb1  lbp p2  outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
 XMb2  lbp p2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
 XMb3  lbn p2  outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
