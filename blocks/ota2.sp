@@ -2,6 +2,8 @@
 * ota2.sp  folded-cascode OTA of integrator two and the sum
 * ----------------------------------------------------------------
 * Budget: <= 450 uA at tt, PM >= 60 deg in both phases, Y to 0.5% in 35 ns
+* Draws 521 uA at tt: core 338 uA, CMFB replica and its bias 183 uA (ideal-loop .op, 9041a7e),
+* over the budget by the whole-side replica (doc/failures.md 34)
 .subckt ota2 vdd vss inp inn outp outn vcm iref p1 p1b p2 p2b
 Xcore vdd vss inp inn outp outn iref cmfb ota2_core
 Xcmfb vdd vss outp outn vcm iref cmfb p1 p1b p2 p2b ota2_cmfb
@@ -61,9 +63,11 @@ XCz2 zb za sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9  $ as XCz1, plates reversed so
 * their diode's 0.74 V) made that need 11 to 23 mV below vbn over the corners: Y's common mode
 * sat that far under the ladder's at pl (phase1_timing scratch, tt: cmfb - vbn = -14.0 mV, Y's
 * CM -14.7 mV at cycle 15; ideal-loop .op: -14.2 tt, -19.6 ss_cold, -22.9 ss_hot, -11.4 ff_hot).
-* vbr now comes from a 1/4 replica of one output branch with the core's own bias voltages and
+* vbr now comes from a replica of one whole side of the core with the core's own bias voltages and
 * drain voltages, whose cascoded output drives its own sink's gate: vbr is the gate voltage at
-* which a sink carries what the folding source leaves after the input device.
+* which a sink carries what the folding source leaves after the input device. What is left is the
+* switches' charge: each refresh set brings it into cmfb every half period, and the output common
+* mode settles at vcm + (cmfb - vbr) - q/Ca, so Ca sets it (doc/failures.md 34).
 .subckt ota2_cmfb vdd vss outp outn vcm vbn cmfb p1 p1b p2 p2b
 * replica bias: copies of the core's bias branches, so vbpr, vbpcr, vbncr = vbp, vbpc, vbnc (half-width
 * copies fall in other model bins: vbpr 19 mV above vbp at tt, vbr 35 mV off, scratch .op)
@@ -76,23 +80,25 @@ XMrbn3 vbncr vbncr vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 
 * replica branch: one whole side of the core, each device a copy of the core's (the tail half of
 * XMtail), in the core's finger widths, so every device sits in its core twin's model bin at the core's
 * densities and drain voltages. Smaller replicas cannot keep all fingers whole: the tail's 5 fingers a
-* side and the nfet cascode's 2 make one side the least. 1/4 and 1/2 replicas with other finger widths
-* in the tail set vbr 2.5 to 5.8 mV off (failures.md 33, 34). About 183 uA with the bias copies at tt.
+* side and the nfet cascode's 2 make one side the least. Ideal-loop .op over tt, ss_cold, ss_hot, ff_hot
+* and the four crossings (scratch, 9041a7e), cmfb - vbr: this replica -0.20 to +0.02 mV; the 1/4 one
+* it replaces -1.16 to +0.87; 1/2 ones with the tail in 5 um fingers -5.8 to -2.5, in 7.5 um fingers
+* +2.6 to +3.9 (failures.md 34). 183 uA with the bias copies at tt, 151 to 224 uA over those corners.
 XMrt   tailr vbn   vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=5 ad=5.22 as=5.22 pd=37.7 ps=37.7  $ half of XMtail, 5 of its 6 um fingers: one input's share
 XMri   foldr vcm   tailr vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=11.6 as=11.6 pd=82.3 ps=82.3  $ copy of XMin1, gate at the inputs' common mode
 XMrtop foldr vbpr  vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=1 nf=12 ad=26.4 as=26.4 pd=186 ps=186  $ copy of XMtop1
 XMrpc  vbr   vbpcr foldr vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=4 ad=13 as=13 pd=91.7 ps=91.7  $ copy of XMpc1
 XMrnc  vbr   vbncr sinkr vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2  $ copy of XMnc1
 XMrs   sinkr vbr   vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7  $ copy of XMsink1; gate on the cascoded drain: sinks what the branch leaves
-XCr    vbr   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ~200 fF: holds vbr against the refresh sets' charge, 35 fF a side each half period
+XCr    vbr   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ~200 fF: holds vbr against the refresh sets' charge, 70 fF a side each half period
 * CMFB sense caps
 XCfp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ ~100 fF: 0.55 of cmfb swing reaches the sinks
 XCfn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matched to XCfp
 
 * set a: senses in phase 1, refreshed in phase 2
-XCap lap rap sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75  $ 2 fF/um2 on 5.9 x 5.9 um: 70 fF
+XCap lap rap sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75  $ 2 fF/um2 on 5.9 x 5.9 um: 70 fF; at 35 fF the switches' charge put Y's CM -1.25 mV off at ff_hot with cmfb = vbr (scratch phase1_timing, 9041a7e)
 XCan lan ran sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75  $ matched to XCap
-XMa1  lap p1  outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small TG: 35 fF needs no speed
+XMa1  lap p1  outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small TG: 70 fF needs no speed
 XMa2  lap p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the nfet
 XMa3  lan p1  outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa1
 XMa4  lan p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2

@@ -338,3 +338,33 @@ cascode at 4.5 um, no better; tail 7.3 um, -0.04 to -2.1 mV; tail 7.35 um kept. 
 (missed), 0.57 ff_hot, each steady to 0.013 mV; latch error 2.40, 1.39, 2.14, 2.96 mV, all at
 cycle 5, against 1.59 mV at tt before; `ota2_ac` at tt 71.3 dB, 70.6 deg, CM 91.3 deg. Open: ss_hot,
 the replica's bin steps, and mismatch of the replica, which no bench draws yet.
+
+## 34. Y's common mode missed 1 mV at ss_hot: the replica's odd fingers, then the switches' charge
+
+Seen in `phase1_timing` (256f7d2): 1.10 mV at ss_hot against the 1 mV of `y_common_mode`. An ideal-loop
+.op (256f7d2; scratch deck: the core under an ideal common-mode loop, inputs at vcm, the CMFB's replica
+beside it) read cmfb - vbr +0.53 (tt), +0.31 (ss_cold), -1.16 (ss_hot), +0.87 mV (ff_hot) and +0.41 to
++0.87 mV at the four crossings of benches/sweeps.toml. Cause, first part: three devices of the 1/4
+replica are not whole fingers of the core's (tail one 7.35 um finger against 6, input 15 um against 10,
+nfet cascode 3.5 um against 7), and nfet_01v8 has a bin edge at 7 um, so their ratio to the core moves
+over corners. A 1/2 replica cannot mend it: one input's share of XMtail is 5 of its 6 um fingers, so half
+a side needs 2.5. Attempts (same .op, all eight corners), the rest of the 1/2 replica in whole fingers:
+tail 3 x 5 um, -5.8 to -2.5 mV; tail 2 x 7.5 um, +2.6 to +3.9 mV (not kept). The least replica in whole
+fingers is one whole side (tail 5, nfet cascode 2 fingers): -0.20 to +0.02 mV over all eight (9041a7e).
+`phase1_timing` with it (9041a7e): -0.49 mV at tt, +0.27 ss_cold, -0.026 ss_hot, -1.19 ff_hot (missed;
+the figure read 0.04, 0.72, 1.10, 0.54 before). Cause, second part: a scratch copy of the bench at
+ff_hot read Y's common mode -1.25 mV through phase 1 of cycle 23 while cmfb - vbr was 0.007 mV; the
+transient adds -0.42 (tt), +0.44 (ss_cold), +0.17 (ss_hot) and -1.21 mV (ff_hot) to the .op's figure,
+most at ff_hot and 1.9 V. By charge balance, each refresh set brings its switches' charge q into cmfb
+every half period, so in steady state the output common mode sits at vcm + (cmfb - vbr) - q/Ca, whatever
+Cf and the sinks' gates. Fix: the whole-side replica, and Ca and Cb 35 -> 70 fF (a7b4e0e).
+`phase1_timing` (a7b4e0e): Y's common mode -0.67 mV at ff_hot, -0.12 ss_hot, -0.25 tt, +0.15 ss_cold;
+latch error 0.56, 0.66, 0.87, 0.42 mV; decision to pq 5.54, 6.94, 5.69, 5.38 ns. The transient's part
+fell to -0.18, +0.32, +0.08 and -0.69 mV. `ota2_ac` (a7b4e0e): 71.3 dB, 83.0 deg, CM 90.8 deg, op_dev
+0.71 mV at tt; 71.7 dB, 69.1 deg, CM 85.9 deg at ss_cold (9041a7e, 35 fF: 71.3 dB, 82.9 deg, CM 91.4 deg
+at tt). Cost: the replica draws 183 uA at tt against 66 uA (.op), which puts OTA2 at 521 uA against its
+450 uA budget and the modulator near 1.48 mW against 2.0 (estimated from the .op; `mod_dc` not run). Not
+run: the crossings in transient, `ota2_ac` at ss_hot and ff_hot, `settle`, `noise`, `mod_dc`. Open: the
+budget; sharing the core's bias nets would save the copies' 30 uA but changes ota2_core's pins, which
+`ota2_ac` instantiates; ff_hot keeps 0.33 mV to the row; mismatch of the replica and of the refresh
+switches, which no bench draws.
