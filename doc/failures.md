@@ -352,19 +352,20 @@ a side needs 2.5. Attempts (same .op, all eight corners), the rest of the 1/2 re
 tail 3 x 5 um, -5.8 to -2.5 mV; tail 2 x 7.5 um, +2.6 to +3.9 mV (not kept). The least replica in whole
 fingers is one whole side (tail 5, nfet cascode 2 fingers): -0.20 to +0.02 mV over all eight (9041a7e).
 `phase1_timing` with it (9041a7e): -0.49 mV at tt, +0.27 ss_cold, -0.026 ss_hot, -1.19 ff_hot (missed;
-the figure read 0.04, 0.72, 1.10, 0.54 before). Cause, second part: a scratch copy of the bench at
-ff_hot read Y's common mode -1.25 mV through phase 1 of cycle 23 while cmfb - vbr was 0.007 mV; the
-transient adds -0.42 (tt), +0.44 (ss_cold), +0.17 (ss_hot) and -1.21 mV (ff_hot) to the .op's figure,
-most at ff_hot and 1.9 V. By charge balance, each refresh set brings its switches' charge q into cmfb
-every half period, so in steady state the output common mode sits at vcm + (cmfb - vbr) - q/Ca, whatever
-Cf and the sinks' gates. Fix: the whole-side replica, and Ca and Cb 35 -> 70 fF (a7b4e0e).
-`phase1_timing` (a7b4e0e): Y's common mode -0.67 mV at ff_hot, -0.12 ss_hot, -0.25 tt, +0.15 ss_cold;
-latch error 0.56, 0.66, 0.87, 0.42 mV; decision to pq 5.54, 6.94, 5.69, 5.38 ns. The transient's part
-fell to -0.18, +0.32, +0.08 and -0.69 mV. `ota2_ac` (a7b4e0e): 71.3 dB, 83.0 deg, CM 90.8 deg, op_dev
-0.71 mV at tt; 71.7 dB, 69.1 deg, CM 85.9 deg at ss_cold (9041a7e, 35 fF: 71.3 dB, 82.9 deg, CM 91.4 deg
-at tt). Cost: the replica draws 183 uA at tt against 66 uA (.op), which puts OTA2 at 521 uA against its
-450 uA budget and the modulator near 1.48 mW against 2.0 (estimated from the .op; `mod_dc` not run). Not
-run: the crossings in transient, `ota2_ac` at ss_hot and ff_hot, `settle`, `noise`, `mod_dc`. Open: the
-budget; sharing the core's bias nets would save the copies' 30 uA but changes ota2_core's pins, which
-`ota2_ac` instantiates; ff_hot keeps 0.33 mV to the row; mismatch of the replica and of the refresh
-switches, which no bench draws.
+the figure read 0.04, 0.72, 1.10, 0.54 before). Cause, second part: a scratch copy of the bench at ff_hot
+read Y's common mode -1.25 mV through phase 1 of cycle 23 while cmfb - vbr was 0.007 mV; the transient
+adds -0.42 (tt), +0.44 (ss_cold), +0.17 (ss_hot) and -1.21 mV (ff_hot) to the .op's figure, most at
+ff_hot and 1.9 V. By charge balance, each refresh set brings its switches' charge q into cmfb every half
+period, so in steady state the output common mode sits at vcm + (cmfb - vbr) - q/Ca, whatever Cf and the
+sinks' gates. Fix: the whole-side replica, and Ca and Cb 35 -> 70 fF (a7b4e0e). `phase1_timing`
+(a7b4e0e): Y's common mode -0.67 mV at ff_hot, -0.12 ss_hot, -0.25 tt, +0.15 ss_cold; latch error 0.56,
+0.66, 0.87, 0.42 mV; decision to pq 5.54, 6.94, 5.69, 5.38 ns. The transient's part fell to -0.18, +0.32,
++0.08 and -0.69 mV. At two crossings (benches/sweeps.toml, a7b4e0e): -0.40 mV at x_ff_highrc_hot, +0.25
+at x_ss_lowrc_cold; latch error 1.20 and 1.12 mV, decision to pq 8.59 and 2.29 ns. `ota2_ac` (a7b4e0e):
+71.3 dB, 83.0 deg, CM 90.8 deg, op_dev 0.71 mV at tt; 71.7 dB, 69.1 deg, CM 85.9 deg at ss_cold (9041a7e,
+35 fF: 71.3 dB, 82.9 deg, CM 91.4 deg at tt). Cost: the replica draws 183 uA at tt against 66 uA (.op),
+which puts OTA2 at 521 uA against its 450 uA budget and the modulator near 1.48 mW against 2.0 (estimated
+from the .op; `mod_dc` not run). Not run: the other two crossings in transient, `ota2_ac` at ss_hot and
+ff_hot, `settle`, `noise`, `mod_dc`. Open: the budget; sharing the core's bias nets would save the
+copies' 30 uA but changes ota2_core's pins, which `ota2_ac` instantiates; ff_hot keeps 0.33 mV to the
+row; mismatch of the replica and of the refresh switches, which no bench draws.
