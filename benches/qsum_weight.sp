@@ -210,7 +210,14 @@ xquant vdd 0 x2p x2n vrefp vrefn pl
 
 .control
 set num_threads=1
-tran 0.1n $&tstop 0 0.5n
+* Max step 1 ns (0.5 ns before): the truncation-error control sets the step through the clock,
+* code and latch edges anyway, so only the flat stretches gain (8-cycle scratch copies at tt: 1130
+* points a cycle at 0.5 ns, 980 at 1 ns); Y per cycle moved by 8 uV at most, and the printed
+* figures by far less than 2 % of their limits (full runs at three corners, in the commit's message).
+* The configuration's reltol 1e-4 stays: at 1e-3 the fit's residual rose from 26 to 625 uV and
+* coupling_err_pct moved from 0.747 to -0.178 at tt; trtol 14 moved Y by up to 60 uV, and KLU took
+* more Newton iterations than the default solver (37458 against 25240 in six cycles, tt).
+tran 0.1n $&tstop 0 1n
 
 let half = v(vdd)[0]/2
 let y = v(x2p) - v(x2n)
@@ -296,6 +303,6 @@ echo "u_weight_err_pct = $&u_err"
 echo "capture_v_mv = $&capture_v"
 echo "coupling_err_pct = $&coupling_err"
 echo "cdq_ratio_err_pct = $&cdq_err"
-rusage time
+rusage time tranpoints traniter rejected
 .endc
 .end
