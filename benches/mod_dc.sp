@@ -6,7 +6,14 @@ mod_dc: whole modulator on transistors, DWA in d_cosim, DC input at half of full
 
 * ngspice's default reltol here: the figure is a mean over 200 codes, and at the configuration's
 * 1e-4 the 228-cycle run takes about twice as long (a 3-cycle scratch run: 186 s against 99 s).
+* klu: a 30-cycle scratch copy at tt (base 256f7d2) took 245 s with it and 385 s with the default
+* sparse solver, at the same 51k Newton iterations.
 .options reltol=1e-3 klu
+* Not kept: chgtol=1e-12 cut a 30-cycle scratch copy's Newton iterations by a third, but the
+* full run moved the figures beyond 2 % of their limits (against the CI run of 256f7d2, tt:
+* mean_err_pct 0.0667 to 0.1333, x1_phase1_step_rms_uv 7.46 to 12.13; ff_hot: 25.91 to 22.74).
+* In the same scratch copy method=gear took 1.5 times the iterations, abstol=1e-10 no fewer,
+* chgtol=1e-13 17 % fewer and a 2 ns max step 13 % fewer (neither of those two run in full).
 
 .param period = 195.3125n
 .param vin = 0.3
