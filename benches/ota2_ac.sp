@@ -132,6 +132,11 @@ IIc 0     mc    DC 0 AC 0
 * float in phase 1, and at -40 C their switches leak too little for .op to converge. It moves
 * a 27 fF sampled node by a few uV in a phase and acts below 10 Hz.
 .options rshunt=1e12
+* noopiter: each of the 45 operating points (9 here, one before each of the 36 AC sweeps) needs
+* gmin stepping, so the plain Newton attempt before it only spends iterations; klu for the
+* matrix. Scratch copies at tt (base 256f7d2): 104 s against 118 s for noopiter, 85 s with klu
+* too, every printed figure within 0.1 deg and 0.0003 mV.
+.options noopiter klu
 * Each virtual ground sits halfway between its output and a hold source, and the CMFB node
 * a third of the way from each output to its hold, which mirrors the capacitive dividers at DC.
 * The holds are set from the clocked transient, so .op lands on the transient's state.
@@ -152,7 +157,11 @@ save v(vgn_y) v(vgp_y) v(vgn_x) v(vgp_x) v(outp) v(outn) v(cmfby) v(cmfbx) v(vdd
 echo "loop break: Middlebrook double injection (voltage and current) at the OTA's inputs for the differential loop and at the CMFB gate node for the common-mode loop, T = (Tv Ti - 1)/(Tv + Ti + 2)"
 
 * ---- clocked transient: reset for two cycles, then the rest ----
-tran 0.2n $&tstop
+* 1 ns max step: without one it is the 0.2 ns tstep, 11.7k timepoints in 10 cycles against
+* 4.7k; the frozen states lie 30 ns, 93 ns and 193 ns into a cycle, away from the edges, and a
+* scratch copy at tt (base 256f7d2) gave every printed figure within 0.1 deg and 0.0003 mV in
+* 66 s of transient against 139 s.
+tran 0.2n $&tstop 0 1n
 set tranplot = $curplot
 meas tran vddv find v(vdd) at=1n
 set vddval = "$&vddv"
