@@ -70,6 +70,9 @@ let count = samples
 let tstop = (warm + count + 1)*195.3125n
 set s_tstop = "$&tstop"
 * reltol 1e-5: at 1e-4 the floating plates drift by 10-50 uV, some -80 dB of the tone
+* Not kept: chgtol=1e-12 took 2.3 times fewer Newton iterations (37-cycle scratch copy, tt), but
+* the full runs read integration error as distortion: tt -99.73 to -78.26 dBc, ss_cold -89.14
+* to -81.17 dBc (signoff sim on 256f7d2 plus that option). The floating plates need the step.
 option reltol=1e-5
 tran 0.5n $s_tstop 0 1n
 let vtop = v(tp) - v(tn)
