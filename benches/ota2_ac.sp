@@ -198,6 +198,7 @@ end
 alter vrstd dc = $nvddval
 alter vrstbd dc = $vddval
 set s_opdev = 0
+set s_yhold = 0
 
 foreach st 1 2 3
   * clocks of the state
@@ -252,10 +253,15 @@ foreach st 1 2 3
     alter vhp dc = $s_hp
     op
     let y_v = v(outp) - v(outn)
-    if abs(y_v - $yv) > 0.02
-      echo "error: state $st did not reach Y = $yv V at .op: $&y_v V"
-      quit 1
-    end
+    * how far the held .op lies from the wanted Y (row ota2_op_hold, 20 mV): a loop that cannot
+    * hold it, as with positive feedback in phase 1, has no margin to measure there, so the point
+    * is counted in y_hold_mv and its AC is skipped rather than read at a wrong state
+    let miss = 1000*abs(y_v - $yv)
+    let yhold = max(miss, $s_yhold)
+    set s_yhold = "$&yhold"
+    if miss > 20
+      echo "state $st did not reach Y = $yv V at .op: $&y_v V; no AC at this point"
+    else
 
     alter vin acmag = 1
     alter vip acmag = 1
@@ -310,10 +316,13 @@ foreach st 1 2 3
     let fc_mhz = fc/1e6
     print cm_pm_deg fc_mhz
     alter iic acmag = 0
+    end
   end
 end
 let op_dev_mv = $s_opdev
 print op_dev_mv
+let y_hold_mv = $s_yhold
+print y_hold_mv
 
 rusage time
 .endc

@@ -85,9 +85,9 @@ whose integ1 is that of 983dab3.
      - The quantizer input on transistors was known only at an unknown scale, so the model agreement could not be measured.
      - Medium
      - The quantizer input is OTA2's output at the latch instant; the model uses the corner's systematic offsets.
-     - ``mod_tone``; reversed coupling branch as a planted fault, caught by ``ota2_ac`` (OTA2's phase-1 loop latches at a rail)
-     - Fault part: aimed at ota2_gain since commit 4ca46de's successor, not yet through a whole CI run; mod_tone is not built
-     - ota2_ac at tt with the fault: output latched at -1.21 V, no gain figure (scratch signoff sim)
+     - ``mod_tone``; reversed coupling branch as a planted fault, caught by ``ota2_ac``'s row ``ota2_op_hold`` (OTA2's phase-1 loop cannot hold Y)
+     - Fault part: aimed at ota2_op_hold since the CI run of 256f7d2, where ota2_ac with the fault stopped on its own guard and so gave no failing figure; mod_tone is not built
+     - ota2_ac at tt with the fault: Y held up to 1063 mV from its wanted value (limit 20 mV; scratch signoff sim)
    * - R10
      - The kT/C term was written four times too small.
      - High
