@@ -51,8 +51,8 @@ whose integ1 is that of 983dab3.
      - Medium
      - Benches apply their input while reset is held; the model clips at the OTAs' swings. On transistors the stored error on Cc integrated to OTA2's rail and held the loop there, so an overload detector beside the DWA (``rtl/ovld.sv``) clears Ci1, Ci2 and Cc for one cycle after four outer decisions in a row.
      - Model burst test; overload recovery run at tt
-     - Transistor run met; the model burst test is not built
-     - 21 cycles at tt (signoff sim of d5136fd; was not recovered in 149)
+     - Transistor run met at d5136fd, missed in the CI run of a8d0e63 (listed); the model burst test is not built
+     - 21 cycles at tt (signoff sim of d5136fd; was not recovered in 149); 149 in the CI run of a8d0e63: the last reset two cycles after the step, then one excursion of Y to 0.694 V in the final 100 cycles (failures.md 35)
    * - R5
      - A capture clock made by delaying p1 runs 13.5 ns into phase 2.
      - High
@@ -173,7 +173,7 @@ Second reading of the plan
      - The bench builds phase 1 from qsum and the quantizer themselves and prints a margin for each frozen state (before pl, after pq, phase 2) at Y = 0 and +-0.3 V. The dip at Y = 0 was real: Cc's output switch is at its highest resistance at mid-rail and delays the feedback near crossover. A lead network across OTA2's outputs (20 kOhm and 0.146 pF) mends it; 0.2 pF alone and 16 kOhm with 0.25 pF (latch error 4.2 mV) were tried and dropped (failures.md 26, 32).
      - ``ota2_ac``; ``phase1_timing`` for the sum's speed
      - Met at the four corners and the ss, low R and C crossing
-     - after pq: 68.8 deg ss_cold, 83.0 tt, 78.6 ss_hot, 85.7 ff_hot, 60.02 deg at the ss, low R and C crossing (signoff sim of 64a0d67 and its merge 343113c)
+     - worst 69.1 deg at ss_cold (CI run of a8d0e63); 60.02 deg at the ss, low R and C crossing (signoff sim of 64a0d67)
    * - R13
      - ``settle`` took its final value 1 ns before phase 2 ended, so a slow tail could pass.
      - Medium
@@ -187,7 +187,7 @@ Second reading of the plan
      - Every code with both signs of E, the weight and a level term fitted apart; pl now falls with p1, after Cc floats, and ``order_ok`` checks it.
      - ``qsum_weight`` (row ``capture_v_term``), ``clkgen_timing``
      - Met at the four corners
-     - weight +0.75 % (ff_hot), level term -0.21 mV (ss_cold)
+     - weight +0.81 % (ff_hot), level term -0.82 mV (ss_cold) (CI run of a8d0e63)
    * - R15
      - ``noise`` fixed Cs at 2 pF.
      - Low
@@ -208,7 +208,7 @@ Second reading of the plan
      - The input pair is three times its old width (72 um2 a device).
      - ``integ1_offset``, 40 samples at tt (row ``integ1_offset_sigma``, 1.45 mV)
      - Met
-     - 1.18 mV sigma (1.78 mV before); budget 0.13 %FS + 3 sigma = 0.73 %FS
+     - 1.20 mV sigma (1.78 mV before); budget 0.13 %FS + 3 sigma = 0.73 %FS (CI run of a8d0e63)
 
 3. Review of the corner, layout and model work
 ==============================================
@@ -229,7 +229,7 @@ Second reading of the plan
      - Medium
      - Each block's shortest bench at four crossings (``make crossings``).
      - ``benches/sweeps.toml``
-     - Partly run (listed): quant_thresh and qsum_weight not yet run there
+     - Run at the four crossings; quant_thresh misses at the two fast, 1.7 V ones (listed)
      - see the datasheet, section 6
    * - R19
      - The extracted OTA1 was judged only in phase 2 with a differential step.
@@ -250,8 +250,8 @@ Second reading of the plan
      - Medium
      - The last cycle at which X1, X2 or Y leaves the range kept over the final 100 cycles; a run whose final cycles still overload counts as not recovered.
      - ``overload`` (row ``overload_recovery``)
-     - Met at tt with the overload reset (R4)
-     - 21 cycles at tt (signoff sim of d5136fd)
+     - Met at tt at d5136fd; missed in the CI run of a8d0e63 (listed)
+     - 21 cycles at tt (signoff sim of d5136fd); 149 in the CI run of a8d0e63 (see R4)
    * - R22
      - integ1's schematic, drawn, would run with no wire loads.
      - Medium
@@ -277,14 +277,15 @@ Second reading of the plan
    * - R23
      - The quantizer's decisions did not follow its thresholds: the comparators remembered X2 and their last decision, and the fifteen gate switches kicked OTA2's output.
      - High
-     - p and q equalised in reset; balanced low-threshold gate switches (nfet 0.84 um); OTA2's common mode held to the ladder's by a replica-referenced CMFB (failures.md 33).
+     - p and q equalised in reset; balanced low-threshold gate switches (nfet 0.84 um); OTA2's common mode held to the ladder's by a CMFB that refreshes to a replica of one whole side of OTA2, with 70 fF refresh capacitors (failures.md 33, 34).
      - ``quant_thresh`` at the four corners (rows ``quant_thresh_static``, ``quant_thresh_memory``); ``phase1_timing`` (row ``y_common_mode``)
-     - Met at the four corners with Y at the ladder's common mode. In operation OTA2's output common mode sat 14 to 23 mV below the ladder's, which scales the outer thresholds by 2.2 mV a mV; OTA2's CMFB now refreshes to a replica of its output branch (row ``y_common_mode``, at most 1 mV, missed at ss_hot, listed). Missed at the two ff, 1.7 V crossings
-     - static 2.18 mV (ff_hot), memory 0.90 mV (ss_cold) (CI run of 983dab3); 3.75 mV at ff, 85 C, 1.7 V crossings (make crossings, f501048); Y's common mode 1.10 mV at ss_hot (signoff sim of 6cce4d4)
+     - Met at the four corners, Y's common mode included. In operation OTA2's output common mode had sat 14 to 23 mV below the ladder's, which scales the outer thresholds by 2.2 mV a mV; row ``y_common_mode`` (at most 1 mV) holds it. Missed at the two ff, 1.7 V crossings (listed)
+     - static 2.18 mV (ff_hot), memory 0.90 mV (ss_cold), Y's common mode 0.67 mV (ff_hot) (CI run of a8d0e63); 3.75 mV at ff, 85 C, 1.7 V crossings (make crossings, f501048)
    * - R24
      - The first integrator stepped by millivolts as phase 1 began: its virtual-ground switch raced the gated reference switches on p2.
      - High
      - The top-plate switches to the virtual grounds run on p2e, before the bottom plates float.
      - ``integ1_transfer`` at the four corners; ``mod_dc`` (row ``integ1_phase1_step``); ``make tone``
      - Met: the transfer bench had counted OTA1's common-mode start-up after reset, which the p/n asymmetry of the wire loads turns into a differential error; it now counts the steady state, guarded by row ``integ1_transfer_settled`` (failures.md 31)
-     - mod_dc 24.8 uV rms (ff_hot, CI run of 983dab3); tone 79.1 dB SNDR at tt; integ1_transfer 8.38 uV rms, 16.8 uV worst (tt, signoff sim of a6f5b31)
+     - mod_dc 27.3 uV rms (ff_hot); integ1_transfer 8.35 uV rms, 16.9 uV worst (tt) (CI run of a8d0e63); tone at tt: see the datasheet, section 5
+

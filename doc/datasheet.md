@@ -40,7 +40,18 @@ delay. The derived clocks of phase 1 are gated by it and fall with it.
 
 After four decisions in a row at either end of the range (comparator 15 high, or comparator 1 low)
 the logic raises orst for one cycle, which clears Ci1, Ci2 and Cc; the loop is then back in range
-within a few cycles (21 cycles by the `overload` bench's measure at tt, signoff sim of d5136fd).
+within a few cycles (21 cycles by the `overload` bench's measure at tt, signoff sim of d5136fd; in
+the CI run of a8d0e63 the last reset fired two cycles after the input returned to half scale, but one
+excursion of Y beyond the no-overload range in the final 100 cycles makes the bench read 149, see
+section 4).
+
+OTA2's output common mode sets the quantizer's scale, since the two-pair comparators read an offset
+of Y's common mode from the ladder's as a scale error of the outer thresholds (about 2.2 mV for each
+mV). Its switched-capacitor common-mode feedback therefore refreshes to vbr, the gate voltage at
+which a replica of one whole side of OTA2's core, in the core's own finger widths and bias voltages,
+sinks what its folding source leaves; refresh capacitors of 70 fF keep the switches' charge small
+against them (doc/failures.md 33 and 34). A 20 kOhm and 0.146 pF lead network across OTA2's outputs
+holds its phase-1 margin against the lag of Cc's output switch (doc/failures.md 32).
 
 Reset must be held for at least 16 cycles after the supply and the clock start. Each OTA's
 switched-capacitor common-mode feedback starts from 0 V and needs about 8 cycles to bring its outputs off
@@ -48,37 +59,36 @@ the supply rail; until then the quantizer's thresholds are wrong.
 
 ## 4. Performance
 
-Schematic figures below are from the CI run of commit 983dab3 and simulate each block as its schematic
-with junction areas and estimated wire loads. Extracted figures simulate the drawn first integrator's
-C-only extraction, from `signoff run signoff/integ1.toml` of commit bede9b1, whose integ1 is that of
-983dab3. The conditions are the four sign-off
-corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with
-the resistor and capacitor corners that go with them. The bench and the worst corner are named beside
-each figure.
+Schematic figures below are from the CI run of commit a8d0e63 (`.ci/run` on a clean clone) and
+simulate each block as its schematic with junction areas and estimated wire loads. Extracted figures
+simulate the drawn first integrator's C-only extraction, from `signoff run signoff/integ1.toml` in the
+same run. The conditions are the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
+ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with the resistor and capacitor corners that go with
+them. The bench and the worst corner are named beside each figure.
 
 | Parameter | Worst | Limit | Source | Bench, corner |
 |---|---|---|---|---|
-| Mean code error, half-scale DC input, 200 cycles | 0.133 %FS | 1 %FS | schematic | `mod_dc`, ss_cold (0.000 at tt) |
-| Power, every supply and reference | 1.27 mW | 2.0 mW | schematic | `mod_dc`, tt |
+| Mean code error, half-scale DC input, 200 cycles | 0.133 %FS | 1 %FS | schematic | `mod_dc`, ff_hot (0.067 at tt) |
+| Power, every supply and reference | 1.60 mW | 2.0 mW | schematic | `mod_dc`, tt |
 | In-band input-referred noise at 85 C (estimate from .noise and kT/C) | 35.4 uVrms | 50 uVrms | schematic | `noise`, ff_hot |
 | The same | 35.3 uVrms | 50 uVrms | extracted | `noise`, ff_hot |
 | integ1 settling to 0.02% of a full-scale step | 87.8 ns | 90 ns | schematic | `settle`, ss_cold |
 | The same | 81.6 ns | 90 ns | extracted | `settle`, ss_hot |
 | integ1 overshoot, phase-1 step / CM step | 0.006 % / 0 % | 9 % / 23 % | extracted | `integ1_step` |
-| X1's step as phase 1 begins, whole modulator | 24.8 uV rms | 50 uV rms | schematic | `mod_dc`, ff_hot |
-| integ1 input-referred offset sigma, 40 samples | 1.18 mV | 1.45 mV | schematic | `integ1_offset`, tt |
+| X1's step as phase 1 begins, whole modulator | 27.3 uV rms | 50 uV rms | schematic | `mod_dc`, ff_hot |
+| integ1 transfer error against Cs (U - V) / Ci, rms / worst | 8.35 / 16.9 uV | 25 / 50 uV | schematic | `integ1_transfer`, tt |
+| integ1 input-referred offset sigma, 40 samples | 1.20 mV | 1.45 mV | schematic | `integ1_offset`, tt |
 | OTA1 DC gain / phase margin / common-mode margin | 74.4 dB / 75.7 deg / 92.2 deg | 60 dB / 60 deg / 45 deg | schematic | `ota1_ac` |
-| OTA2 DC gain / common-mode margin | 70.1 dB / 87.3 deg | 60 dB / 45 deg | schematic | `ota2_ac` |
-| OTA2 phase margin, phase 1 after pq, Y = 0 | 52.6 deg | 60 deg | schematic | `ota2_ac`, ss_cold (missed) |
-| Input sampler distortion, -6 dBFS, 40 kHz | -89.2 dBc | -85 dBc | schematic | `sampler_thd`, ss_cold |
-| Coupling weight error / level term of the capture | +0.75 % (ff_hot) / -0.21 mV (ss_cold) | 1 % | schematic | `qsum_weight` |
-| Comparator offset sigma, 40 samples | 2.54 mV | 3 mV | schematic | `comp_offset`, tt |
+| OTA2 DC gain / phase margin in its phase-1 network / common-mode margin | 69.9 dB / 69.1 deg / 85.9 deg | 60 dB / 60 deg / 45 deg | schematic | `ota2_ac`, ss_hot / ss_cold / ss_cold |
+| Input sampler distortion, -6 dBFS, 40 kHz | -89.1 dBc | -85 dBc | schematic | `sampler_thd`, ss_cold |
+| Coupling weight error / level term of the capture | +0.81 % (ff_hot) / -0.82 mV (ss_cold) | 1 % / 3 mV | schematic | `qsum_weight` |
+| Comparator offset sigma, 40 samples | 2.66 mV | 3 mV | schematic | `comp_offset`, ss_hot |
 | Quantizer threshold error, static / memory of X2 | 2.18 / 0.90 mV | 3 / 3 mV | schematic | `quant_thresh`, ff_hot / ss_cold |
-| Error on Y at the latch / last decision to pq | 2.58 mV (tt) / 6.98 ns (tt) | 3 mV / 2 ns | schematic | `phase1_timing` |
+| Error on Y at the latch / last decision to pq / Y's common mode | 0.87 mV (tt) / 5.38 ns (ss_cold) / 0.67 mV (ff_hot) | 3 mV / 2 ns / 1 mV | schematic | `phase1_timing` |
 | Comparator decision, 1 mV / energy a decision | 3.70 ns / 0.458 pJ | 10 ns / 0.5 pJ | schematic | `comp_speed`, ss_cold / tt |
 | Bias outputs after a supply ramp from 0 V | 16.8 to 23.2 uA | 16 to 24 uA | schematic | `bias_start` |
-| Clock non-overlap / window after pq | 2.28 ns / 41.1 ns | 1.5 ns / 40 ns | schematic | `clkgen_timing`, ff_hot / ss_hot |
-| Overload recovery, +1.2 FS for 30 cycles then half scale | 21 cycles | 50 cycles | schematic | `overload`, tt, signoff sim of d5136fd |
+| Clock non-overlap / window after pq | 2.28 ns / 43.5 ns | 1.5 ns / 40 ns | schematic | `clkgen_timing`, ff_hot / ss_hot |
+| Overload recovery, +1.2 FS for 30 cycles then half scale | 149 cycles (Y at 0.694 V once in the final 100 cycles) | 50 cycles | schematic | `overload`, tt (missed) |
 
 The drawn first integrator is 155,890 um2, clean in the kit's KLayout deck and
 Magic's full rules, and matched by netgen against its schematic (`doc/integ1_layout.png`).
@@ -114,6 +124,12 @@ at the crossings, with the exceptions in the last column.
 | ff, low R and C, 85 C, 1.7 V | settling 84.5 ns, noise 35.4 uVrms, bias 22.6 uA, coupling weight +0.78 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
 | ff, high R and C, 85 C, 1.9 V | settling 79.3 ns, bias 16.6 uA, window after pq 41.2 ns (38.55 ns before pq's RC was shortened), thresholds 1.88 mV, coupling weight +0.52 % | none |
 
+OTA2's CMFB replica and refresh capacitors changed after these runs (merge 2acf3ea). `phase1_timing` was
+run again at two crossings on that design (commit a7b4e0e, `signoff sim` of `benches/sweeps.toml`):
+at ss, low R and C, -40 C, Y's common mode +0.25 mV, latch error 1.12 mV and 2.29 ns from the last
+decision to pq; at ff, high R and C, 85 C, 1.9 V, -0.40 mV, 1.20 mV and 8.59 ns. The two fast, 1.7 V
+crossings were not run on it.
+
 The comparator's energy reads 0.54 to 0.72 pJ at the fast crossings, where its typical-only budget
 does not apply.
 
@@ -121,6 +137,7 @@ does not apply.
 
 The Python model of the loop (peak SNDR, overload, THD and the model's agreement with the
 transistors), the DWA's bench and OpenROAD flow, the sinc3 decimator and the chopped input stage are
-not built. OTA2's phase-1 margin after pq at ss_cold and the first integrator's transfer error with its
-wire loads are missed. `signoff/pending` lists every item still open with
-its figure.
+not built. The overload recovery run at tt reads 149 cycles in the CI run of a8d0e63 (limit 50), for
+one excursion of Y to 0.694 V in its final 100 cycles; the quantizer's thresholds miss their 3 mV at
+the two fast, 1.7 V crossings; CI takes 73 minutes on 8 cores. `signoff/pending` lists every item
+still open with its figure.

@@ -369,3 +369,19 @@ from the .op; `mod_dc` not run). Not run: the other two crossings in transient, 
 ff_hot, `settle`, `noise`, `mod_dc`. Open: the budget; sharing the core's bias nets would save the
 copies' 30 uA but changes ota2_core's pins, which `ota2_ac` instantiates; ff_hot keeps 0.33 mV to the
 row; mismatch of the replica and of the refresh switches, which no bench draws.
+
+## 35. The loop overloaded once in the final 100 cycles of the recovery run (open)
+
+Seen in the CI run of a8d0e63: `overload` at tt gave 149 cycles, the post script's figure for a run
+whose final 100 cycles still overload the quantizer. The overload reset last fired at cycle 49, two
+cycles after the input returned to half scale, and X1, X2 and Y then kept their usual swings (Y 0.05
+to 0.61 V at pl) until cycles 183 to 185, where X1 and X2 swung to -0.19 and -0.22 V and then +0.23
+and +0.21 V and Y reached 0.694 V, beyond the 0.64 V no-overload range (the outermost level plus half
+a step). The CI run of 256f7d2 met the row; between the two, OTA2's CMFB replica became one whole side
+and its refresh capacitors 70 fF (failures.md 34), and the benches' max steps changed (the overload
+deck's did not). Cause: not found. A half-scale DC input leaves the quantizer a small margin by
+design (the no-overload row of the specification is judged by the model of the next issue), so a
+rare excursion may have been there before and fallen outside the final window. Run to separate the
+two: `overload` at tt on 9041a7e (the whole-side replica with 35 fF refresh caps), see
+`signoff/pending`. Also in that CI run: `mod_dc` gave 1.598 mW at tt, against the 1.48 mW that
+entry 34 estimated from the .op (power row 2.0 mW).
