@@ -127,8 +127,9 @@ at the crossings, with the exceptions in the last column.
 OTA2's CMFB replica and refresh capacitors changed after these runs (merge 2acf3ea). `phase1_timing` was
 run again at two crossings on that design (commit a7b4e0e, `signoff sim` of `benches/sweeps.toml`):
 at ss, low R and C, -40 C, Y's common mode +0.25 mV, latch error 1.12 mV and 2.29 ns from the last
-decision to pq; at ff, high R and C, 85 C, 1.9 V, -0.40 mV, 1.20 mV and 8.59 ns. The two fast, 1.7 V
-crossings were not run on it.
+decision to pq; at ff, high R and C, 85 C, 1.9 V, -0.40 mV, 1.20 mV and 8.59 ns. At the two fast,
+1.7 V crossings (commit 415101f, the design of the CI run of a8d0e63): high R and C 0.25 mV, 1.11 mV and
+8.11 ns; low R and C 0.48 mV, 1.02 mV and 5.24 ns.
 
 The comparator's energy reads 0.54 to 0.72 pJ at the fast crossings, where its typical-only budget
 does not apply.
