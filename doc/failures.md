@@ -381,7 +381,9 @@ a step). The CI run of 256f7d2 met the row; between the two, OTA2's CMFB replica
 and its refresh capacitors 70 fF (failures.md 34), and the benches' max steps changed (the overload
 deck's did not). Cause: not found. A half-scale DC input leaves the quantizer a small margin by
 design (the no-overload row of the specification is judged by the model of the next issue), so a
-rare excursion may have been there before and fallen outside the final window. Run to separate the
-two: `overload` at tt on 9041a7e (the whole-side replica with 35 fF refresh caps), see
-`signoff/pending`. Also in that CI run: `mod_dc` gave 1.598 mW at tt, against the 1.48 mW that
+rare excursion may have been there before and fallen outside the final window. `overload` at tt on
+9041a7e (the whole-side replica with the 35 fF refresh capacitors; signoff sim) recovered in 3 cycles,
+its final 100 cycles peaking at 0.613 V, so the 70 fF refresh capacitors, which load OTA2's output
+through the CMFB in phase 1, or the changed code sequence that any change brings, made the
+difference; which of the two is not found yet. Also in that CI run: `mod_dc` gave 1.598 mW at tt, against the 1.48 mW that
 entry 34 estimated from the .op (power row 2.0 mW).
