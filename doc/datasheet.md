@@ -108,7 +108,7 @@ tone takes its bin and the two beside it, bins 0 and 1 are left out, and every o
 | H2 / H3 | -92.8 / -82.3 dBc |
 
 These figures predate the comparator's memory fix, the overload reset and the changes to OTA2. A rerun
-of `make tone` on commit 256f7d2 ran at the lowest priority beside two CI runs and was stopped by its
+of `make tone` on commit 256f7d2 ran at the lowest priority through two CI runs and was stopped by its
 240-minute time-out before it ended, so it gave no figure; the run is still to be made on the current
 design.
 
