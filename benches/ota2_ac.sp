@@ -263,59 +263,59 @@ foreach st 1 2 3
       echo "state $st did not reach Y = $yv V at .op: $&y_v V; no AC at this point"
     else
 
-    alter vin acmag = 1
-    alter vip acmag = 1
-    ac dec 20 100 10G
-    let tv = -(v(vgn_y)-v(vgp_y))/(v(vgn_x)-v(vgp_x))
-    let aol = db((v(outp)-v(outn))/(v(vgn_x)-v(vgp_x)))
-    meas ac gain_db find aol at=100
-    echo "state $st, Y = $yv V"
-    print gain_db
-    set pdv = $curplot
-    alter vin acmag = 0
-    alter vip acmag = 0
-    alter iin acmag = 1
-    alter iip acmag = 1
-    ac dec 20 100 10G
-    let ti = -(i(van)-i(vap))/(i(vin)-i(vip))
-    let t = ({$pdv}.tv*ti - 1)/({$pdv}.tv + ti + 2)
-    let tm = mag(t)
-    let tp = 180/pi*cph(t)
-    let fu = -1
-    meas ac fu when tm=1 fall=1
-    if fu < 0
-      echo "error: state $st, Y = $yv V: the differential loop has no unity-gain crossing"
-      quit 1
-    end
-    meas ac tpu find tp at=fu
-    let pm_deg = 180 + tpu
-    let fu_mhz = fu/1e6
-    print pm_deg fu_mhz
-    alter iin acmag = 0
-    alter iip acmag = 0
+      alter vin acmag = 1
+      alter vip acmag = 1
+      ac dec 20 100 10G
+      let tv = -(v(vgn_y)-v(vgp_y))/(v(vgn_x)-v(vgp_x))
+      let aol = db((v(outp)-v(outn))/(v(vgn_x)-v(vgp_x)))
+      meas ac gain_db find aol at=100
+      echo "state $st, Y = $yv V"
+      print gain_db
+      set pdv = $curplot
+      alter vin acmag = 0
+      alter vip acmag = 0
+      alter iin acmag = 1
+      alter iip acmag = 1
+      ac dec 20 100 10G
+      let ti = -(i(van)-i(vap))/(i(vin)-i(vip))
+      let t = ({$pdv}.tv*ti - 1)/({$pdv}.tv + ti + 2)
+      let tm = mag(t)
+      let tp = 180/pi*cph(t)
+      let fu = -1
+      meas ac fu when tm=1 fall=1
+      if fu < 0
+        echo "error: state $st, Y = $yv V: the differential loop has no unity-gain crossing"
+        quit 1
+      end
+      meas ac tpu find tp at=fu
+      let pm_deg = 180 + tpu
+      let fu_mhz = fu/1e6
+      print pm_deg fu_mhz
+      alter iin acmag = 0
+      alter iip acmag = 0
 
-    alter vic acmag = 1
-    ac dec 20 100 10G
-    let tv = -v(cmfby)/v(cmfbx)
-    set pcv = $curplot
-    alter vic acmag = 0
-    alter iic acmag = 1
-    ac dec 20 100 10G
-    let ti = -i(vac)/i(vic)
-    let t = ({$pcv}.tv*ti - 1)/({$pcv}.tv + ti + 2)
-    let tm = mag(t)
-    let tp = 180/pi*cph(t)
-    let fc = -1
-    meas ac fc when tm=1 fall=1
-    if fc < 0
-      echo "error: state $st, Y = $yv V: the common-mode loop has no unity-gain crossing"
-      quit 1
-    end
-    meas ac tpc find tp at=fc
-    let cm_pm_deg = 180 + tpc
-    let fc_mhz = fc/1e6
-    print cm_pm_deg fc_mhz
-    alter iic acmag = 0
+      alter vic acmag = 1
+      ac dec 20 100 10G
+      let tv = -v(cmfby)/v(cmfbx)
+      set pcv = $curplot
+      alter vic acmag = 0
+      alter iic acmag = 1
+      ac dec 20 100 10G
+      let ti = -i(vac)/i(vic)
+      let t = ({$pcv}.tv*ti - 1)/({$pcv}.tv + ti + 2)
+      let tm = mag(t)
+      let tp = 180/pi*cph(t)
+      let fc = -1
+      meas ac fc when tm=1 fall=1
+      if fc < 0
+        echo "error: state $st, Y = $yv V: the common-mode loop has no unity-gain crossing"
+        quit 1
+      end
+      meas ac tpc find tp at=fc
+      let cm_pm_deg = 180 + tpc
+      let fc_mhz = fc/1e6
+      print cm_pm_deg fc_mhz
+      alter iic acmag = 0
     end
   end
 end
