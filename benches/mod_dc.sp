@@ -33,7 +33,7 @@ Vinp inp_src 0 pwl(0 {vcm} 1n {vcm + vin/2})
 Vinn inn_src 0 pwl(0 {vcm} 1n {vcm - vin/2})
 
 .save v(vdd) v(vrefp_src) v(vrefn_src) v(vcm_src) i(Vdd) i(Vrefp) i(Vrefn) i(Vcm)
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.pl)
 
 .control
 set num_threads=1
@@ -55,6 +55,10 @@ echo "power_mw = $&power_mw"
 
 * X1 at the end of phase 2 (as clk rises) and held late in phase 1, every counted cycle
 let x1 = v(xdut.x1p) - v(xdut.x1n)
+* the quantizer's input, OTA2's output, 1 ns before pl rises: the comparators' gates track it
+* until pl and then hold it (blocks/comparator.sp), and the post script compares each decision
+let y = v(xdut.x2p) - v(xdut.x2n)
+let half = v(vdd)[0]/2
 echo "period = $&period" > mod_dc.txt
 let n = reset_cycles + warm_cycles
 while n < reset_cycles + warm_cycles + run_cycles
@@ -63,6 +67,15 @@ while n < reset_cycles + warm_cycles + run_cycles
   meas tran x1end find x1 at=$&tend
   meas tran x1held find x1 at=$&thold
   echo "x1 $&n $&x1end $&x1held" >> mod_dc.txt
+  let tpl = -1
+  meas tran tpl when v(xdut.pl)=$&half rise=1 td=$&tend
+  if (tpl < tend) | (tpl > thold)
+    echo "error: no pl edge in cycle $&n"
+    quit 1
+  end
+  let tbefore = tpl - 1n
+  meas tran ypl find y at=$&tbefore
+  echo "ypl $&n $&tpl $&ypl" >> mod_dc.txt
   let n = n + 1
 end
 echo "vin = $&vin" >> mod_dc.txt

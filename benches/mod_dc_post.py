@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import (MeasureError, Record, mean_error_pct, read_phase1_steps, read_settings,  # noqa: E402
-                           read_vcd, spread)
+from model.measure import (MeasureError, Record, decision_misses, mean_error_pct, read_cycles,  # noqa: E402
+                           read_phase1_steps, read_settings, read_vcd, spread)
 
 
 def main():
@@ -22,6 +22,9 @@ def main():
         error, mean = mean_error_pct(ones, settings["vin"])
         differing, cycles = record.dwa_differences()
         resets = record.overload_resets()
+        # each counted cycle's decisions, read 20 ns after pl (a decision takes at most 10 ns)
+        latched = [(when + 20e-9, y) for when, y in read_cycles(text, 2, "ypl").values()]
+        misses, worst = decision_misses(latched, record.thermometer)
     except (OSError, MeasureError) as problem:
         sys.exit(f"mod_dc_post: {problem}")
     print(f"mean_level_v = {mean:.6f}")
@@ -29,6 +32,8 @@ def main():
     print(f"dwa_cycles = {cycles}")
     print(f"dwa_diff_cycles = {differing}")
     print(f"overload_resets = {resets}")
+    print(f"decision_misses = {misses}")
+    print(f"decision_worst_mv = {worst * 1e3:.2f}")
     print(f"x1_phase1_step_mean_uv = {step_mean * 1e6:.2f}")
     print(f"x1_phase1_step_rms_uv = {step_rms * 1e6:.2f}")
     print(f"x1_phase1_step_worst_uv = {step_worst * 1e6:.2f}")

@@ -39,6 +39,38 @@ Xdut vdd 0 inp inn vrefp vrefn vcm clk rst
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 pd orst gatquill
 
+* Time-point guard. With the decks' 1 ns max step, reltol 1e-3 and trtol 7, ngspice stepped 1 ns
+* across the rise of pl in every cycle, so pl, the comparators' sampling switches, their tail and
+* the start of regeneration fell into one step and about 1 % of the decisions disagreed with the Y
+* that the gates held, by up to 36 mV (a 60-cycle copy of mod_dc at tt, 4a10a81; doc/failures.md
+* 36). Each source below puts a breakpoint every 0.5 ns over 2 ns, and after a breakpoint ngspice
+* cuts its step to a tenth; together they cover 24 to 44 ns after clk rises, where pl rises at
+* every corner and crossing (30-38 ns after p1, clkgen_timing). The same copy with these
+* breakpoints (as one PWL source) then took 72 ps steps across pl, and its decisions agreed with Y
+* to 0.26 mV, as with a 0.25 ns max step throughout (0 misses) or reltol 1e-4 (0.09 mV), at 1.6
+* times the time points of the unguarded run against 2.5 to 2.8 times. The sources drive only
+* their own resistors.
+Vguard0 guard0 0 pulse(0 1 {period/4 + 24e-9} 0.5n 0.5n 0.5n {period})
+Rguard0 guard0 0 1meg
+Vguard1 guard1 0 pulse(0 1 {period/4 + 26e-9} 0.5n 0.5n 0.5n {period})
+Rguard1 guard1 0 1meg
+Vguard2 guard2 0 pulse(0 1 {period/4 + 28e-9} 0.5n 0.5n 0.5n {period})
+Rguard2 guard2 0 1meg
+Vguard3 guard3 0 pulse(0 1 {period/4 + 30e-9} 0.5n 0.5n 0.5n {period})
+Rguard3 guard3 0 1meg
+Vguard4 guard4 0 pulse(0 1 {period/4 + 32e-9} 0.5n 0.5n 0.5n {period})
+Rguard4 guard4 0 1meg
+Vguard5 guard5 0 pulse(0 1 {period/4 + 34e-9} 0.5n 0.5n 0.5n {period})
+Rguard5 guard5 0 1meg
+Vguard6 guard6 0 pulse(0 1 {period/4 + 36e-9} 0.5n 0.5n 0.5n {period})
+Rguard6 guard6 0 1meg
+Vguard7 guard7 0 pulse(0 1 {period/4 + 38e-9} 0.5n 0.5n 0.5n {period})
+Rguard7 guard7 0 1meg
+Vguard8 guard8 0 pulse(0 1 {period/4 + 40e-9} 0.5n 0.5n 0.5n {period})
+Rguard8 guard8 0 1meg
+Vguard9 guard9 0 pulse(0 1 {period/4 + 42e-9} 0.5n 0.5n 0.5n {period})
+Rguard9 guard9 0 1meg
+
 * DWA and overload detector in Icarus: one input vector {therm, rst, pd} and one output vector
 * {orst, code, sel}, MSB first
 Aread [t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 rst pd]

@@ -96,6 +96,10 @@ class Record:
             raise MeasureError("the VCD lacks dorst")
         return sum(1 for when in rising_edges(self.changes["dorst"]) if when > self.release)
 
+    def thermometer(self, time):
+        """The latches' outputs t1..t15 at that time."""
+        return self.bits("dt", time)
+
     def dwa_differences(self):
         """Cycles whose selection in phase 2 differs from the reference DWA fed the same codes."""
         reference, differing = Dwa(), 0
@@ -105,6 +109,22 @@ class Record:
             if self.bits("ds", middle) != reference.select(self.bits("dt", middle)):
                 differing += 1
         return differing, len(self.edges)
+
+
+def decision_misses(samples, code_at, step=0.08):
+    """Comparator decisions that disagree with the quantizer input they latched.
+
+    samples: [(time of the latch, Y just before it)]; code_at(time): the thermometer t1..t15 held then.
+    Comparator k should read 1 when Y lies above its threshold (k - 8) step. Returns the number of
+    disagreeing decisions and the largest distance in volts of Y from the threshold of one of them."""
+    misses, worst = 0, 0.0
+    for time, y in samples:
+        for k, bit in enumerate(code_at(time), start=1):
+            threshold = (k - 8) * step
+            if bit != (y > threshold):
+                misses += 1
+                worst = max(worst, abs(y - threshold))
+    return misses, worst
 
 
 def mean_error_pct(ones, vin):

@@ -4,7 +4,7 @@
 import pytest
 
 from model.dwa import UNITS, Dwa, thermometer
-from model.measure import MeasureError, Record, mean_error_pct, read_settings, read_vcd
+from model.measure import MeasureError, Record, decision_misses, mean_error_pct, read_settings, read_vcd
 
 PERIOD = 195.3125e-9
 
@@ -99,3 +99,26 @@ def test_settings_missing_or_garbled_fail():
         read_settings("vin = 0.3\n", ["vin", "period"])
     with pytest.raises(MeasureError):
         read_settings("vin = abc\nperiod = 1\n", ["vin", "period"])
+
+
+def test_decisions_of_an_ideal_quantizer_all_agree():
+    # Y half a step from every level's threshold: each code is the nearest level's thermometer
+    samples = [(n, (2 * n - 15) * 0.04 + 0.003) for n in range(16)]
+    assert decision_misses(samples, lambda n: thermometer(n)) == (0, 0.0)
+
+
+def test_a_decision_against_its_input_is_counted_with_its_distance():
+    # Y 36 mV above threshold 14 (0.48 V) but comparator 14 read 0: the code of 13 ones
+    samples = [(0, 0.516), (1, 0.2)]
+    codes = {0: thermometer(13), 1: thermometer(10)}
+    misses, worst = decision_misses(samples, codes.get)
+    assert misses == 1
+    assert worst == pytest.approx(0.036)
+
+
+def test_a_bubble_is_a_miss():
+    bits = thermometer(12)
+    bits[13] = 1          # t14 set above a 0 at t13: a bubble
+    misses, worst = decision_misses([(0, 0.33)], lambda _: bits)
+    assert misses == 1
+    assert worst == pytest.approx(0.15)
