@@ -122,8 +122,8 @@ Second reading of the plan
      - High
      - Earliest and latest pl and pq are measured at every corner and held by rows; pq triggered from the comparators' decision is the intended fix.
      - ``clkgen_timing``: ``pl_min_ns``, ``pq_after_pl_ns``, ``pq_window_ns``
-     - Met at the four corners; pq from the decision is not built
-     - latch error 2.58 mV (tt); last decision to pq 6.98 ns (tt)
+     - Met at the four corners and at the four crossings, judged by function (``phase1_timing``). The issue asked for pq from the bank's decision only where the fixed delays miss at a crossing; they miss at none, so it is not built
+     - latch error 0.87 mV worst and last decision to pq 5.38 ns shortest at the corners (CI run of a8d0e63); at the crossings latch error 1.02-1.20 mV, decision to pq 2.29-8.59 ns (signoff sim, a7b4e0e and 415101f)
    * - S2
      - Nothing showed that the self-biased current source leaves its zero-current state; benches that start from an operating point can hide a dead chip.
      - High
