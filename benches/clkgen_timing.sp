@@ -10,6 +10,9 @@ vrst rst 0 pwl(0 {vdd} 400n {vdd} 401n 0)
 Xdut vdd 0 clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
 
 * loads: gate charge of integ1, qsum and the quantizer at tt, doubled for wires and integ2
+* In the whole modulator the clock generator draws more: a 30-cycle copy of mod_dc at tt (4a10a81)
+* read 1.598 mW with it and 1.512 mW with ideal sources in its place, 86 uW against the 63 uW
+* read here at tt, as if these loads were about 1.4 pF light in all; still within its 100 uW.
 .param kload=1
 cp1   p1   0 {kload*0.25p}
 cp1b  p1b  0 {kload*0.5p}

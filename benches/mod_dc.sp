@@ -14,6 +14,16 @@ mod_dc: whole modulator on transistors, DWA in d_cosim, DC input at half of full
 * mean_err_pct 0.0667 to 0.1333, x1_phase1_step_rms_uv 7.46 to 12.13; ff_hot: 25.91 to 22.74).
 * In the same scratch copy method=gear took 1.5 times the iterations, abstol=1e-10 no fewer,
 * chgtol=1e-13 17 % fewer and a 2 ns max step 13 % fewer (neither of those two run in full).
+* Where the time goes (scratch copies of this deck at tt, 16 reset + 4 warm + 10 counted cycles,
+* base 4a10a81): 322 s, 10.2 s a cycle; 1630 Newton iterations and 306 accepted points a cycle,
+* 6.3 ms an iteration, 77 % of it device evaluation (1628 transistors, 720 of them in the
+* quantizer's comparators). The 1 ns max step alone sets 195 of the points. Per cycle, 27 % of the
+* iterations fall in the 10 ns after clk rises and 30 % in the 14 ns after it falls (the
+* switched-capacitor network changing phase), 13 % while the comparators decide after pl, 5 %
+* after pq, 23 % between edges. The clock generator is not the cause: with ideal sources in its
+* place (its tt edges from clkgen_timing) the copy took 312 s, and the clock edges' windows kept
+* their iterations; edges 4 times slower took 299 s, 4 times sharper 355 s. d_cosim costs 13 %:
+* with XSPICE buffers from t to s in place of the DWA the copy took 280 s at the same iterations.
 
 .param period = 195.3125n
 .param vin = 0.3
