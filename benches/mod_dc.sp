@@ -15,15 +15,18 @@ mod_dc: whole modulator on transistors, DWA in d_cosim, DC input at half of full
 * In the same scratch copy method=gear took 1.5 times the iterations, abstol=1e-10 no fewer,
 * chgtol=1e-13 17 % fewer and a 2 ns max step 13 % fewer (neither of those two run in full).
 * Where the time goes (scratch copies of this deck at tt, 16 reset + 4 warm + 10 counted cycles,
-* base 4a10a81): 322 s, 10.2 s a cycle; 1630 Newton iterations and 306 accepted points a cycle,
-* 6.3 ms an iteration, 77 % of it device evaluation (1628 transistors, 720 of them in the
-* quantizer's comparators). The 1 ns max step alone sets 195 of the points. Per cycle, 27 % of the
-* iterations fall in the 10 ns after clk rises and 30 % in the 14 ns after it falls (the
+* base 4a10a81; times from copies run side by side, as the shared machine moved them by up to 17 %):
+* 276-322 s, about 9-10 s a cycle; 1630 Newton iterations and 306 accepted points a cycle, 77 %
+* of the time in device evaluation. The 1 ns max step alone sets 195 of the points. Of the
+* iterations, 27 % fall in the 10 ns after clk rises and 30 % in the 14 ns after it falls (the
 * switched-capacitor network changing phase), 13 % while the comparators decide after pl, 5 %
-* after pq, 23 % between edges. The clock generator is not the cause: with ideal sources in its
-* place (its tt edges from clkgen_timing) the copy took 312 s, and the clock edges' windows kept
-* their iterations; edges 4 times slower took 299 s, 4 times sharper 355 s. d_cosim costs 13 %:
-* with XSPICE buffers from t to s in place of the DWA the copy took 280 s at the same iterations.
+* after pq, 23 % between edges. A second quantizer hung on the same nodes kept the iterations and
+* took 432 s against 299 s: the 15 comparators, 720 of the 1628 transistors, are about 45 % of
+* every iteration. The clock generator is not the cause: with ideal sources in its place (its tt
+* edges from clkgen_timing) the copy took 54168 iterations against 51371 and 309 s against 276 s,
+* and the edges' windows kept their iterations; ideal edges 4 times slower took 51412 iterations,
+* 4 times sharper 56719. d_cosim: XSPICE buffers from t to s in place of the DWA took 263 s
+* against 279 s, at 2 % fewer iterations.
 
 .param period = 195.3125n
 .param vin = 0.3

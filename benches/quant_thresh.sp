@@ -43,7 +43,7 @@ rrefn vrefns vrefn 5
 * itself is left out: its slow delay edges hold the run to about 760 steps a cycle, 19.5 s a
 * cycle with the quantizer at tt against 4.1 s with this driver (scratch runs of ten cycles).
 * In the whole modulator at reltol 1e-3 the clock generator is no such limit: ideal sources in
-* its place saved 3 % of a mod_dc copy's time at tt (4a10a81; see benches/mod_dc.sp).
+* its place made a mod_dc copy at tt 5 % more iterations and 12 % slower (4a10a81; see mod_dc.sp).
 xclk  pl vdd 0 comparator_clock tpl=30n
 * p1 as the clock generator gives it: the start of phase 1, where OTA2 leaves X2 for Y
 vp1   p1s  0 pulse(0 {vdd} 1n 0.5n 0.5n 92n {period})
