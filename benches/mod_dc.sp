@@ -14,6 +14,19 @@ mod_dc: whole modulator on transistors, DWA in d_cosim, DC input at half of full
 * mean_err_pct 0.0667 to 0.1333, x1_phase1_step_rms_uv 7.46 to 12.13; ff_hot: 25.91 to 22.74).
 * In the same scratch copy method=gear took 1.5 times the iterations, abstol=1e-10 no fewer,
 * chgtol=1e-13 17 % fewer and a 2 ns max step 13 % fewer (neither of those two run in full).
+* Where the time goes (scratch copies of this deck at tt, 16 reset + 4 warm + 10 counted cycles,
+* base 4a10a81; times from copies run side by side, as the shared machine moved them by up to 17 %):
+* 276-322 s, about 9-10 s a cycle; 1630 Newton iterations and 306 accepted points a cycle, 77 %
+* of the time in device evaluation. The 1 ns max step alone sets 195 of the points. Of the
+* iterations, 27 % fall in the 10 ns after clk rises and 30 % in the 14 ns after it falls (the
+* switched-capacitor network changing phase), 13 % while the comparators decide after pl, 5 %
+* after pq, 23 % between edges. A second quantizer hung on the same nodes kept the iterations and
+* took 432 s against 299 s: the 15 comparators, 720 of the 1628 transistors, are about 45 % of
+* every iteration. The clock generator is not the cause: with ideal sources in its place (its tt
+* edges from clkgen_timing) the copy took 54168 iterations against 51371 and 309 s against 276 s,
+* and the edges' windows kept their iterations; ideal edges 4 times slower took 51412 iterations,
+* 4 times sharper 56719. d_cosim: XSPICE buffers from t to s in place of the DWA took 263 s
+* against 279 s, at 2 % fewer iterations.
 
 .param period = 195.3125n
 .param vin = 0.3
