@@ -29,16 +29,20 @@ XMa6 en   enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * Each channel leaves a charge that grows with the signal as the switch opens, and fifteen of them
 * sit on OTA2's output against two on each tap, so the nfet's and the pfet's must balance. Outer
 * threshold k = 1 at tt (quant_thresh scratch runs): nfet 0.42 with this pfet +4.8 mV; nfet 0.42,
-* standard pfet 0.42/0.15 -1.2 mV; nfet 1, standard pfet 0.84/0.15 -5.2 mV; these +0.8 mV
-* (+0.8 at ff_hot, -1.1 at ss_cold).
+* standard pfet 0.42/0.15 -1.2 mV; nfet 1, standard pfet 0.84/0.15 -5.2 mV. The balance moves with
+* the supply: the lvt pfet of 0.84 left the outer thresholds 4.2 mV in at ff, 85 C, 1.7 V (a scale
+* 0.75 % small) against 1.4 mV at ff_hot, 1.9 V; at k = 1 and 15 the pfet's width moved them by
+* about 15 mV per um at 1.7 V and 13 at 1.9 V (scratch copies of quant_thresh on 4a10a81, pfet
+* 0.42, 0.6, 0.7, 0.84). The pfet of 0.7 centres them over the supply range (k = 1, scratch):
+* +1.9 mV at ff 1.7 V low R and C, +1.8 high R and C, -0.5 at ff_hot, -1.8 at ss_cold.
 XMs1n inp  sw   gip  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum: at ss_cold a minimum nfet beside a minimum standard pfet left 11 mV of X2 on the gate at pl, 30 ns after p1; this one 0.1-0.3 mV of memory (scratch runs)
-XMs1p inp  swb  gip  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum L of the lvt pfet; conducts above 0.9 V where the nfet fades, and its channel charge balances the nfet's (see above)
+XMs1p inp  swb  gip  vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ minimum L of the lvt pfet; conducts above 0.9 V where the nfet fades (13 uA/um at |VGS| 0.9 V, ss_cold, tools/tables); w=0.7 balances its charge against the nfet's from 1.7 to 1.9 V (see above)
 XMs2n refn sw   grn  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1n
-XMs2p refn swb  grn  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
+XMs2p refn swb  grn  vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ as XMs1p
 XMs3n inn  sw   gin  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1n
-XMs3p inn  swb  gin  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
+XMs3p inn  swb  gin  vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ as XMs1p
 XMs4n refp sw   grp  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1n
-XMs4p refp swb  grp  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMs1p
+XMs4p refp swb  grp  vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ as XMs1p
 
 * hold capacitors: without them a floating gate follows the tail and the pair barely turns on;
 * 26.7 fF each keeps the load on OTA2 at 15 x 55 fF a side
