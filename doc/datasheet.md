@@ -83,9 +83,9 @@ them. The bench and the worst corner are named beside each figure.
 | Input sampler distortion, -6 dBFS, 40 kHz | -89.1 dBc | -85 dBc | schematic | `sampler_thd`, ss_cold |
 | Coupling weight error / level term of the capture | +0.81 % (ff_hot) / -0.82 mV (ss_cold) | 1 % / 3 mV | schematic | `qsum_weight` |
 | Comparator offset sigma, 40 samples | 2.66 mV | 3 mV | schematic | `comp_offset`, ss_hot |
-| Quantizer threshold error, static / memory of X2 | 2.18 / 0.90 mV | 3 / 3 mV | schematic | `quant_thresh`, ff_hot / ss_cold |
+| Quantizer threshold error, static / memory of X2 | 1.89 / 0.91 mV | 3 / 3 mV | schematic | `quant_thresh`, ss_cold / ss_cold (8f4b543) |
 | Error on Y at the latch / last decision to pq / Y's common mode | 0.87 mV (tt) / 5.38 ns (ss_cold) / 0.67 mV (ff_hot) | 3 mV / 2 ns / 1 mV | schematic | `phase1_timing` |
-| Comparator decision, 1 mV / energy a decision | 3.70 ns / 0.458 pJ | 10 ns / 0.5 pJ | schematic | `comp_speed`, ss_cold / tt |
+| Comparator decision, 1 mV / energy a decision | 3.71 ns / 0.455 pJ | 10 ns / 0.5 pJ | schematic | `comp_speed`, ss_cold / tt (8f4b543) |
 | Bias outputs after a supply ramp from 0 V | 16.8 to 23.2 uA | 16 to 24 uA | schematic | `bias_start` |
 | Clock non-overlap / window after pq | 2.28 ns / 43.5 ns | 1.5 ns / 40 ns | schematic | `clkgen_timing`, ff_hot / ss_hot |
 | Overload recovery, +1.2 FS for 30 cycles then half scale | 149 cycles (Y at 0.694 V once in the final 100 cycles) | 50 cycles | schematic | `overload`, tt (missed) |
@@ -119,15 +119,16 @@ Each block's shortest bench was run once outside CI (`make crossings`, configura
 `bias_start`, `switch_ron`, `ota1_ac`, `settle`, `noise`, `comp_speed` and `ota2_ac` at commits d209e53
 and ef7bc77; `clkgen_timing`, `phase1_timing`, `quant_thresh` and `qsum_weight` at commits 4ca46de to
 f501048, after pq's RC was shortened by 5%. OTA2's lead network (commit 64a0d67) came later: its
-margin at the first crossing is from `ota2_ac` on that commit. Every row that these benches judge holds
+margin at the first crossing is from `ota2_ac` on that commit. `quant_thresh` was run again at all four on
+commit 8f4b543, the gate switches' smaller pfet (failures.md 36). Every row that these benches judge holds
 at the crossings, with the exceptions in the last column.
 
 | Crossing | Worst figures | Exceptions |
 |---|---|---|
-| ss, low R and C, -40 C, 1.7 V | settling 52.4 ns, sampling switch 5.04 kOhm, bias 23.5 uA, OTA2 margin after pq 60.02 deg (64a0d67; 42.7 deg before), last decision to pq 2.03 ns, thresholds 1.14 mV, coupling weight +0.74 % (343113c; +1.06 % before OTA2's lead network) | none |
-| ff, high R and C, 85 C, 1.7 V | settling 83.9 ns, bias 16.1 uA, window after pq 42.59 ns, latch error 2.92 mV, coupling weight +0.52 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
-| ff, low R and C, 85 C, 1.7 V | settling 84.5 ns, noise 35.4 uVrms, bias 22.6 uA, coupling weight +0.78 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
-| ff, high R and C, 85 C, 1.9 V | settling 79.3 ns, bias 16.6 uA, window after pq 41.2 ns (38.55 ns before pq's RC was shortened), thresholds 1.88 mV, coupling weight +0.52 % | none |
+| ss, low R and C, -40 C, 1.7 V | settling 52.4 ns, sampling switch 5.04 kOhm, bias 23.5 uA, OTA2 margin after pq 60.02 deg (64a0d67; 42.7 deg before), last decision to pq 2.03 ns, thresholds 1.88 mV (8f4b543; 1.14 mV before), coupling weight +0.74 % (343113c; +1.06 % before OTA2's lead network) | none |
+| ff, high R and C, 85 C, 1.7 V | settling 83.9 ns, bias 16.1 uA, window after pq 42.59 ns, latch error 2.92 mV, thresholds 1.93 mV (8f4b543; beyond 3.75 mV before, failures.md 36), coupling weight +0.52 % | none |
+| ff, low R and C, 85 C, 1.7 V | settling 84.5 ns, noise 35.4 uVrms, bias 22.6 uA, thresholds 2.18 mV (8f4b543; beyond 3.75 mV before, failures.md 36), coupling weight +0.78 % | none |
+| ff, high R and C, 85 C, 1.9 V | settling 79.3 ns, bias 16.6 uA, window after pq 41.2 ns (38.55 ns before pq's RC was shortened), thresholds 0.64 mV (8f4b543; 1.88 mV before), coupling weight +0.52 % | none |
 
 OTA2's CMFB replica and refresh capacitors changed after these runs (merge 2acf3ea). `phase1_timing` was
 run again at two crossings on that design (commit a7b4e0e, `signoff sim` of `benches/sweeps.toml`):

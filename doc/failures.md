@@ -387,3 +387,32 @@ its final 100 cycles peaking at 0.613 V, so the 70 fF refresh capacitors, which 
 through the CMFB in phase 1, or the changed code sequence that any change brings, made the
 difference; which of the two is not found yet. Also in that CI run: `mod_dc` gave 1.598 mW at tt, against the 1.48 mW that
 entry 34 estimated from the .op (power row 2.0 mW).
+
+## 36. The quantizer's outer thresholds sat 4 mV in at ff, 85 C, 1.7 V
+
+Seen in `quant_thresh` at the crossings x_ff_lowrc_hot_lowv and x_ff_highrc_hot_lowv (`signoff sim
+benches/sweeps.toml`, 4a10a81): thresholds 1-3 and 13-15 beyond the bisection's 3.5 mV reach, inwards,
+a threshold scale about 0.75 % small (4.17 mV at k = 1 in a scratch copy with a longer bisection,
+thresholds 1 and 15 only), against 1.42 mV at ff_hot, the same corner at 1.9 V. Cause: the gate
+switches' kick, entry 23's balance, moves with the supply. Probes of comparator 1 at its threshold
+showed the four gates within 0.1 mV of Y and the taps before pl, then, as the switches opened, OTA2's
+output kicked by -40 mV on its low side (the nfets' edge, fifteen of them behind the bench's 2.6 kOhm)
+and +200 mV on its high side (the lvt pfets' edge), and the taps by -13 and +47 mV. The gates kept part
+of each kick, so the input gates' difference came out 5.7 mV larger than the references' (at 1.7 V;
+4.8 mV at 1.9 V), and a common-mode difference of -0.7 mV between the two pairs took back about 1 mV
+of it in the pairs. Neither the hold caps' tracking (memory 0.01 mV) nor the ladder's common mode
+(within 0.1 mV of Y's before pl) took part. Slower switch edges made it worse (4.8 mV, scratch). Fix:
+the switches' lvt pfet from 0.84 to 0.7 um (8f4b543). The pfet's width moves the outer thresholds by
+about 15 mV per um at 1.7 V and 13 at 1.9 V (scratch, pfet 0.42, 0.6, 0.7, 0.84); 0.7 centres them
+over the supply range: +1.9 mV at k = 1 at ff 1.7 V low R and C, +1.8 high R and C, -0.5 at ff_hot,
+-1.8 at ss_cold (scratch). `quant_thresh` (signoff sim, 8f4b543): static 2.18 mV, memory 0.50 mV at
+x_ff_lowrc_hot_lowv; 1.93 and 0.52 mV at x_ff_highrc_hot_lowv; 0.92 and 0.51 at tt, 1.89 and 0.91 at
+ss_cold, 0.43 and 0.89 at ss_hot, 0.70 and 0.50 at ff_hot (was 2.18 mV static worst, at ff_hot); at
+the other two crossings 1.88 and 0.61 mV (x_ss_lowrc_cold), 0.64 and 0.49 mV (x_ff_highrc_hot).
+`comp_offset` (8f4b543): sigma 2.46 mV, memory within +-0.14 mV at ss_cold; 2.62 mV and 0.16 mV at
+ff_hot. `comp_speed` (8f4b543): 3.71 ns at ss_cold, 0.455 pJ at tt. The smaller pfet takes about 0.4
+fF of channel and junction off each comparator input (estimated from its area, not simulated), so
+OTA2's load falls slightly; `ota2_ac` and `phase1_timing` were not run on it. Open: the balance rests
+on the bench's model of OTA2's output (2.6 kOhm, no capacitance), which sets how far the fifteen
+switches kick Y; an output with capacitance would kick less and turn the balance outwards, by an
+amount not measured.
