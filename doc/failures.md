@@ -412,7 +412,10 @@ the other two crossings 1.88 and 0.61 mV (x_ss_lowrc_cold), 0.64 and 0.49 mV (x_
 `comp_offset` (8f4b543): sigma 2.46 mV, memory within +-0.14 mV at ss_cold; 2.62 mV and 0.16 mV at
 ff_hot. `comp_speed` (8f4b543): 3.71 ns at ss_cold, 0.455 pJ at tt. The smaller pfet takes about 0.4
 fF of channel and junction off each comparator input (estimated from its area, not simulated), so
-OTA2's load falls slightly; `ota2_ac` and `phase1_timing` were not run on it. Open: the balance rests
+OTA2's load falls slightly: `ota2_ac` (8f4b543) 71.3 dB, 83.2 deg, CM 90.9 deg at tt (83.0 deg on
+a7b4e0e); 60.79 deg at x_ss_lowrc_cold. `phase1_timing` at x_ss_lowrc_cold (8f4b543): latch error 1.09
+mV, Y's common mode 0.26 mV, but the last decision 1.18 ns before pq against the 2 ns row (cycle 11, Y
+-0.66 mV at pl, at comparator 8's threshold); on 4a10a81 the same run gave 2.29 ns, its cycle 11 at Y = 9.56 mV: the thresholds' shift changed the loop's codes, so Y landed 0.66 mV from a threshold where it had been 9.6 mV; comp_speed (1 mV, 3.71 ns at ss_cold) did not slow. Not mended. Open: this margin; and the balance rests
 on the bench's model of OTA2's output (2.6 kOhm, no capacitance), which sets how far the fifteen
 switches kick Y; an output with capacitance would kick less and turn the balance outwards, by an
 amount not measured.
