@@ -391,31 +391,32 @@ entry 34 estimated from the .op (power row 2.0 mW).
 ## 36. The quantizer's outer thresholds sat 4 mV in at ff, 85 C, 1.7 V
 
 Seen in `quant_thresh` at the crossings x_ff_lowrc_hot_lowv and x_ff_highrc_hot_lowv (`signoff sim
-benches/sweeps.toml`, 4a10a81): thresholds 1-3 and 13-15 beyond the bisection's 3.5 mV reach, inwards,
-a threshold scale about 0.75 % small (4.17 mV at k = 1 in a scratch copy with a longer bisection,
+benches/sweeps.toml`, 4a10a81): thresholds 1-3 and 13-15 beyond the bisection's 3.5 mV reach, inwards, a
+threshold scale about 0.75 % small (4.17 mV at k = 1 in a scratch copy with a longer bisection,
 thresholds 1 and 15 only), against 1.42 mV at ff_hot, the same corner at 1.9 V. Cause: the gate
 switches' kick, entry 23's balance, moves with the supply. Probes of comparator 1 at its threshold
 showed the four gates within 0.1 mV of Y and the taps before pl, then, as the switches opened, OTA2's
 output kicked by -40 mV on its low side (the nfets' edge, fifteen of them behind the bench's 2.6 kOhm)
 and +200 mV on its high side (the lvt pfets' edge), and the taps by -13 and +47 mV. The gates kept part
-of each kick, so the input gates' difference came out 5.7 mV larger than the references' (at 1.7 V;
-4.8 mV at 1.9 V), and a common-mode difference of -0.7 mV between the two pairs took back about 1 mV
-of it in the pairs. Neither the hold caps' tracking (memory 0.01 mV) nor the ladder's common mode
-(within 0.1 mV of Y's before pl) took part. Slower switch edges made it worse (4.8 mV, scratch). Fix:
-the switches' lvt pfet from 0.84 to 0.7 um (8f4b543). The pfet's width moves the outer thresholds by
-about 15 mV per um at 1.7 V and 13 at 1.9 V (scratch, pfet 0.42, 0.6, 0.7, 0.84); 0.7 centres them
-over the supply range: +1.9 mV at k = 1 at ff 1.7 V low R and C, +1.8 high R and C, -0.5 at ff_hot,
--1.8 at ss_cold (scratch). `quant_thresh` (signoff sim, 8f4b543): static 2.18 mV, memory 0.50 mV at
-x_ff_lowrc_hot_lowv; 1.93 and 0.52 mV at x_ff_highrc_hot_lowv; 0.92 and 0.51 at tt, 1.89 and 0.91 at
-ss_cold, 0.43 and 0.89 at ss_hot, 0.70 and 0.50 at ff_hot (was 2.18 mV static worst, at ff_hot); at
-the other two crossings 1.88 and 0.61 mV (x_ss_lowrc_cold), 0.64 and 0.49 mV (x_ff_highrc_hot).
-`comp_offset` (8f4b543): sigma 2.46 mV, memory within +-0.14 mV at ss_cold; 2.62 mV and 0.16 mV at
-ff_hot. `comp_speed` (8f4b543): 3.71 ns at ss_cold, 0.455 pJ at tt. The smaller pfet takes about 0.4
-fF of channel and junction off each comparator input (estimated from its area, not simulated), so
-OTA2's load falls slightly: `ota2_ac` (8f4b543) 71.3 dB, 83.2 deg, CM 90.9 deg at tt (83.0 deg on
-a7b4e0e); 60.79 deg at x_ss_lowrc_cold. `phase1_timing` at x_ss_lowrc_cold (8f4b543): latch error 1.09
-mV, Y's common mode 0.26 mV, but the last decision 1.18 ns before pq against the 2 ns row (cycle 11, Y
--0.66 mV at pl, at comparator 8's threshold); on 4a10a81 the same run gave 2.29 ns, its cycle 11 at Y = 9.56 mV: the thresholds' shift changed the loop's codes, so Y landed 0.66 mV from a threshold where it had been 9.6 mV; comp_speed (1 mV, 3.71 ns at ss_cold) did not slow. Not mended. Open: this margin; and the balance rests
-on the bench's model of OTA2's output (2.6 kOhm, no capacitance), which sets how far the fifteen
-switches kick Y; an output with capacitance would kick less and turn the balance outwards, by an
-amount not measured.
+of each kick, so the input gates' difference came out 5.7 mV larger than the references' (at 1.7 V; 4.8
+mV at 1.9 V), and a common-mode difference of -0.7 mV between the two pairs took back about 1 mV of it
+in the pairs. Neither the hold caps' tracking (memory 0.01 mV) nor the ladder's common mode (within 0.1
+mV of Y's before pl) took part. Slower switch edges made it worse (4.8 mV, scratch). Fix: the switches'
+lvt pfet from 0.84 to 0.7 um (8f4b543). The pfet's width moves the outer thresholds by about 15 mV per
+um at 1.7 V and 13 at 1.9 V (scratch, pfet 0.42, 0.6, 0.7, 0.84); 0.7 centres them over the supply
+range: +1.9 mV at k = 1 at ff 1.7 V low R and C, +1.8 high R and C, -0.5 at ff_hot, -1.8 at ss_cold
+(scratch). `quant_thresh` (signoff sim, 8f4b543): static 2.18 mV, memory 0.50 mV at x_ff_lowrc_hot_lowv;
+1.93 and 0.52 mV at x_ff_highrc_hot_lowv; 0.92 and 0.51 at tt, 1.89 and 0.91 at ss_cold, 0.43 and 0.89
+at ss_hot, 0.70 and 0.50 at ff_hot (was 2.18 mV static worst, at ff_hot); at the other two crossings
+1.88 and 0.61 mV (x_ss_lowrc_cold), 0.64 and 0.49 mV (x_ff_highrc_hot). `comp_offset` (8f4b543): sigma
+2.46 mV, memory within +-0.14 mV at ss_cold; 2.62 mV and 0.16 mV at ff_hot. `comp_speed` (8f4b543): 3.71
+ns at ss_cold, 0.455 pJ at tt. The smaller pfet takes about 0.4 fF of channel and junction off each
+comparator input (estimated from its area, not simulated), so OTA2's load falls slightly: `ota2_ac`
+(8f4b543) 71.3 dB, 83.2 deg, CM 90.9 deg at tt (83.0 deg on a7b4e0e); 60.79 deg at x_ss_lowrc_cold.
+`phase1_timing` at x_ss_lowrc_cold (8f4b543): latch error 1.09 mV, Y's common mode 0.26 mV, but the last
+decision 1.18 ns before pq against the 2 ns row (cycle 11, Y -0.66 mV at pl, at comparator 8's
+threshold); on 4a10a81 the same run gave 2.29 ns, its cycle 11 at Y = 9.56 mV: the thresholds' shift
+changed the loop's codes, so Y landed 0.66 mV from a threshold where it had been 9.6 mV; comp_speed (1
+mV, 3.71 ns at ss_cold) did not slow. Not mended. Open: this margin; and the balance rests on the
+bench's model of OTA2's output (2.6 kOhm, no capacitance), which sets how far the fifteen switches kick
+Y; an output with capacitance would kick less and turn the balance outwards, by an amount not measured.
