@@ -40,6 +40,17 @@ xclk vdd 0 clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
 
 * Reset is held for the whole run: Ci2 stays shorted, so X2 is zero in every phase 2 and
 * cannot drift, while OTA2, Cs2 and the phase-1 sum run as in the loop.
+* The held reset is the source of capture_v_mv's -0.82 mV at ss_cold (scratch copies of the run at
+* ss_cold, dbd96f3). When pl falls, the comparators put back on OTA2's output the Y that their gates
+* held since pl rose, and Y holds the DAC level then. OTA2 runs open loop from p1 to p2, so Y moves by
+* +0.35 V at the full-scale level. In phase 2 the loop closes through integ2's reset nfet, 56 kOhm at
+* 0.9 V at ss_cold (scratch .op). Y then decays with a 22-25 ns time constant and is still -1.5 mV at
+* full-scale level when p2e falls. C2 samples that into the next sum: 8/15 of -1.5 mV. Cc's stored
+* voltage has no level term (+0.001 mV). Scratch copies at ss_cold: with the reset nfets at w=8 the
+* figures read -0.003 mV, weight +0.44 % and 55 uV; with rst low, Ci2 in the loop as in the modulator,
+* -0.058 mV and +0.41 % (158 uV; X2 drifts). As printed: -0.82 mV, +0.23 % and 56 uV. The copy at
+* reltol 1e-5 had breakpoints every 0.25 ns across pl, pq and the falling edges of p1e, p1 and p2e.
+* It read -0.82 mV, +0.23 % and 58 uV, so the term is not numerical.
 vrst rst_s 0 {vdd}
 rrst rst_s rst 50
 
