@@ -33,7 +33,9 @@ mod_dc: whole modulator on transistors, DWA in d_cosim, DC input at half of full
 .param reset_cycles = 16
 .param warm_cycles = 10
 .param run_cycles = 200
-.param tstop = {(reset_cycles + warm_cycles + run_cycles + 1.5) * period}
+* the run ends in phase 2 of the cycle after the last counted one, once the DWA's selection for the
+* last pd edge (sampled 55 ns into phase 1 by the fixture) can be compared in the middle of phase 2
+.param tstop = {(reset_cycles + warm_cycles + run_cycles + 2.25) * period}
 .csparam period = {period}
 .csparam tstop = {tstop}
 .csparam vin = {vin}
@@ -92,6 +94,7 @@ while n < reset_cycles + warm_cycles + run_cycles
   let n = n + 1
 end
 echo "vin = $&vin" >> mod_dc.txt
+echo "tstop = $&tstop" >> mod_dc.txt
 echo "reset_cycles = $&reset_cycles" >> mod_dc.txt
 echo "warm_cycles = $&warm_cycles" >> mod_dc.txt
 echo "run_cycles = $&run_cycles" >> mod_dc.txt

@@ -15,12 +15,12 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         text = (folder / "mod_dc.txt").read_text()
-        settings = read_settings(text, ["period", "vin", "warm_cycles", "run_cycles"])
+        settings = read_settings(text, ["period", "tstop", "vin", "warm_cycles", "run_cycles"])
         step_mean, step_rms, step_worst = spread(read_phase1_steps(text))
         record = Record(read_vcd((folder / "mod_dc.vcd").read_text()), settings["period"])
         ones = record.codes(int(settings["warm_cycles"]), int(settings["run_cycles"]))
         error, mean = mean_error_pct(ones, settings["vin"])
-        differing, cycles = record.dwa_differences()
+        differing, cycles = record.dwa_differences(settings["tstop"])
         resets = record.overload_resets()
         # each counted cycle's decisions, read 20 ns after pl (a decision takes at most 10 ns)
         latched = [(when + 20e-9, y) for when, y in read_cycles(text, 2, "ypl").values()]

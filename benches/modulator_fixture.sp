@@ -75,7 +75,32 @@ Rguard9 guard9 0 1meg
 * {orst, code, sel}, MSB first
 Aread [t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 rst pd]
 + [dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 drst dpd] to_logic
-Adwa [dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 drst dpd]
+* The decisions reach the DWA together, sampled 55 ns after clk rises: after pq at every corner
+* and crossing (40-50 ns after p1, clkgen_timing), so after every decision (phase1_timing), and
+* 40 ns before phase 2, where integ1 first uses sel. Fed the comparators' outputs as they resolve,
+* one by one within a few hundred ps, the DWA in d_cosim gave a sel one element short of the
+* reference DWA's for two cycles in a guarded mod_dc run at tt (db2b3ef, dwa_match), and the DAC
+* took it (doc/failures.md 36). In the design sel follows the held code once the bank has decided;
+* the bench gives it later in phase 1, before it is used.
+Vsample sample_src 0 pulse(0 {vdd} {period/4 + 55e-9} 0.5n 0.5n {period/4} {period})
+Asample [sample_src] [dsample] to_logic
+Aff1 dt1 dsample null null dq1 null sample
+Aff2 dt2 dsample null null dq2 null sample
+Aff3 dt3 dsample null null dq3 null sample
+Aff4 dt4 dsample null null dq4 null sample
+Aff5 dt5 dsample null null dq5 null sample
+Aff6 dt6 dsample null null dq6 null sample
+Aff7 dt7 dsample null null dq7 null sample
+Aff8 dt8 dsample null null dq8 null sample
+Aff9 dt9 dsample null null dq9 null sample
+Aff10 dt10 dsample null null dq10 null sample
+Aff11 dt11 dsample null null dq11 null sample
+Aff12 dt12 dsample null null dq12 null sample
+Aff13 dt13 dsample null null dq13 null sample
+Aff14 dt14 dsample null null dq14 null sample
+Aff15 dt15 dsample null null dq15 null sample
+.model sample d_dff clk_delay=10p
+Adwa [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 drst dpd]
 + [dorst dc3 dc2 dc1 dc0 ds15 ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1] dwa
 Adrive [ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 ds9 ds10 ds11 ds12 ds13 ds14 ds15 dorst]
 + [s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 orst] to_analog

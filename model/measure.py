@@ -100,12 +100,16 @@ class Record:
         """The latches' outputs t1..t15 at that time."""
         return self.bits("dt", time)
 
-    def dwa_differences(self):
-        """Cycles whose selection in phase 2 differs from the reference DWA fed the same codes."""
+    def dwa_differences(self, end=None):
+        """Cycles whose selection in phase 2 differs from the reference DWA fed the same codes.
+
+        end: the run's last time; a cycle whose phase 2 lies beyond it can't be compared."""
         reference, differing = Dwa(), 0
         for edge in self.edges:
             reference.clock(self.held(edge))
             middle = edge + 0.75 * self.period
+            if end is not None and middle > end:
+                raise MeasureError(f"the run ends at {end * 1e9:.1f} ns, before the selection of the pd edge at {edge * 1e9:.1f} ns")
             if self.bits("ds", middle) != reference.select(self.bits("dt", middle)):
                 differing += 1
         return differing, len(self.edges)

@@ -122,3 +122,11 @@ def test_a_bubble_is_a_miss():
     misses, worst = decision_misses([(0, 0.33)], lambda _: bits)
     assert misses == 1
     assert worst == pytest.approx(0.15)
+
+
+def test_a_selection_after_the_run_is_refused():
+    record = Record(read_vcd(make_vcd([3, 9, 14])), PERIOD)
+    last_edge = record.edges[-1]
+    with pytest.raises(MeasureError):
+        record.dwa_differences(last_edge + 0.5 * PERIOD)
+    assert record.dwa_differences(last_edge + 0.8 * PERIOD)[1] == len(record.edges)

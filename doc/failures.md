@@ -370,7 +370,7 @@ ff_hot, `settle`, `noise`, `mod_dc`. Open: the budget; sharing the core's bias n
 copies' 30 uA but changes ota2_core's pins, which `ota2_ac` instantiates; ff_hot keeps 0.33 mV to the
 row; mismatch of the replica and of the refresh switches, which no bench draws.
 
-## 35. The loop overloaded once in the final 100 cycles of the recovery run (open)
+## 35. The loop overloaded once in the final 100 cycles of the recovery run (found: entry 36)
 
 Seen in the CI run of a8d0e63: `overload` at tt gave 149 cycles, the post script's figure for a run
 whose final 100 cycles still overload the quantizer. The overload reset last fired at cycle 49, two
@@ -387,3 +387,57 @@ its final 100 cycles peaking at 0.613 V, so the 70 fF refresh capacitors, which 
 through the CMFB in phase 1, or the changed code sequence that any change brings, made the
 difference; which of the two is not found yet. Also in that CI run: `mod_dc` gave 1.598 mW at tt, against the 1.48 mW that
 entry 34 estimated from the .op (power row 2.0 mW).
+Found later (entry 36): about one decision in a hundred of the whole-modulator benches was
+wrong for numerical reasons; with the decisions resolved, `overload` at tt recovers in 37 cycles.
+
+## 36. One quantizer decision in a hundred was the simulator's, not the circuit's
+
+Seen while looking for the cause of entry 35: in the rows of `overload` from the CI run of a8d0e63,
+the codes read back from X1's steps were one level off the nearest level to Y in 23 of 143 cycles
+after the overload; a 60-cycle copy of `mod_dc` at tt (4a10a81) with the comparators' gates saved gave
+9 of 900 decisions against the Y they held, by up to 36 mV (cycle 54: Y 36 mV above threshold 14,
+comparator 14 read 0). Cause: the whole-modulator decks (1 ns
+max step, reltol 1e-3, trtol 7) took one 1 ns step across the rise of pl in every cycle, from before pl
+to after the comparators' tails had turned on, so the sampling switches' opening, the tail's pull on
+the floating gates and the start of regeneration were not resolved. The circuit was not at fault. The
+same copy with a 0.25 ns max step throughout gave 0 misses (2.8 times the time points), with reltol
+1e-4 one miss at 0.09 mV (2.5 times), with trtol 1 two at up to 1.4 mV (2.2 times). Fix: breakpoints
+every 0.5 ns from 24 to 44 ns after clk rises, where pl rises at every corner and crossing, in
+benches/modulator_fixture.sp: one miss at 0.26 mV, 72 ps steps across pl, 1.6 times the time points.
+`mod_dc` now reads Y 1 ns before pl and prints its decisions' misses; the row `quant_decisions`
+judges the worst against the 3 mV threshold budget at every corner. The guarded `mod_dc` at tt
+(signoff sim, db2b3ef) then gave 3 misses, worst 0.15 mV, but its DWA check found two cycles whose
+selection lacked one element against the reference DWA fed the same codes (sel from d_cosim, and
+the DAC with it): with finer steps the comparators' outputs reached d_cosim one by one, a few
+hundred ps apart, and one change did not come through to the selection; why inside d_cosim is not
+established. Fix: the fixture samples the fifteen decisions with XSPICE flip-flops 55 ns after clk
+rises (after pq, so after every decision, and 40 ns before phase 2, where integ1 first uses sel)
+and hands them to the DWA at one instant. `mod_dc` at tt (signoff sim, working tree on 0c6764d):
+1 miss at 0.4 mV, mean error 0.0667 %FS, and no differing selection except the last counted cycle's,
+whose sampled selection fell after the run's end; the run now ends 0.75 cycle later, and the post
+script refuses to compare a selection beyond the run. `overload` at tt with both changes: 37 cycles
+(limit 50), Y's final peak 0.500 V (signoff sim, same tree); with the guard alone 37 cycles, 0.517 V.
+
+## 37. The quantizer's outer thresholds sit 4 mV in at ff, 85 C, 1.7 V (open)
+
+Seen in `quant_thresh` at the crossings x_ff_lowrc_hot_lowv and x_ff_highrc_hot_lowv (`signoff sim
+benches/sweeps.toml`, 4a10a81): thresholds 1-3 and 13-15 beyond the bisection's 3.5 mV reach, inwards
+(4.17 mV at k = 1 in a scratch copy with a longer bisection), against 1.42 mV at ff_hot, the same
+corner at 1.9 V. Cause: the gate switches' kick, whose nfet/pfet balance entry 23 set at 1.8 V, moves
+with the supply. Probes of comparator 1 at its threshold showed the four gates within 0.1 mV of Y and
+the taps before pl; as the switches opened, the bench's model of OTA2's output (2.6 kOhm, no
+capacitance, fifteen switches behind it) kicked by -40 mV on its low side and +200 mV on its high side,
+the taps by -13 and +47 mV, and the input gates' difference came out 5.7 mV larger than the
+references' (4.8 mV at 1.9 V). Tracking and the ladder's common mode took no part. Attempts (scratch
+copies, k = 1 at x_ff_lowrc_hot_lowv): slower switch edges +4.80 mV (worse); the switches' lvt pfet
+at 0.42 um -1.58 mV, at 0.6 um +0.42 mV (-2.21 at ss_cold), at 0.7 um +1.92 mV. With 0.7 um (branch
+h_qx, 8f4b543, signoff sim) `quant_thresh` met at all four corners and all four crossings (static
+2.18 mV worst, at x_ff_lowrc_hot_lowv; memory 0.91 mV), `comp_offset` 2.46 mV at ss_cold and 2.62 at
+ff_hot, `comp_speed` 3.71 ns at ss_cold and 0.455 pJ at tt, `ota2_ac` 83.2 deg at tt; but
+`phase1_timing` at x_ss_lowrc_cold gave 1.18 ns from the last decision to pq against its 2 ns row
+(2.29 ns on 4a10a81): the shifted thresholds changed the loop's codes, and in cycle 11 Y landed 0.66 mV
+from comparator 8's threshold, where it had been 9.6 mV away, so that decision took longer. Not
+merged: the balance is set against the bench's model of OTA2's output, which has no capacitance and so
+kicks more than OTA2 in its phase-1 network does, and the change would move the phase-1 margin at the
+slow crossing below its row. Open: drive `quant_thresh` from OTA2's phase-1 output impedance, then set
+the balance; the decision-to-pq margin for a decision of under 1 mV at ss, low R and C, -40 C.
