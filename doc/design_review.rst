@@ -51,8 +51,8 @@ whose integ1 is that of 983dab3.
      - Medium
      - Benches apply their input while reset is held; the model clips at the OTAs' swings. On transistors the stored error on Cc integrated to OTA2's rail and held the loop there, so an overload detector beside the DWA (``rtl/ovld.sv``) clears Ci1, Ci2 and Cc for one cycle after four outer decisions in a row.
      - Model burst test; overload recovery run at tt
-     - Transistor run met at d5136fd, missed in the CI run of a8d0e63 (listed); the model burst test is not built
-     - 21 cycles at tt (signoff sim of d5136fd; was not recovered in 149); 149 in the CI run of a8d0e63: the last reset two cycles after the step, then one excursion of Y to 0.694 V in the final 100 cycles (failures.md 35)
+     - Transistor run met; the model burst test is not built
+     - 37 cycles at tt, Y's final peak 0.500 V (CI run of 87b9778). The 149 of the CI run of a8d0e63 came from decisions that the simulator stepped over (failures.md 35, 36)
    * - R5
      - A capture clock made by delaying p1 runs 13.5 ns into phase 2.
      - High
@@ -250,8 +250,8 @@ Second reading of the plan
      - Medium
      - The last cycle at which X1, X2 or Y leaves the range kept over the final 100 cycles; a run whose final cycles still overload counts as not recovered.
      - ``overload`` (row ``overload_recovery``)
-     - Met at tt at d5136fd; missed in the CI run of a8d0e63 (listed)
-     - 21 cycles at tt (signoff sim of d5136fd); 149 in the CI run of a8d0e63 (see R4)
+     - Met at tt
+     - 37 cycles at tt (CI run of 87b9778; see R4)
    * - R22
      - integ1's schematic, drawn, would run with no wire loads.
      - Medium
@@ -278,14 +278,14 @@ Second reading of the plan
      - The quantizer's decisions did not follow its thresholds: the comparators remembered X2 and their last decision, and the fifteen gate switches kicked OTA2's output.
      - High
      - p and q equalised in reset; balanced low-threshold gate switches (nfet 0.84 um); OTA2's common mode held to the ladder's by a CMFB that refreshes to a replica of one whole side of OTA2, with 70 fF refresh capacitors (failures.md 33, 34).
-     - ``quant_thresh`` at the four corners (rows ``quant_thresh_static``, ``quant_thresh_memory``); ``phase1_timing`` (row ``y_common_mode``)
-     - Met at the four corners, Y's common mode included. In operation OTA2's output common mode had sat 14 to 23 mV below the ladder's, which scales the outer thresholds by 2.2 mV a mV; row ``y_common_mode`` (at most 1 mV) holds it. Missed at the two ff, 1.7 V crossings (listed)
-     - static 2.18 mV (ff_hot), memory 0.90 mV (ss_cold), Y's common mode 0.67 mV (ff_hot) (CI run of a8d0e63); 3.75 mV at ff, 85 C, 1.7 V crossings (make crossings, f501048)
+     - ``quant_thresh`` at the four corners (rows ``quant_thresh_static``, ``quant_thresh_memory``); ``phase1_timing`` (row ``y_common_mode``); the whole modulator's decisions against Y, ``mod_dc`` (row ``quant_decisions``, with a time-point guard across pl, failures.md 36)
+     - Met at the four corners, Y's common mode included. In operation OTA2's output common mode had sat 14 to 23 mV below the ladder's, which scales the outer thresholds by 2.2 mV a mV; row ``y_common_mode`` (at most 1 mV) holds it. Missed at the two ff, 1.7 V crossings (listed, failures.md 37). In the whole modulator at ss_hot, thresholds 10-13 sit up to 4.69 mV high (row ``quant_decisions`` missed, listed; cause not found)
+     - static 2.18 mV (ff_hot), memory 0.90 mV (ss_cold), Y's common mode 0.67 mV (ff_hot) (CI run of a8d0e63, same in 87b9778); decisions against Y 4.69 mV (ss_hot), 0.40 mV (tt) (CI run of 87b9778); 3.75 mV at ff, 85 C, 1.7 V crossings (make crossings, f501048)
    * - R24
      - The first integrator stepped by millivolts as phase 1 began: its virtual-ground switch raced the gated reference switches on p2.
      - High
      - The top-plate switches to the virtual grounds run on p2e, before the bottom plates float.
      - ``integ1_transfer`` at the four corners; ``mod_dc`` (row ``integ1_phase1_step``); ``make tone``
      - Met: the transfer bench had counted OTA1's common-mode start-up after reset, which the p/n asymmetry of the wire loads turns into a differential error; it now counts the steady state, guarded by row ``integ1_transfer_settled`` (failures.md 31)
-     - mod_dc 27.3 uV rms (ff_hot); integ1_transfer 8.35 uV rms, 16.9 uV worst (tt) (CI run of a8d0e63); tone at tt: see the datasheet, section 5
+     - mod_dc 17.3 uV rms (ff_hot, CI run of 87b9778); integ1_transfer 8.35 uV rms, 16.9 uV worst (tt) (CI runs of a8d0e63 and 87b9778); tone at tt 84.2 dB SNDR (make tone, 87b9778; datasheet, section 5)
 

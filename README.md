@@ -21,13 +21,15 @@ cycle later at the summing node, which adds a third zero, NTF = (1 - z^-1)^3.
 
 ## 1. Results
 
-The figures below are from the CI run (`.ci/run` on a clean clone, 4388 s on 8 cores) of commit
-a8d0e63. "Schematic" figures simulate every block as its schematic with junction areas and estimated
-wire loads (`signoff run signoff/gatquill.toml`). "Extracted" figures simulate the drawn first
-integrator's C-only extraction (`signoff run signoff/integ1.toml`, same run). "Worst" is the worst of
-the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row names one. `integ1.toml` ended `SIGNOFF
-OPEN` (its two model rows are listed); `gatquill.toml` ended `SIGNOFF FAIL` on one row,
-`overload_recovery`, which `signoff/pending` lists since; every other row that failed there is listed.
+The figures below are from the CI run (`.ci/run` on a clean clone, 4908 s on 8 cores, `make tone`
+beside it for its first 68 minutes) of commit 87b9778. The blocks are those of commit a8d0e63, and every
+bench whose deck did not change since then read the same figures in both runs. "Schematic" figures
+simulate every block as its schematic with junction areas and estimated wire loads (`signoff run
+signoff/gatquill.toml`). "Extracted" figures simulate the drawn first integrator's C-only extraction
+(`signoff run signoff/integ1.toml`, same run). "Worst" is the worst of the four corners (tt, ss_cold,
+ss_hot, ff_hot) unless the row names one. `integ1.toml` ended `SIGNOFF OPEN` (its two model rows are
+listed); `gatquill.toml` ended `SIGNOFF FAIL` on one row, `quant_decisions`, added after a8d0e63 (4.69 mV
+at ss_hot against 3 mV), which `signoff/pending` lists since; every other row that failed there is listed.
 
 | Row of the specification | Limit | Worst | Source | Bench, corner | Status |
 |---|---|---|---|---|---|
@@ -36,7 +38,7 @@ OPEN` (its two model rows are listed); `gatquill.toml` ended `SIGNOFF FAIL` on o
 | THD at -6 dBFS, 40 kHz, worst of 40 samples (`thd`) | <= -72 dBc | none | model | `model_thd` | not built |
 | In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.4 uVrms / 35.3 uVrms | schematic / extracted | `noise`, ff_hot | met |
 | Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 87.8 ns / 81.6 ns | schematic / extracted | `settle`, ss_cold / ss_hot | met |
-| Mean code against a half-scale DC input (`dc_accuracy`, `function_tt`) | <= 1 %FS | 0.133 %FS (0.067 at tt) | schematic | `mod_dc`, ff_hot | met |
+| Mean code against a half-scale DC input (`dc_accuracy`, `function_tt`) | <= 1 %FS | 0.067 %FS (also at tt) | schematic | `mod_dc`, ss_hot | met |
 | OTA1 DC gain, phase margin, CM margin | 60 dB, 60 deg, 45 deg | 74.4 dB, 75.7 deg, 92.2 deg | schematic | `ota1_ac` | met |
 | OTA2 DC gain, phase margin in its phase-1 network, CM margin | 60 dB, 60 deg, 45 deg | 69.9 dB, 69.1 deg, 85.9 deg | schematic | `ota2_ac`, ss_hot / ss_cold / ss_cold | met |
 | Start-up of both bias outputs (`startup_iref1`, `startup_iref2`) | 16 to 24 uA | 16.8 / 23.2 uA | schematic | `bias_start`, ss_cold / ff_hot | met |
@@ -50,23 +52,23 @@ from the same run.
 
 | Project row | Limit | Worst | Bench, corner |
 |---|---|---|---|
-| `integ1_phase1_step` (X1's step as phase 1 begins, whole modulator) | <= 50 uV rms | 27.3 uV rms | `mod_dc`, ff_hot |
+| `integ1_phase1_step` (X1's step as phase 1 begins, whole modulator) | <= 50 uV rms | 17.3 uV rms | `mod_dc`, ff_hot |
+| `quant_decisions` (decisions against Y in the whole modulator) | <= 3 mV | 4.69 mV (0.40 at tt) | `mod_dc`, ss_hot (missed, listed) |
 | `integ1_transfer_rms`, `integ1_transfer_worst` (integ1 alone) | <= 25 / 50 uV | 8.35 / 16.9 uV | `integ1_transfer`, tt |
 | `integ1_offset_sigma` | <= 1.45 mV | 1.20 mV | `integ1_offset`, tt, 40 samples |
 | `quant_thresh_static`, `quant_thresh_memory` | <= 3 mV | 2.18 / 0.90 mV | `quant_thresh`, ff_hot / ss_cold |
 | `phase1_latch_error`, `phase1_decision_margin`, `y_common_mode` | <= 3 mV, >= 2 ns, <= 1 mV | 0.87 mV, 5.38 ns, 0.67 mV | `phase1_timing`, tt / ss_cold / ff_hot |
 | `coupling_weight` | within 1 % | +0.81 % | `qsum_weight`, ff_hot |
 | `comp_offset_sigma` | <= 3 mV | 2.66 mV | `comp_offset`, ss_hot, 40 samples |
-| `overload_recovery` | <= 50 cycles | 149 (one overload in the final 100 cycles) | `overload`, tt (missed, listed) |
+| `overload_recovery` | <= 50 cycles | 37 | `overload`, tt |
 | `dwa_match` (DWA selection against the Python reference) | 0 cycles | 0 | `mod_dc`, every corner |
 | `clkgen_order`, `clkgen_pq_window` | 1, >= 40 ns | 1, 43.5 ns | `clkgen_timing`, ss_hot |
 | `sampling_switch_ron` | <= 6 kOhm | 5.04 kOhm | `switch_ron`, ss_cold |
 | `ota1_overshoot_p1`, `ota1_cm_overshoot` (extracted) | <= 9 %, <= 23 % | 0.006 %, 0 % | `integ1_step` |
 
 A -6 dBFS, 40 kHz tone on transistors at tt (`make tone`, 512 codes after 16 cycles of reset and 32 of
-warm-up, working tree of commit 0967ae0, before the comparator's memory fix) gives 79.1 dB SNDR in
-160 kHz, with H2 at -92.8 dBc and H3 at -82.3 dBc; the same analysis of an ideal loop's codes gives
-81.5 dB. The spectrum is in `doc/tone_tt.png`, the codes of a DC run in `doc/mod_dc_tt.png` and the
+warm-up, the blocks and decks of commit 87b9778) gives 84.2 dB SNDR in 160 kHz, with H2 at -94.6 dBc
+and H3 at -90.4 dBc; the same analysis of an ideal loop's codes gives 81.5 dB. The spectrum is in `doc/tone_tt.png`, the codes of a DC run in `doc/mod_dc_tt.png` and the
 drawn first integrator in `doc/integ1_layout.png`.
 
 ## 2. Set-up and use
@@ -87,8 +89,8 @@ tone above, about 100 minutes) and `make crossings` (each block's shortest bench
 of transistor and passive corners, from `benches/sweeps.toml`). `make layout` draws integ1
 (`build/layout/integ1.gds`, never committed) and its picture.
 `.ci/run` installs the Python packages, checks the tools, runs `make test` with an empty HOME and
-prints `signoff/pending`. On 8 cores it took 73 minutes for commit a8d0e63 (about 600 CPU-minutes of
-ngspice, 171 of them the whole modulator's DC runs), over the 30 minutes that the specification aims
+prints `signoff/pending`. On 8 cores it took 82 minutes for commit 87b9778 (about 680 CPU-minutes of
+ngspice, 247 of them the whole modulator's DC runs), over the 30 minutes that the specification aims
 at and the 60 that the project allows; `signoff/pending` keeps that as `ci_time`, with each bench's share.
 
 ## 3. Layout of the repository

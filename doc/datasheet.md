@@ -40,10 +40,8 @@ delay. The derived clocks of phase 1 are gated by it and fall with it.
 
 After four decisions in a row at either end of the range (comparator 15 high, or comparator 1 low)
 the logic raises orst for one cycle, which clears Ci1, Ci2 and Cc; the loop is then back in range
-within a few cycles (21 cycles by the `overload` bench's measure at tt, signoff sim of d5136fd; in
-the CI run of a8d0e63 the last reset fired two cycles after the input returned to half scale, but one
-excursion of Y beyond the no-overload range in the final 100 cycles makes the bench read 149, see
-section 4).
+within a few cycles: the `overload` bench at tt reads 37 cycles, Y's peak over the final 100 cycles
+0.500 V (CI run of 87b9778, section 4).
 
 OTA2's output common mode sets the quantizer's scale, since the two-pair comparators read an offset
 of Y's common mode from the ladder's as a scale error of the outer thresholds (about 2.2 mV for each
@@ -59,7 +57,8 @@ the supply rail; until then the quantizer's thresholds are wrong.
 
 ## 4. Performance
 
-Schematic figures below are from the CI run of commit a8d0e63 (`.ci/run` on a clean clone) and
+Schematic figures below are from the CI run of commit 87b9778 (`.ci/run` on a clean clone; its blocks
+are those of a8d0e63, and every bench whose deck did not change since read the same figures) and
 simulate each block as its schematic with junction areas and estimated wire loads. Extracted figures
 simulate the drawn first integrator's C-only extraction, from `signoff run signoff/integ1.toml` in the
 same run. The conditions are the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
@@ -68,14 +67,15 @@ them. The bench and the worst corner are named beside each figure.
 
 | Parameter | Worst | Limit | Source | Bench, corner |
 |---|---|---|---|---|
-| Mean code error, half-scale DC input, 200 cycles | 0.133 %FS | 1 %FS | schematic | `mod_dc`, ff_hot (0.067 at tt) |
+| Mean code error, half-scale DC input, 200 cycles | 0.067 %FS | 1 %FS | schematic | `mod_dc`, tt and ss_hot |
 | Power, every supply and reference | 1.60 mW | 2.0 mW | schematic | `mod_dc`, tt |
 | In-band input-referred noise at 85 C (estimate from .noise and kT/C) | 35.4 uVrms | 50 uVrms | schematic | `noise`, ff_hot |
 | The same | 35.3 uVrms | 50 uVrms | extracted | `noise`, ff_hot |
 | integ1 settling to 0.02% of a full-scale step | 87.8 ns | 90 ns | schematic | `settle`, ss_cold |
 | The same | 81.6 ns | 90 ns | extracted | `settle`, ss_hot |
 | integ1 overshoot, phase-1 step / CM step | 0.006 % / 0 % | 9 % / 23 % | extracted | `integ1_step` |
-| X1's step as phase 1 begins, whole modulator | 27.3 uV rms | 50 uV rms | schematic | `mod_dc`, ff_hot |
+| X1's step as phase 1 begins, whole modulator | 17.3 uV rms | 50 uV rms | schematic | `mod_dc`, ff_hot |
+| Quantizer decisions against Y 1 ns before pl, whole modulator, largest miss | 4.69 mV (missed) | 3 mV | schematic | `mod_dc`, ss_hot (0.40 mV at tt) |
 | integ1 transfer error against Cs (U - V) / Ci, rms / worst | 8.35 / 16.9 uV | 25 / 50 uV | schematic | `integ1_transfer`, tt |
 | integ1 input-referred offset sigma, 40 samples | 1.20 mV | 1.45 mV | schematic | `integ1_offset`, tt |
 | OTA1 DC gain / phase margin / common-mode margin | 74.4 dB / 75.7 deg / 92.2 deg | 60 dB / 60 deg / 45 deg | schematic | `ota1_ac` |
@@ -88,7 +88,7 @@ them. The bench and the worst corner are named beside each figure.
 | Comparator decision, 1 mV / energy a decision | 3.70 ns / 0.458 pJ | 10 ns / 0.5 pJ | schematic | `comp_speed`, ss_cold / tt |
 | Bias outputs after a supply ramp from 0 V | 16.8 to 23.2 uA | 16 to 24 uA | schematic | `bias_start` |
 | Clock non-overlap / window after pq | 2.28 ns / 43.5 ns | 1.5 ns / 40 ns | schematic | `clkgen_timing`, ff_hot / ss_hot |
-| Overload recovery, +1.2 FS for 30 cycles then half scale | 149 cycles (Y at 0.694 V once in the final 100 cycles) | 50 cycles | schematic | `overload`, tt (missed) |
+| Overload recovery, +1.2 FS for 30 cycles then half scale | 37 cycles | 50 cycles | schematic | `overload`, tt |
 
 The drawn first integrator is 155,890 um2, clean in the kit's KLayout deck and
 Magic's full rules, and matched by netgen against its schematic (`doc/integ1_layout.png`).
@@ -96,21 +96,22 @@ Magic's full rules, and matched by netgen against its schematic (`doc/integ1_lay
 ## 5. Tone on transistors
 
 The whole modulator on transistors at tt with the DWA in d_cosim was run with a -6 dBFS, 40 kHz tone
-(`make tone`, working tree of commit 0967ae0, before the comparator's memory fix). Its 512 codes after
-16 cycles of reset and 32 of warm-up, four periods of the tone, were analysed with a Hann window: the
-tone takes its bin and the two beside it, bins 0 and 1 are left out, and every other bin up to 160 kHz
-(bin 16) counts as noise and distortion. The same analysis gives 81.5 dB on the codes of an ideal loop
-(`tests/test_band_sndr.py`).
+(`make tone`, 6706 s of ngspice, the blocks and tone deck of commit 87b9778 with its modulator fixture:
+the time-point guard across pl and the decisions handed to the DWA at one instant, doc/failures.md 36).
+Its 512 codes after 16 cycles of reset and 32 of warm-up, four periods of the tone, were analysed with
+a Hann window: the tone takes its bin and the two beside it, bins 0 and 1 are left out, and every other
+bin up to 160 kHz (bin 16) counts as noise and distortion. The same analysis gives 81.5 dB on the codes
+of an ideal loop (`tests/test_band_sndr.py`, a different code sequence); why the transistors' one
+reads 2.7 dB higher is not analysed.
 
 | Figure | Value |
 |---|---|
-| SNDR in 160 kHz | 79.1 dB |
-| H2 / H3 | -92.8 / -82.3 dBc |
+| SNDR in 160 kHz | 84.2 dB |
+| H2 / H3 | -94.6 / -90.4 dBc |
 
-These figures predate the comparator's memory fix, the overload reset and the changes to OTA2. A rerun
-of `make tone` on commit 256f7d2 ran at the lowest priority through two CI runs and was stopped by its
-240-minute time-out before it ended, so it gave no figure; the run is still to be made on the current
-design.
+The earlier run of commit 0967ae0 (79.1 dB, H2 -92.8, H3 -82.3 dBc) predates the comparator's memory
+fix, the overload reset, the changes to OTA2 and the guard, and about one decision in a hundred of its
+kind of run was a numerical artefact.
 
 ## 6. Crossings
 
@@ -143,7 +144,7 @@ does not apply.
 
 The Python model of the loop (peak SNDR, overload, THD and the model's agreement with the
 transistors), the DWA's bench and OpenROAD flow, the sinc3 decimator and the chopped input stage are
-not built. The overload recovery run at tt reads 149 cycles in the CI run of a8d0e63 (limit 50), for
-one excursion of Y to 0.694 V in its final 100 cycles; the quantizer's thresholds miss their 3 mV at
-the two fast, 1.7 V crossings; CI takes 73 minutes on 8 cores. `signoff/pending` lists every item
+not built. In the whole modulator at ss_hot, thresholds 10-13 sit up to 4.69 mV high (row
+`quant_decisions`, 3 mV), which `quant_thresh` does not show; the quantizer's thresholds miss their 3 mV
+at the two fast, 1.7 V crossings; CI takes 82 minutes on 8 cores. `signoff/pending` lists every item
 still open with its figure.
