@@ -115,16 +115,17 @@ class Record:
         return differing, len(self.edges)
 
 
-def decision_misses(samples, code_at, step=0.08):
+def decision_misses(samples, code_at):
     """Comparator decisions that disagree with the quantizer input they latched.
 
     samples: [(time of the latch, Y just before it)]; code_at(time): the thermometer t1..t15 held then.
-    Comparator k should read 1 when Y lies above its threshold (k - 8) step. Returns the number of
-    disagreeing decisions and the largest distance in volts of Y from the threshold of one of them."""
+    Comparator k should read 1 when Y lies above its threshold, midway between the DAC levels of
+    k - 1 and k ones ((k - 8) x 80 mV). Returns the number of disagreeing decisions and the largest
+    distance in volts of Y from the threshold of one of them."""
     misses, worst = 0, 0.0
     for time, y in samples:
         for k, bit in enumerate(code_at(time), start=1):
-            threshold = (k - 8) * step
+            threshold = (level(k - 1) + level(k)) / 2
             if bit != (y > threshold):
                 misses += 1
                 worst = max(worst, abs(y - threshold))
