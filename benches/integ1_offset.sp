@@ -7,10 +7,14 @@ integ1_offset: input-referred offset of the first integrator, switches' charge i
 .param period = 195.3125n
 .param first = 2
 .param counted = 2
+* The run ends with phase 1 of cycle first + counted, where X1 is last read (it ran half a cycle on).
+* tt, samples 1-4, side by side on c026207: the same offsets to every printed digit (0.1367, 0.6266,
+* -0.2794, 3.2047 mV), 136 s against 148 s. Reset one cycle earlier (first = 1) moved them by 0.09
+* to 0.22 mV: not taken.
 .csparam period = {period}
 .csparam first = {first}
 .csparam counted = {counted}
-.csparam tstop = {(first + counted + 1) * period}
+.csparam tstop = {(first + counted + 0.5) * period}
 
 * input at vcm
 Vinp  inps 0 {vcm}

@@ -62,12 +62,14 @@ Bones selected 0 V=(v(s1)+v(s2)+v(s3)+v(s4)+v(s5)+v(s6)+v(s7)+v(s8)+v(s9)+v(s10)
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(xinteg1.vgp) v(xinteg1.vgn) v(inps) v(inns) v(selected) v(p1) v(p2) v(p1e) v(p2e) v(clk)
-* Max step 0.5 ns (0.1 ns before): at 0.1 ns the max step alone set the step (2440 points a cycle
-* in a 12-cycle scratch copy at tt, 1950 from the max step), at 0.5 ns the truncation-error control
-* sets it through the edges (1050 a cycle). X1 at the ends of the phases moved by 0.5 uV at most
-* (0.3 uV rms) in that copy, about the 6-digit print of X1 below; at 1 ns 0.9 uV for 16 % fewer
-* points, not taken. The rows' figures: in the message of the commit that set it.
-tran 0.1n $&tstop 0 0.5n
+* Max step 1 ns (0.1 ns, then 0.5 ns before): at 0.1 ns the max step alone set the step (2440 points
+* a cycle in a 12-cycle scratch copy at tt), at 0.5 ns the truncation-error control set it through
+* the edges (1050 a cycle). 1 ns against 0.5 ns (tt, side by side on c026207): 312 s against 355 s,
+* 43260 against 51234 points; transfer_rms_uv 8.33 against 8.35, transfer_worst_uv 16.41 against
+* 16.92, vg_cm_drift_mv 0.161 in both.
+* A 12-cycle warm-up in place of 16 left vg_cm_drift_mv at 1.208 (over its row) and
+* transfer_worst_uv at 19.95 (tt, c026207): not taken.
+tran 0.1n $&tstop 0 1n
 
 * per cycle: X1 held at the end of phase 1, X1 at the end of phase 2, U as sampled, ones in phase 2
 let x1 = v(x1p) - v(x1n)

@@ -27,14 +27,49 @@ mod_dc: whole modulator on transistors, DWA in d_cosim, DC input at half of full
 * and the edges' windows kept their iterations; ideal edges 4 times slower took 51412 iterations,
 * 4 times sharper 56719. d_cosim: XSPICE buffers from t to s in place of the DWA took 263 s
 * against 279 s, at 2 % fewer iterations.
+* Cost per cycle (30-cycle scratch copies of c026207 as above, Newton iterations, which do not
+* depend on the machine's load; CPU times moved by up to 1.6 times with it). At tt:
+*   1 ns max step, fixed guard (24-44 ns, 0.5 ns): 64538 iterations, 15528 points, 473 s;
+*     X1 step 7.23 uV rms, 1.5976 mW, no miss
+*   bypass=1 (ngspice's default is 0; BSIM4 honours it): 67898, 397 s, X1 step 152 uV: not kept
+*   4 ns max step: 56569, 12292 points, 7.43 uV, 1.5976 mW, same codes; 8 ns: 55316, 7.20 uV
+*   4 ns without the guard: 43784, but 20 misses up to 204 mV; with the guard every 1 ns: 50573
+*   4 ns, guard following pl: 46945, 8226 points, 7.38 uV, 1.5984 mW
+*   8 ns, guard following pl: 45605, 7768 points, 7.35 uV, 1.5988 mW, same codes
+*   the same with xtrtol 14: 34302, but 4.58 uV and other codes: not kept
+* At ss_cold: fixed guard 66539 iterations, 4.81 uV, 1.2565 mW; 4 ns 57823, 5.40 uV; 8 ns with
+* the guard following pl 48046, 5.59 uV, 1.2571 mW. Each copy has one miss, comparator 12 in cycle 25, whose Y 1 ns
+* before pl reads 0.09 mV over the threshold with the fixed guard and 1.71 mV with the 8 ns setting.
+* Full runs of the 8 ns setting with the guard following pl (signoff sim, 359e1b9) against this
+* deck (c026207), run side by side at tt: tt 2052 s against 2949 s, 1.5983 against 1.5977 mW,
+* mean_err_pct 0.0667 both, X1 step 7.27 against 6.24 uV rms (worst 29.9 against 17.0), 2 misses
+* up to 1.11 mV against 1 at 0.40; ss_cold 2125 s against 3186 s (the latter run an hour earlier),
+* 1.2567 against 1.2564 mW, mean_err_pct 0.0667 against 0, X1 step 8.38 against 1.95 uV rms (15
+* cycles over 10 uV, worst 47.3 uV, against 9.0), 4 misses up to 2.95 mV against 3 up to 2.12.
+* Not kept: the X1 step moved by 2 % of its limit at tt and 13 % at ss_cold.
+* The 8 ns step is the cause: a copy of the full deck at ss_cold with 40 counted cycles (26-65),
+* the guard following pl and a 4 ns max step, gave 2.69 uV rms over those cycles (worst 8.3 uV)
+* against 2.39 (6.0) in this deck's full run and 9.00 (40.0) in the 8 ns one; 4 ns with the guard
+* following pl (46945 against 64538 iterations in the 30-cycle copy at tt) has not been run in full.
+* Kept: the guard following pl with the 1 ns max step (the fixed window left pl at ss_hot outside
+* it, doc/failures.md 41). With the decision register and the wire loads (scratch copies of 98821e3,
+* signoff sim, run side by side): 30-cycle copies 328 s against 378 s at tt, 328 against 375 at
+* ss_cold, 293 against 344 at ss_hot, every figure within 2 % of its limit, no miss but one at
+* ss_hot (2.51 mV, comparator 11; the fixed window reads none there, with pl outside it). Full
+* runs: ss_cold 2439 s against 2858 s, 1.2637 against 1.2636 mW, mean_err_pct 0 both, X1 step 0.70
+* against 0.74 uV rms, 10 misses both, worst 4.39 against 4.30 mV; tt 2568 s against 3038 s,
+* 1.6059 against 1.6057 mW, mean_err_pct 0 both, X1 step 1.32 against 1.40 uV rms, 5 misses up to
+* 3.02 mV against 8 up to 3.31 mV. The same with a 4 ns max step, run beside them:
+* tt 2122 s, X1 step 3.43 uV rms (worst 12.4), 12 misses up to 3.08 mV; ss_cold 2022 s, 1.39 uV,
+* 13 misses up to 4.64 mV: not kept, as the X1 step at tt moved by 4 % of its limit and the misses grew.
 
 .param period = 195.3125n
 .param vin = 0.3
 .param reset_cycles = 16
 .param warm_cycles = 10
 .param run_cycles = 200
-* the run ends in phase 2 of the cycle after the last counted one, once the DWA's selection for the
-* last pd edge (sampled 55 ns into phase 1 by the fixture) can be compared in the middle of phase 2
+* the run ends in phase 2 of the cycle after the last counted one, once the DWA's selection from the
+* code that the decision register takes at pq can be compared in the middle of phase 2
 .param tstop = {(reset_cycles + warm_cycles + run_cycles + 2.25) * period}
 .csparam period = {period}
 .csparam tstop = {tstop}
@@ -55,7 +90,7 @@ set num_threads=1
 * XSPICE drops trtol to 1 for the bridges' sake; the analog part needs no such care.
 set xtrtol=7
 tran 0.2n $&tstop 0 1n
-eprvcd dpd drst dorst dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
+eprvcd dpd dpq drst dorst dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
 + ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 ds9 ds10 ds11 ds12 ds13 ds14 ds15 > mod_dc.vcd
 
 * power from every supply and reference over the counted cycles

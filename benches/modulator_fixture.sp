@@ -37,70 +37,74 @@ Rinn inn_src inn 1k
 
 Xdut vdd 0 inp inn vrefp vrefn vcm clk rst
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 pd orst gatquill
++ s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 pd pq orst gatquill
 
 * Time-point guard. With the decks' 1 ns max step, reltol 1e-3 and trtol 7, ngspice stepped 1 ns
 * across the rise of pl in every cycle, so pl, the comparators' sampling switches, their tail and
 * the start of regeneration fell into one step and about 1 % of the decisions disagreed with the Y
 * that the gates held, by up to 36 mV (a 60-cycle copy of mod_dc at tt, 4a10a81; doc/failures.md
-* 36). Each source below puts a breakpoint every 0.5 ns over 2 ns, and after a breakpoint ngspice
-* cuts its step to a tenth; together they cover 24 to 44 ns after clk rises, where pl rises at
-* every corner and crossing (30-38 ns after p1, clkgen_timing). The same copy with these
-* breakpoints (as one PWL source) then took 72 ps steps across pl, and its decisions agreed with Y
-* to 0.26 mV, as with a 0.25 ns max step throughout (0 misses) or reltol 1e-4 (0.09 mV), at 1.6
-* times the time points of the unguarded run against 2.5 to 2.8 times. The sources drive only
-* their own resistors.
-Vguard0 guard0 0 pulse(0 1 {period/4 + 24e-9} 0.5n 0.5n 0.5n {period})
+* 36). Breakpoints every 0.5 ns across pl fixed it: after a breakpoint ngspice cuts its step to a
+* tenth of the gap to the next one (72 ps steps across pl, decisions within 0.26 mV of Y).
+* The guard follows pl: each bridge below sees pl rise and answers one period later, 2 ns before
+* the next pl plus 0.5 ns a bridge, and the DAC bridge puts a breakpoint at each answer and at the
+* end of its 0.5 ns ramp, so that breakpoints fall every 0.5 ns from 2 ns before pl to 3 ns after
+* it, at any corner. The fixed window it replaces (24 to 44 ns after clk rises) left pl at ss_hot,
+* 45.5 ns after clk rises (a 3-cycle probe, scratch copy of c026207), outside it (doc/failures.md
+* 41). The fixed sources give the first cycle, before any pl, breakpoints every 1 ns from 24 to 52 ns
+* after clk rises. The sources and bridges drive only their own resistors.
+Vguard0 guard0 0 pulse(0 1 {period/4 + 24e-9} 1n 1n 1n 1)
 Rguard0 guard0 0 1meg
-Vguard1 guard1 0 pulse(0 1 {period/4 + 26e-9} 0.5n 0.5n 0.5n {period})
+Vguard1 guard1 0 pulse(0 1 {period/4 + 28e-9} 1n 1n 1n 1)
 Rguard1 guard1 0 1meg
-Vguard2 guard2 0 pulse(0 1 {period/4 + 28e-9} 0.5n 0.5n 0.5n {period})
+Vguard2 guard2 0 pulse(0 1 {period/4 + 32e-9} 1n 1n 1n 1)
 Rguard2 guard2 0 1meg
-Vguard3 guard3 0 pulse(0 1 {period/4 + 30e-9} 0.5n 0.5n 0.5n {period})
+Vguard3 guard3 0 pulse(0 1 {period/4 + 36e-9} 1n 1n 1n 1)
 Rguard3 guard3 0 1meg
-Vguard4 guard4 0 pulse(0 1 {period/4 + 32e-9} 0.5n 0.5n 0.5n {period})
+Vguard4 guard4 0 pulse(0 1 {period/4 + 40e-9} 1n 1n 1n 1)
 Rguard4 guard4 0 1meg
-Vguard5 guard5 0 pulse(0 1 {period/4 + 34e-9} 0.5n 0.5n 0.5n {period})
+Vguard5 guard5 0 pulse(0 1 {period/4 + 44e-9} 1n 1n 1n 1)
 Rguard5 guard5 0 1meg
-Vguard6 guard6 0 pulse(0 1 {period/4 + 36e-9} 0.5n 0.5n 0.5n {period})
+Vguard6 guard6 0 pulse(0 1 {period/4 + 48e-9} 1n 1n 1n 1)
 Rguard6 guard6 0 1meg
-Vguard7 guard7 0 pulse(0 1 {period/4 + 38e-9} 0.5n 0.5n 0.5n {period})
-Rguard7 guard7 0 1meg
-Vguard8 guard8 0 pulse(0 1 {period/4 + 40e-9} 0.5n 0.5n 0.5n {period})
-Rguard8 guard8 0 1meg
-Vguard9 guard9 0 pulse(0 1 {period/4 + 42e-9} 0.5n 0.5n 0.5n {period})
-Rguard9 guard9 0 1meg
+Afollow0 [xdut.pl] [dfollow0] fdelay0
+Afollow1 [xdut.pl] [dfollow1] fdelay1
+Afollow2 [xdut.pl] [dfollow2] fdelay2
+Afollow3 [xdut.pl] [dfollow3] fdelay3
+Afollow4 [xdut.pl] [dfollow4] fdelay4
+Afollow5 [xdut.pl] [dfollow5] fdelay5
+Afollow6 [xdut.pl] [dfollow6] fdelay6
+Afollow7 [xdut.pl] [dfollow7] fdelay7
+Afollow8 [xdut.pl] [dfollow8] fdelay8
+Afollow9 [xdut.pl] [dfollow9] fdelay9
+.model fdelay0 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={period - 2.0e-9} fall_delay={period - 2e-9}
+.model fdelay1 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={period - 1.5e-9} fall_delay={period - 2e-9}
+.model fdelay2 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={period - 1.0e-9} fall_delay={period - 2e-9}
+.model fdelay3 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={period - 0.5e-9} fall_delay={period - 2e-9}
+.model fdelay4 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={period + 0.0e-9} fall_delay={period - 2e-9}
+.model fdelay5 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={period + 0.5e-9} fall_delay={period - 2e-9}
+.model fdelay6 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={period + 1.0e-9} fall_delay={period - 2e-9}
+.model fdelay7 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={period + 1.5e-9} fall_delay={period - 2e-9}
+.model fdelay8 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={period + 2.0e-9} fall_delay={period - 2e-9}
+.model fdelay9 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={period + 2.5e-9} fall_delay={period - 2e-9}
+Afollow [dfollow0 dfollow1 dfollow2 dfollow3 dfollow4 dfollow5 dfollow6 dfollow7 dfollow8 dfollow9]
++ [follow0 follow1 follow2 follow3 follow4 follow5 follow6 follow7 follow8 follow9] fdac
+.model fdac dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
+Rfollow0 follow0 0 1meg
+Rfollow1 follow1 0 1meg
+Rfollow2 follow2 0 1meg
+Rfollow3 follow3 0 1meg
+Rfollow4 follow4 0 1meg
+Rfollow5 follow5 0 1meg
+Rfollow6 follow6 0 1meg
+Rfollow7 follow7 0 1meg
+Rfollow8 follow8 0 1meg
+Rfollow9 follow9 0 1meg
 
-* DWA and overload detector in Icarus: one input vector {therm, rst, pd} and one output vector
-* {orst, code, sel}, MSB first
-Aread [t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 rst pd]
-+ [dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 drst dpd] to_logic
-* The decisions reach the DWA together, sampled 55 ns after clk rises: after pq at every corner
-* and crossing (40-50 ns after p1, clkgen_timing), so after every decision (phase1_timing), and
-* 40 ns before phase 2, where integ1 first uses sel. Fed the comparators' outputs as they resolve,
-* one by one within a few hundred ps, the DWA in d_cosim gave a sel one element short of the
-* reference DWA's for two cycles in a guarded mod_dc run at tt (db2b3ef, dwa_match), and the DAC
-* took it (doc/failures.md 36). In the design sel follows the held code once the bank has decided;
-* the bench gives it later in phase 1, before it is used.
-Vsample sample_src 0 pulse(0 {vdd} {period/4 + 55e-9} 0.5n 0.5n {period/4} {period})
-Asample [sample_src] [dsample] to_logic
-Aff1 dt1 dsample null null dq1 null sample
-Aff2 dt2 dsample null null dq2 null sample
-Aff3 dt3 dsample null null dq3 null sample
-Aff4 dt4 dsample null null dq4 null sample
-Aff5 dt5 dsample null null dq5 null sample
-Aff6 dt6 dsample null null dq6 null sample
-Aff7 dt7 dsample null null dq7 null sample
-Aff8 dt8 dsample null null dq8 null sample
-Aff9 dt9 dsample null null dq9 null sample
-Aff10 dt10 dsample null null dq10 null sample
-Aff11 dt11 dsample null null dq11 null sample
-Aff12 dt12 dsample null null dq12 null sample
-Aff13 dt13 dsample null null dq13 null sample
-Aff14 dt14 dsample null null dq14 null sample
-Aff15 dt15 dsample null null dq15 null sample
-.model sample d_dff clk_delay=10p
-Adwa [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 drst dpd]
+* Logic in Icarus (decision register, DWA, overload detector): one input vector {therm, rst, pq, pd}
+* and one output vector {orst, code, sel}, MSB first
+Aread [t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 rst pq pd]
++ [dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 drst dpq dpd] to_logic
+Adwa [dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 drst dpq dpd]
 + [dorst dc3 dc2 dc1 dc0 ds15 ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1] dwa
 Adrive [ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 ds9 ds10 ds11 ds12 ds13 ds14 ds15 dorst]
 + [s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 orst] to_analog

@@ -18,8 +18,10 @@ phase1_timing: OTA2's sum at the latch instant and the comparators' decisions be
 .param nwarm = 4
 * Y's common mode is read after the pattern, in cycles ncm - 4 to ncm - 1 with U = X1 = 0: OTA2's
 * CMFB starts some 200 mV high after the reset and closes on its final value by about 0.6 a cycle
-* (tt, scratch run), so it has settled to a tenth of a mV by cycle 20
-.param ncm = 24
+* (tt, scratch run). At ff_hot it read -0.668, -0.664, -0.667, -0.667 mV in cycles 16-19 and
+* -0.670 to -0.665 mV in cycles 20-23 (scratch copy of c026207), so the run ends at cycle 20, not 24:
+* 628 s against 769 s, y_cm_mv 0.6683 against 0.6696, latch error and decision margin unchanged.
+.param ncm = 20
 .param tstop = {tfirst + ncm*period}
 .csparam period = {period}
 .csparam tfirst = {tfirst}
@@ -107,6 +109,11 @@ xquant vdd 0 x2p x2n vrefp vrefn pl
 
 .control
 set num_threads=1
+* Max step 0.5 ns. 1 ns (c026207, 20 cycles) held at ff_hot (580 s against 628 s; latch_error_mv
+* 0.550 against 0.556) but moved decision_to_pq_ns at ss_cold from 5.376 to 5.431 (423 s against
+* 532 s), past 2 % of its row: not taken. Y read at pl's crossing, in the comparators' kick, is not
+* resolved at either step: at ff_hot a 0.25 ns copy read single cycles' latch errors 0.1-0.3 mV from
+* both (cycle 12: 0.063, 0.370 at 0.5 ns, 0.234 at 1 ns; worst 0.510).
 tran 0.1n $&tstop 0 0.5n
 
 let half = v(vdd)[0]/2

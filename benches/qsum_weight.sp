@@ -15,9 +15,14 @@ qsum_weight: coupling weight and Cdq/Cu of the passive sum on OTA2, fixed thermo
 
 .param period = 195.3125n
 .param tfirst = 20n
-.param ncycles = 39
-.param nwarm = 6
-.param tstop = {tfirst + ncycles*period}
+.param ncycles = 36
+.param nwarm = 3
+* the last cycle only reads: the run ends 10 ns after its phase 1
+.param tstop = {tfirst + (ncycles - 0.5)*period + 10n}
+* 3 warm-up cycles and the end after the last phase 1, against 6 and a whole last cycle (ff_hot, side
+* by side on c026207): 947 s against 1044 s; coupling_err_pct 0.8022 against 0.8053, capture_v_mv
+* +0.0011 against -0.0020, cdq_ratio_err_pct 0.2943 against 0.2933. One warm-up cycle (900 s, run
+* after them) read cdq_ratio_err_pct -0.054 and coupling_err_pct 0.784: not taken.
 .csparam period = {period}
 .csparam tfirst = {tfirst}
 .csparam ncycles = {ncycles}
@@ -59,98 +64,95 @@ xbias vdd 0 iref1 iref2 bias
 xm1ref iref1 iref1 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * Per cycle: U tracked in phase 2 (it reaches Y one cycle later) and the code used at pq.
-* Cycles 0-5 warm up with U = 0. From cycle 6 every cycle both loads and reads: it stores
+* Cycles 0-2 warm up with U = 0. From cycle 3 every cycle both loads and reads: it stores
 * E[n] = V[n] - Y[n] (E in mV below, targets), with every code once for each sign of E in a
 * shuffled order, and its Y reads the previous cycle's stored error behind the U sampled one
 * cycle before. The last cycle only reads. The fit below separates the weight of the stored
 * error from the weight of U and from a term in the level V.
 *   cycle     0     1     2     3     4     5     6     7     8     9    10    11    12
-*   code      8     7     8     7     8     7    14     4     8     1     2    12     9
-*   U      0.00  0.00  0.00  0.00  0.00  0.49 -0.28  0.10 -0.52 -0.50  0.42  0.12  0.38
-*   E        40     0    40     0    40     0    30    30   -30   -30    30   -30   -30
+*   code      7     8     7    14     4     8     1     2    12     9    13    15    11
+*   U      0.00  0.00  0.49 -0.28  0.10 -0.52 -0.50  0.42  0.12  0.38  0.66  0.22 -0.06
+*   E         0    40     0    30    30   -30   -30    30   -30   -30    30   -30    30
 *   cycle    13    14    15    16    17    18    19    20    21    22    23    24    25
-*   code     13    15    11     6    13     0    12     0    14     8     5    11     3
-*   U      0.66  0.22 -0.06  0.44 -0.66  0.36 -0.54  0.52 -0.02 -0.14  0.28 -0.42  0.02
-*   E        30   -30    30   -30   -30    30    30   -30   -30    30   -30   -30    30
-*   cycle    26    27    28    29    30    31    32    33    34    35    36    37    38
-*   code      7     6     7     4     9     2     1    10     3     5    15    10     8
-*   U     -0.18 -0.04 -0.22  0.06 -0.38 -0.58  0.20 -0.30 -0.26  0.60  0.26 -0.03  0.00
-*   E       -30    30    30   -30    30   -30    30    30   -30    30    30   -30     -
+*   code      6    13     0    12     0    14     8     5    11     3     7     6     7
+*   U      0.44 -0.66  0.36 -0.54  0.52 -0.02 -0.14  0.28 -0.42  0.02 -0.18 -0.04 -0.22
+*   E       -30   -30    30    30   -30   -30    30   -30   -30    30   -30    30    30
+*   cycle    26    27    28    29    30    31    32    33    34    35
+*   code      4     9     2     1    10     3     5    15    10     8
+*   U      0.06 -0.38 -0.58  0.20 -0.30 -0.26  0.60  0.26 -0.03  0.00
+*   E       -30    30   -30    30    30   -30    30    30   -30     -
 * U changes 30 ns into phase 1, the code 40 ns before phase 1; both with 1 ns edges.
 vu u 0 pwl(0 0
-+ 1025.56n 0 1026.56n 0.49
-+ 1220.88n 0.49 1221.88n -0.28
-+ 1416.19n -0.28 1417.19n 0.1
-+ 1611.50n 0.1 1612.50n -0.52
-+ 1806.81n -0.52 1807.81n -0.5
-+ 2002.12n -0.5 2003.12n 0.42
-+ 2197.44n 0.42 2198.44n 0.12
-+ 2392.75n 0.12 2393.75n 0.38
-+ 2588.06n 0.38 2589.06n 0.66
-+ 2783.38n 0.66 2784.38n 0.22
-+ 2978.69n 0.22 2979.69n -0.06
-+ 3174.00n -0.06 3175.00n 0.44
-+ 3369.31n 0.44 3370.31n -0.66
-+ 3564.62n -0.66 3565.62n 0.36
-+ 3759.94n 0.36 3760.94n -0.54
-+ 3955.25n -0.54 3956.25n 0.52
-+ 4150.56n 0.52 4151.56n -0.02
-+ 4345.88n -0.02 4346.88n -0.14
-+ 4541.19n -0.14 4542.19n 0.28
-+ 4736.50n 0.28 4737.50n -0.42
-+ 4931.81n -0.42 4932.81n 0.02
-+ 5127.12n 0.02 5128.12n -0.18
-+ 5322.44n -0.18 5323.44n -0.04
-+ 5517.75n -0.04 5518.75n -0.22
-+ 5713.06n -0.22 5714.06n 0.06
-+ 5908.38n 0.06 5909.38n -0.38
-+ 6103.69n -0.38 6104.69n -0.58
-+ 6299.00n -0.58 6300.00n 0.2
-+ 6494.31n 0.2 6495.31n -0.3
-+ 6689.62n -0.3 6690.62n -0.26
-+ 6884.94n -0.26 6885.94n 0.6
-+ 7080.25n 0.6 7081.25n 0.26
-+ 7275.56n 0.26 7276.56n -0.03
-+ 7470.88n -0.03 7471.88n 0)
-vcode code 0 pwl(0 8
-+ 174.31n 8 175.31n 7
-+ 369.62n 7 370.62n 8
-+ 564.94n 8 565.94n 7
-+ 760.25n 7 761.25n 8
-+ 955.56n 8 956.56n 7
-+ 1150.88n 7 1151.88n 14
-+ 1346.19n 14 1347.19n 4
-+ 1541.50n 4 1542.50n 8
-+ 1736.81n 8 1737.81n 1
-+ 1932.12n 1 1933.12n 2
-+ 2127.44n 2 2128.44n 12
-+ 2322.75n 12 2323.75n 9
-+ 2518.06n 9 2519.06n 13
-+ 2713.38n 13 2714.38n 15
-+ 2908.69n 15 2909.69n 11
-+ 3104.00n 11 3105.00n 6
-+ 3299.31n 6 3300.31n 13
-+ 3494.62n 13 3495.62n 0
-+ 3689.94n 0 3690.94n 12
-+ 3885.25n 12 3886.25n 0
-+ 4080.56n 0 4081.56n 14
-+ 4275.88n 14 4276.88n 8
-+ 4471.19n 8 4472.19n 5
-+ 4666.50n 5 4667.50n 11
-+ 4861.81n 11 4862.81n 3
-+ 5057.12n 3 5058.12n 7
-+ 5252.44n 7 5253.44n 6
-+ 5447.75n 6 5448.75n 7
-+ 5643.06n 7 5644.06n 4
-+ 5838.38n 4 5839.38n 9
-+ 6033.69n 9 6034.69n 2
-+ 6229.00n 2 6230.00n 1
-+ 6424.31n 1 6425.31n 10
-+ 6619.62n 10 6620.62n 3
-+ 6814.94n 3 6815.94n 5
-+ 7010.25n 5 7011.25n 15
-+ 7205.56n 15 7206.56n 10
-+ 7400.88n 10 7401.88n 8)
++ 439.62n 0 440.62n 0.49
++ 634.94n 0.49 635.94n -0.28
++ 830.25n -0.28 831.25n 0.1
++ 1025.56n 0.1 1026.56n -0.52
++ 1220.88n -0.52 1221.88n -0.5
++ 1416.19n -0.5 1417.19n 0.42
++ 1611.50n 0.42 1612.50n 0.12
++ 1806.81n 0.12 1807.81n 0.38
++ 2002.12n 0.38 2003.12n 0.66
++ 2197.44n 0.66 2198.44n 0.22
++ 2392.75n 0.22 2393.75n -0.06
++ 2588.06n -0.06 2589.06n 0.44
++ 2783.38n 0.44 2784.38n -0.66
++ 2978.69n -0.66 2979.69n 0.36
++ 3174.00n 0.36 3175.00n -0.54
++ 3369.31n -0.54 3370.31n 0.52
++ 3564.62n 0.52 3565.62n -0.02
++ 3759.94n -0.02 3760.94n -0.14
++ 3955.25n -0.14 3956.25n 0.28
++ 4150.56n 0.28 4151.56n -0.42
++ 4345.88n -0.42 4346.88n 0.02
++ 4541.19n 0.02 4542.19n -0.18
++ 4736.50n -0.18 4737.50n -0.04
++ 4931.81n -0.04 4932.81n -0.22
++ 5127.12n -0.22 5128.12n 0.06
++ 5322.44n 0.06 5323.44n -0.38
++ 5517.75n -0.38 5518.75n -0.58
++ 5713.06n -0.58 5714.06n 0.2
++ 5908.38n 0.2 5909.38n -0.3
++ 6103.69n -0.3 6104.69n -0.26
++ 6299.00n -0.26 6300.00n 0.6
++ 6494.31n 0.6 6495.31n 0.26
++ 6689.62n 0.26 6690.62n -0.03
++ 6884.94n -0.03 6885.94n 0)
+vcode code 0 pwl(0 7
++ 174.31n 7 175.31n 8
++ 369.62n 8 370.62n 7
++ 564.94n 7 565.94n 14
++ 760.25n 14 761.25n 4
++ 955.56n 4 956.56n 8
++ 1150.88n 8 1151.88n 1
++ 1346.19n 1 1347.19n 2
++ 1541.50n 2 1542.50n 12
++ 1736.81n 12 1737.81n 9
++ 1932.12n 9 1933.12n 13
++ 2127.44n 13 2128.44n 15
++ 2322.75n 15 2323.75n 11
++ 2518.06n 11 2519.06n 6
++ 2713.38n 6 2714.38n 13
++ 2908.69n 13 2909.69n 0
++ 3104.00n 0 3105.00n 12
++ 3299.31n 12 3300.31n 0
++ 3494.62n 0 3495.62n 14
++ 3689.94n 14 3690.94n 8
++ 3885.25n 8 3886.25n 5
++ 4080.56n 5 4081.56n 11
++ 4275.88n 11 4276.88n 3
++ 4471.19n 3 4472.19n 7
++ 4666.50n 7 4667.50n 6
++ 4861.81n 6 4862.81n 7
++ 5057.12n 7 5058.12n 4
++ 5252.44n 4 5253.44n 9
++ 5447.75n 9 5448.75n 2
++ 5643.06n 2 5644.06n 1
++ 5838.38n 1 5839.38n 10
++ 6033.69n 10 6034.69n 3
++ 6229.00n 3 6230.00n 5
++ 6424.31n 5 6425.31n 15
++ 6619.62n 15 6620.62n 10
++ 6814.94n 10 6815.94n 8)
 
 * input U, through 1 kOhm a side
 binp inp_s 0 v = 'v(vcm_s) + v(u)/2'
@@ -228,6 +230,7 @@ set num_threads=1
 * The configuration's reltol 1e-4 stays: at 1e-3 the fit's residual rose from 26 to 625 uV and
 * coupling_err_pct moved from 0.747 to -0.178 at tt; trtol 14 moved Y by up to 60 uV, and KLU took
 * more Newton iterations than the default solver (37458 against 25240 in six cycles, tt).
+* A 2 ns max step took 955 s against 947 s for the same run (ff_hot, c026207): not taken.
 tran 0.1n $&tstop 0 1n
 
 let half = v(vdd)[0]/2
@@ -259,10 +262,12 @@ while n < ncycles
   meas tran yq find y at=$&tq
   meas tran ye find y at=$&te
   meas tran kc find v(code) at=$&tq
-  meas tran us find v(u) at=$&tu
   let ybefore[n] = yq
   let yafter[n] = ye
-  let usampled[n] = us
+  if n < ncycles - 1
+    meas tran us find v(u) at=$&tu
+    let usampled[n] = us
+  end
   let level[n] = (2*floor(kc + 0.5) - 15)/15*fullscale
   let n = n + 1
 end

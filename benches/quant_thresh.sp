@@ -114,6 +114,10 @@ xl15  t15  0  vdd 0 comparator_load
 
 .control
 set num_threads=1
+* Max step 1 ns. Larger steps held the figures at ff_hot (c026207; 4 ns 387 s against 570 s, 2.176
+* and 0.513 mV against 2.177 and 0.509) but not at ss_cold (4 ns 384 s against 503 s; thresh_err_mv
+* 1.229 against 1.096, thresh_memory_mv 0.662 against 0.899): not taken. Single thresholds move by
+* the bisection's last step (0.5 mV) with the step size, 0.5 ns against 1 ns as well (ff_hot).
 tran 0.2n $&tstop 0 1n
 let yd = v(yp) - v(yn)
 set wr_vecnames

@@ -1,6 +1,6 @@
 sampler_thd: distortion of the first integrator's input sampler, -6 dBFS at 40 kHz
 * ----------------------------------------------------------------
-* sampler_thd.sp  integ1 input sampler charge, one tone period
+* sampler_thd.sp  integ1 input sampler charge over one tone period, every fourth phase
 * ----------------------------------------------------------------
 .include ../blocks/tg.sp
 .include ../blocks/integ1.sp
@@ -12,8 +12,14 @@ Vcm   vcm   0 {vcm}
 
 * clock, 5.12 MHz, 1 ns edges through 50 Ohm
 .param tc=195.3125n
-.param samples=128
+.param tonecycles=128
+.param stride=4
+.param warm=4
+.param samples={tonecycles/stride}
 .csparam samples={samples}
+.csparam stride={stride}
+.csparam warm={warm}
+.csparam tonecycles={tonecycles}
 Vclk  clks 0 PULSE(0 {vdd} 0 1n 1n {tc/2-1n} {tc})
 Rclk  clks clk 50
 Xclk  vdd 0 clk 0 p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
@@ -30,12 +36,23 @@ XClq   pq   0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7    $ 0.1 pF: Cdq switches
 XClqb  pqb  0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF
 XCld   pd   0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5    $ 50 fF: DWA clock
 
-* -6 dBFS differential tone, one period over the record, through 1 kOhm per side
-.param amp={0.3*10**(-6/20)} fin={1/(samples*tc)}
-Vinp  inps 0 SIN({vcm} {amp} {fin})
-Vinn  inns 0 SIN({vcm} {-amp} {fin})
-Rinp  inps inp 1k
-Rinn  inns inn 1k
+* -6 dBFS differential tone at 40 kHz (tonecycles clock cycles a period), through 1 kOhm per side.
+* A sample depends only on the input while the units track it in phase 1: phase 2 returns the
+* bottom plates to vcm and p1e resets the top plates. So the tone runs stride - 1 cycles ahead at each
+* cycle, and sample k is the one that a record of one sample a cycle would take in cycle warm + stride*k:
+* one period of the tone in samples = tonecycles/stride samples, fitted at their phases by the post script.
+* The tone jumps 10 ns after the middle of phase 2, after the read and with the input switches off,
+* over 1 ns; vjump puts time points at the ramp's corners.
+* ss_cold, side by side on c026207: 32 samples, stride 4, 263 s, -89.20 dBc; 128 samples, one per
+* cycle, 935 s, -89.14 dBc. The 32 samples lay within 1.4 uV of every fourth of the 128.
+.param amp={0.3*10**(-6/20)} fin={1/(tonecycles*tc)} twopi=6.283185307179586
+Bjump cyc 0 V = 'floor(time/tc + 0.25) - 1 + min(max((time - (floor(time/tc + 0.25) - 0.25)*tc - 10n)/1n, 0), 1)'
+Vjump jmp 0 PULSE(0 1 {0.75*tc + 10n} 1n 1n {tc - 3n} {tc})
+Vinp  inps 0 {vcm}
+Binp  inp_t inps V = 'amp*sin(twopi*fin*(time + (stride - 1)*tc*(v(cyc) - warm)))'
+Binn  inn_t inps V = '-amp*sin(twopi*fin*(time + (stride - 1)*tc*(v(cyc) - warm)))'
+Rinp  inp_t inp 1k
+Rinn  inn_t inn 1k
 
 * integ1's input network: top plates to vcm at p1e and floating in phase 2
 * The OTA is left out: with both reference ports at vcm, phase 2 returns every bottom plate
@@ -65,9 +82,9 @@ Xu15 vdd 0 inp inn vcm vcm tp tn 0   p1 p1b p2 p2b integ1_unit
 
 .control
 set num_threads=1
-let warm = 4
 let count = samples
-let tstop = (warm + count + 1)*195.3125n
+* the last sample is read 20 ns into phase 2 of cycle warm + count - 1
+let tstop = (warm + count)*195.3125n
 set s_tstop = "$&tstop"
 * reltol 1e-5: at 1e-4 the floating plates drift by 10-50 uV, some -80 dB of the tone
 * Not kept: chgtol=1e-12 took 2.3 times fewer Newton iterations (37-cycle scratch copy, tt), but
@@ -114,15 +131,16 @@ dowhile k < count
   let k = k + 1
 end
 
-* samples against the cycle count, for sampler_thd_post.py
+* samples against their place in the tone's period (turns), for sampler_thd_post.py
+let turn = vector(count)*stride/tonecycles
 set s_tran = $curplot
 setplot new
-let cycle = vector({$s_tran}.count)
+let turn = {$s_tran}.turn
 let sample = {$s_tran}.sample
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-setscale cycle
+setscale turn
 wrdata sampler_thd.txt sample
 rusage time
 .endc

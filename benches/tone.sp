@@ -32,7 +32,7 @@ Vinn inn_src 0 sin({vcm} {-amplitude/2} {fin})
 set num_threads=1
 set xtrtol=7
 tran 0.2n $&tstop 0 1n
-eprvcd dpd drst dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
+eprvcd dpd dpq drst dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15
 + ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 ds9 ds10 ds11 ds12 ds13 ds14 ds15 > tone.vcd
 echo "period = $&period" > tone.txt
 echo "amplitude = $&amplitude" >> tone.txt

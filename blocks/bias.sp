@@ -2,6 +2,7 @@
 * bias.sp  constant-gm plus Vgs/R bias, two 20 uA sources
 * ----------------------------------------------------------------
 * Budget: iref1 = iref2 = 20 uA (16-24 uA at every corner), <= 60 uA total
+.include bias_wires.sp
 .subckt bias vdd vss iref1 iref2
 
 * constant-gm core: beta multiplier, K = 4, about 2.5 uA a branch
@@ -34,4 +35,7 @@ XM14a sv vss s14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=
 XM14b s14 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ as XM7a
 XM15 sv  na  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ lvt: na is only 0.53 V at ff_hot
 XM16 pc  sv  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ weak: a strong pull-down holds pc at na and locks a 370 uA false state at ss_cold
+
+* estimated wire loads (blocks/bias_wires.sp)
+Xwires vss iref1 iref2 ng pg ns na nb pc su sv s7 s14 bias_wires
 .ends bias

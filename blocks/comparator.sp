@@ -2,6 +2,7 @@
 * comparator.sp  StrongARM with two input pairs and SR latch
 * ----------------------------------------------------------------
 * Budget: offset sigma <= 3 mV; 1 mV decided in <= 10 ns at ss_cold; <= 0.5 pJ a decision
+.include comparator_wires.sp
 .subckt comparator vdd vss inp inn refp refn clk outp outn
 
 * The four gates are sampled and float while the comparator evaluates. Each input device draws
@@ -92,4 +93,8 @@ XMb1 outp sn   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XMb2 outp sn   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet for a centred trip point
 XMb3 outn sp   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMb1
 XMb4 outn sp   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMb2
+
+* estimated wire loads (blocks/comparator_wires.sp)
+Xwires vss inp inn refp refn clk outp outn gip gin grp grn tail p q xa xb
++ en enb sw swb no na ya yb sp sn ma mb comparator_wires
 .ends comparator

@@ -4,17 +4,20 @@
 * The top level places this beside its blocks. Each value is a route's length in a floorplan
 * of integ1 (about 300 x 250 um, drawn), integ2 and qsum beside it, the quantizer's fifteen
 * comparators in a 300 um row and clkgen at the corner, at 0.12 fF/um for a metal-2 or
-* metal-3 track over the substrate, with its neighbours.
+* metal-3 track over the substrate, with its neighbours. The runs inside each block are in the
+* block's own file (integ1_wires.sp beside integ1; the others inside their blocks), and the bias
+* lines in bias_wires.sp.
 .subckt gatquill_wires vss x1p x1n x2p x2n vgp vgn vrefp vrefn vcm
 + p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 
-* integrator outputs: integ1 to integ2 and qsum, 200 um; OTA2 to qsum and the comparator row, 350 um
+* integrator outputs: integ1 to integ2 and qsum, 200 um; OTA2 to qsum and the end of the comparator
+* row, 50 um (the run along the row is in quantizer_wires.sp)
 Cx1p  x1p  vss 24f
 Cx1n  x1n  vss 24f
-Cx2p  x2p  vss 42f
-Cx2n  x2n  vss 42f
+Cx2p  x2p  vss 6f
+Cx2n  x2n  vss 6f
 
 * OTA2's virtual grounds to qsum's summing node, 100 um; every femtofarad here lowers beta
 Cvgp  vgp  vss 12f
@@ -35,8 +38,9 @@ Cp1eb p1eb vss 60f
 Cp2e  p2e  vss 60f
 Cp2eb p2eb vss 60f
 
-* pl along the comparator row, pq and pqb along qsum's fifteen Cdq units, 300 um; pd to the DWA
-Cpl   pl   vss 36f
+* pl from clkgen to the end of the comparator row, 100 um (the run along the row is in
+* quantizer_wires.sp); pq and pqb along qsum's fifteen Cdq units, 300 um; pd to the DWA
+Cpl   pl   vss 12f
 Cpq   pq   vss 36f
 Cpqb  pqb  vss 36f
 Cpd   pd   vss 12f

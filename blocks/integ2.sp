@@ -2,6 +2,7 @@
 * integ2.sp  second integrator, delay-free, non-inverting, on OTA2
 * ----------------------------------------------------------------
 * Budget: X2 += 15/8 X1 in phase 2, to 0.1% within 90 ns
+.include integ2_wires.sp
 .subckt integ2 vdd vss x1p x1n x2p x2n vgp vgn vcm iref rst p1 p1b p2 p2b
 Xota vdd vss vgp vgn x2p x2n vcm iref p1 p1b p2 p2b ota2
 
@@ -74,4 +75,7 @@ Xin2 c2bn x2n p2 p2b vdd vss tg  $ as Xip1
 * reset of Ci2
 XMrstp c2ap rst c2bp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears 0.4 pF within a cycle
 XMrstn c2an rst c2bn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMrstp
+
+* estimated wire loads (blocks/integ2_wires.sp)
+Xwires vss x1p x1n x2p x2n vgp vgn vcm iref rst p1 p1b p2 p2b b2p b2n t2p t2n c2ap c2an c2bp c2bn integ2_wires
 .ends integ2

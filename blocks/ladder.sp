@@ -2,6 +2,7 @@
 * ladder.sp  reference ladder for the fifteen comparator thresholds
 * ----------------------------------------------------------------
 * Budget: <= 20 uA from the reference; tap k = vcm + (k - 8) x 40 mV
+.include ladder_wires.sp
 .subckt ladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 
 * Every segment is the same unit, and the half units at the ends are two in parallel, so the taps
@@ -31,4 +32,8 @@ XR14  tap14 tap15 0 sky130_fd_pr__res_high_po_2p85 l=21 $ unit
 * top half unit
 XRp1  tap15 vrefp 0 sky130_fd_pr__res_high_po_2p85 l=21 $ as XRn1
 XRp2  tap15 vrefp 0 sky130_fd_pr__res_high_po_2p85 l=21 $ as XRn1, in parallel
+
+* estimated wire loads (blocks/ladder_wires.sp)
+Xwires 0 vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ ladder_wires
 .ends ladder

@@ -4,6 +4,7 @@
 * Budget: <= 450 uA at tt, PM >= 60 deg in both phases, Y to 0.5% in 35 ns
 * Draws 521 uA at tt: core 338 uA, CMFB replica and its bias 183 uA (ideal-loop .op, 9041a7e),
 * over the budget by the whole-side replica (doc/failures.md 34)
+.include ota2_wires.sp
 .subckt ota2 vdd vss inp inn outp outn vcm iref p1 p1b p2 p2b
 Xcore vdd vss inp inn outp outn iref cmfb ota2_core
 Xcmfb vdd vss outp outn vcm iref cmfb p1 p1b p2 p2b ota2_cmfb
@@ -52,6 +53,9 @@ XRz1 outp za vss sky130_fd_pr__res_high_po_0p69 l=20  $ 9.95 kOhm at tt (scratch
 XRz2 outn zb vss sky130_fd_pr__res_high_po_0p69 l=20  $ as XRz1
 XCz1 za zb sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9  $ 2 fF/um2 on 6.05 x 6.05 um: 73 fF; with XCz2 0.146 pF
 XCz2 zb za sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9  $ as XCz1, plates reversed so each side carries one bottom plate
+
+* estimated wire loads (blocks/ota2_wires.sp)
+Xwires vss inp inn outp outn tail foldn foldp sinkn sinkp iref vbp vbpc vbnc cmfb za zb ota2_core_wires
 .ends ota2_core
 
 * ----------------------------------------------------------------
@@ -126,4 +130,8 @@ XMb9  lbn p1  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMb10 lbn p1b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMa2
 XMb11 rbp p1  vbr  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
 XMb12 rbn p1  vbr  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMa5
+
+* estimated wire loads (blocks/ota2_wires.sp)
+Xwires vss outp outn vcm vbn cmfb p1 p1b p2 p2b lap lan rap ran lbp lbn rbp rbn
++ vbr tailr foldr sinkr vbpr vbpcr vbncr ota2_cmfb_wires
 .ends ota2_cmfb

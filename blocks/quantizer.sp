@@ -2,6 +2,7 @@
 * quantizer.sp  fifteen comparators on the reference ladder
 * ----------------------------------------------------------------
 * Budget: thresholds at (k - 8) x 80 mV differential; quantizer and ladder <= 45 uW
+.include quantizer_wires.sp
 .subckt quantizer vdd vss yp yn vrefp vrefn pl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 
 * ladder
@@ -23,4 +24,8 @@ xcomp12 vdd vss yp yn tap12 tap4 pl t12 tn12 comparator
 xcomp13 vdd vss yp yn tap13 tap3 pl t13 tn13 comparator
 xcomp14 vdd vss yp yn tap14 tap2 pl t14 tn14 comparator
 xcomp15 vdd vss yp yn tap15 tap1 pl t15 tn15 comparator
+
+* estimated wire loads (blocks/quantizer_wires.sp)
+xwires vss yp yn pl vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ tap9 tap10 tap11 tap12 tap13 tap14 tap15 quantizer_wires
 .ends quantizer

@@ -4,7 +4,8 @@ Gatquill design review record
 
 The plan was reviewed before circuit work, once as a whole by three reviewers hunting one kind of
 failure each and once against the specification. The first cut and the plan of the later work were
-reviewed again, and a transistor tone run of the first cut gave two more cases. Each case was worked
+reviewed again, a transistor tone run of the first cut gave two more cases, and a fifth review read
+the corners, the drawn first integrator and the modulator in operation. Each case was worked
 through by hand, with difference-equation scripts of the loop or with the named run. The tables give the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, its status
 and its figure. Figures are schematic simulations from the CI run of commit 983dab3 unless the row says
@@ -255,10 +256,10 @@ Second reading of the plan
    * - R22
      - integ1's schematic, drawn, would run with no wire loads.
      - Medium
-     - ``integ1_wires`` beside integ1, from its extraction, and ``gatquill_wires`` between the blocks, included by ``gatquill.toml`` only.
+     - ``integ1_wires`` beside integ1, from its extraction (every net, the DAC's bottom plates and OTA1's inner nets included), and ``gatquill_wires`` between the blocks, included by ``gatquill.toml`` only; the blocks not drawn carry their own (``*_wires.sp``) inside.
      - ``settle``, ``noise``, ``mod_dc`` on ``gatquill.toml``
-     - Met
-     - settling 87.8 ns at ss_cold with the estimates
+     - Met for settling and noise; with every block's loads ``integ1_transfer``, ``comp_energy`` and ``quant_decisions`` miss (listed, failures.md 38-42)
+     - settling 79.8 ns at ss_hot with the estimates (CI run of e345943)
 
 4. Review of a transistor tone run
 ==================================
@@ -289,3 +290,53 @@ Second reading of the plan
      - Met: the transfer bench had counted OTA1's common-mode start-up after reset, which the p/n asymmetry of the wire loads turns into a differential error; it now counts the steady state, guarded by row ``integ1_transfer_settled`` (failures.md 31)
      - mod_dc 17.3 uV rms (ff_hot, CI run of 87b9778); integ1_transfer 8.35 uV rms, 16.9 uV worst (tt) (CI runs of a8d0e63 and 87b9778); tone at tt 84.2 dB SNDR (make tone, 87b9778; datasheet, section 5)
 
+
+5. Review of the corners, the drawn first integrator and the modulator in operation
+===================================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 16 12 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+     - Figure
+   * - R25
+     - Every whole-modulator run drives a positive input, so thresholds 1 to 8 are never judged in operation, and the ss_hot misses of thresholds 10-13 are unexplained.
+     - High
+     - Judge the decisions of a tone run (``mod_tone``) at every corner. Found since: the fixture's fixed time-point guard left pl at ss_hot (45.5 ns after clk rises) outside its 24-44 ns window; the guard now follows pl at every corner (failures.md 41).
+     - ``mod_dc`` (row ``quant_decisions``); ``mod_tone`` is not built
+     - Open: part of the next work
+     - decisions against Y 4.92 mV worst at ss_hot, 3.02 mV at tt (CI run of e345943; failures.md 42)
+   * - R26
+     - An ideal register between the comparators and the DWA: fifteen XSPICE flip-flops clocked by an ideal pulse 55 ns into phase 1.
+     - High
+     - ``rtl/decision_register.sv`` takes t1..t15 at pq's rise, ahead of the DWA and the overload detector; the analog top brings pq out to the logic. The fixture holds only the bridges to and from d_cosim. ``dwa_match`` compares the DWA's selection with the reference fed the latches' code read at pq.
+     - ``mod_dc`` at the four corners (row ``dwa_match``); ``tests/test_dwa.py`` (the register holds the code taken at pq while the latches move); ``tests/test_measure.py``
+     - Met at the four corners; no selection one element short
+     - dwa_match 0 of 212 cycles at every corner (CI run of e345943)
+   * - R27
+     - The drawn first integrator is placed in netlist order and routed by a channel router; its halves are not mirrored.
+     - High
+     - A hand floorplan with one half mirrored (next work). Found since: with every net of today's extraction in ``integ1_wires.sp``, couplings kept, the schematic's per-cycle transfer error grows twentyfold (failures.md 40).
+     - ``integ1_transfer``; ``integ1.toml``
+     - Open: part of the next work; ``integ1_transfer_*`` listed
+     - integ1_transfer 197 uV rms, 1058 uV worst at ff_hot (limits 25, 50 uV; CI run of e345943)
+   * - R28
+     - CI's time will not hold the model and ``mod_tone``.
+     - High
+     - Cheaper settings kept only where every figure stays within 2 % of its limit: the pl guard narrowed to 5 ns around pl (15 % off a full mod_dc run; larger max steps, bypass and looser tolerances moved figures and were not kept, ``benches/mod_dc.sp``); a 32-sample ``sampler_thd`` fitted at its phases; shorter runs of ``phase1_timing``, ``qsum_weight``, ``integ1_offset``; a 1 ns max step in ``integ1_transfer``. ``.ci/run`` prints each bench's CPU-minutes and the total.
+     - ``.ci/run`` on a clean clone
+     - Missed: listed as ``ci_time``
+     - 73 minutes on 8 cores, 604 CPU-minutes of ngspice, against 50 and 400 (CI run of e345943)
+   * - R29
+     - 512 codes leave the tone's harmonics at the record's noise floor.
+     - Low
+     - Quote harmonics only above the stated floor (next work).
+     - ``make tone``
+     - Open: part of the next work
+     - none

@@ -101,16 +101,25 @@ class Record:
         return self.bits("dt", time)
 
     def dwa_differences(self, end=None):
-        """Cycles whose selection in phase 2 differs from the reference DWA fed the same codes.
+        """Cycles whose selection in phase 2 differs from the reference DWA fed the latches' code read at pq.
 
-        end: the run's last time; a cycle whose phase 2 lies beyond it can't be compared."""
-        reference, differing = Dwa(), 0
+        The decision register takes t1..t15 as pq rises, so the reference takes them just before that
+        edge; pd then clocks its pointer with the code registered in the cycle before. end: the
+        run's last time; a cycle whose phase 2 lies beyond it can't be compared."""
+        if "dpq" not in self.changes:
+            raise MeasureError("the VCD lacks dpq")
+        registers = [when for when in rising_edges(self.changes["dpq"]) if when > self.release]
+        reference, registered, differing = Dwa(), [0] * UNITS, 0
         for edge in self.edges:
-            reference.clock(self.held(edge))
+            reference.clock(registered)
+            taken = [when for when in registers if edge < when < edge + self.period / 2]
+            if len(taken) != 1:
+                raise MeasureError(f"{len(taken)} pq edges in phase 1 after the pd edge at {edge * 1e9:.1f} ns")
             middle = edge + 0.75 * self.period
             if end is not None and middle > end:
                 raise MeasureError(f"the run ends at {end * 1e9:.1f} ns, before the selection of the pd edge at {edge * 1e9:.1f} ns")
-            if self.bits("ds", middle) != reference.select(self.bits("dt", middle)):
+            registered = self.bits("dt", taken[0] - 1e-12)
+            if self.bits("ds", middle) != reference.select(registered):
                 differing += 1
         return differing, len(self.edges)
 

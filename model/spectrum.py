@@ -10,23 +10,31 @@ class SpectrumError(Exception):
     """The samples can't give the figure."""
 
 
-def read_samples(path, count):
-    """Sample values of a wrdata file of (cycle, sample) rows with a header, exactly count of them."""
+FIT_CONDITION = 3.0     # largest condition number of harmonic_fit's design matrix
+
+
+def read_table(path):
+    """(n, 2) array of a wrdata file of two-column rows under a header of two names."""
     try:
         lines = path.read_text().split("\n")
     except OSError as problem:
         raise SpectrumError(f"no samples: {problem}") from None
-    rows = [line.split() for line in lines[1:] if line.strip()]
     if not lines[0].strip() or len(lines[0].split()) != 2:
         raise SpectrumError(f"{path} has no header of two columns")
-    if len(rows) != count:
-        raise SpectrumError(f"{path} holds {len(rows)} samples, {count} expected")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if any(len(row) != 2 for row in rows):
+        raise SpectrumError(f"{path} has rows of other than two columns")
     try:
-        table = np.array([[float(word) for word in row] for row in rows])
+        return np.array([[float(word) for word in row] for row in rows]).reshape(-1, 2)
     except ValueError:
         raise SpectrumError(f"{path} has a line that is not numbers") from None
-    if table.ndim != 2 or table.shape[1] != 2:
-        raise SpectrumError(f"{path} has rows of other than two columns")
+
+
+def read_samples(path, count):
+    """Sample values of a wrdata file of (cycle, sample) rows with a header, exactly count of them."""
+    table = read_table(path)
+    if len(table) != count:
+        raise SpectrumError(f"{path} holds {len(table)} samples, {count} expected")
     if not np.array_equal(table[:, 0], np.arange(count)):
         raise SpectrumError(f"{path} has cycles out of order")
     return table[:, 1]
@@ -55,6 +63,49 @@ def harmonic_amplitudes(samples, periods, highest):
     if fundamental <= 0 or fundamental < 10 * np.delete(spectrum, bins[0]).max():
         raise SpectrumError("the record holds no dominant tone at the fundamental bin")
     return np.array([spectrum[b] for b in bins])
+
+
+def read_turns(path):
+    """Places in the tone's period (turns, 0 to 1) and values of a wrdata file of (turn, sample) rows
+    with a header."""
+    table = read_table(path)
+    turns, values = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(table)) or np.any(turns < 0) or np.any(turns >= 1) or np.any(np.diff(turns) <= 0):
+        raise SpectrumError(f"{path} has turns outside 0 to 1 or out of order")
+    return turns, values
+
+
+def harmonic_fit(samples, turns, highest):
+    """Amplitudes of harmonics 1..highest of a tone of known frequency, by least squares.
+
+    turns holds each sample's place in the tone's period (0 to 1). The fit takes an offset and a
+    cosine and a sine of each harmonic at those phases; for phases spread evenly over one period it
+    gives the same amplitudes as the DFT. Phases that leave part of the period empty make the fit
+    amplify the samples' own error, so such a record is refused.
+    """
+    samples = np.asarray(samples, dtype=float)
+    turns = np.asarray(turns, dtype=float)
+    if samples.ndim != 1 or turns.shape != samples.shape:
+        raise SpectrumError("samples and turns are not two rows of one length")
+    if not np.all(np.isfinite(samples)) or not np.all(np.isfinite(turns)):
+        raise SpectrumError("a sample or a turn is not a number")
+    unknowns = 2 * highest + 1
+    if len(samples) < unknowns + 2:
+        raise SpectrumError(f"{len(samples)} samples are too few for {highest} harmonics")
+    phase = 2 * np.pi * turns
+    columns = [np.ones_like(phase)]
+    for k in range(1, highest + 1):
+        columns += [np.cos(k * phase), np.sin(k * phase)]
+    design = np.array(columns).T
+    # evenly spread phases give sqrt(2); 0.94 of a period gives about 4, 0.87 about 17
+    if np.linalg.cond(design) > FIT_CONDITION:
+        raise SpectrumError("the samples' phases do not spread over the period: the harmonics can't be told apart")
+    fit, _, _, _ = np.linalg.lstsq(design, samples, rcond=None)
+    amplitudes = np.hypot(fit[1::2], fit[2::2])
+    residual = np.sqrt(np.mean((samples - design @ fit) ** 2))
+    if amplitudes[0] <= 0 or amplitudes[0] < 10 * max(amplitudes[1:].max(), residual):
+        raise SpectrumError("the record holds no dominant tone at the fundamental")
+    return amplitudes
 
 
 def thd_of(amplitudes):

@@ -6,7 +6,7 @@
 module dwa #(
     parameter int UNITS = 15
 ) (
-    input  logic             clk,     // pd: rises with p1, while the latches still hold the last code
+    input  logic             clk,     // pd: rises with p1; the decision register holds the last code
     input  logic             rst,
     input  logic [UNITS-1:0] therm,   // comparator k on bit k-1
     output logic [UNITS-1:0] sel,     // unit i on bit i-1: 1 takes vrefp on the p side

@@ -1,27 +1,35 @@
 // ------------------------------------------------------------------------------------------
-// dwa_cosim.sv  the DWA with one input and one output vector
+// dwa_cosim.sv  the modulator's logic with one input and one output vector
 // ------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 // ngspice's d_cosim maps one input vector and one output vector reliably, so the ports are packed here.
-// The overload detector runs beside the DWA on the same clock and code.
 module dwa_cosim (
-    input  logic [16:0] din,    // {therm[14:0], rst, clk}
+    input  logic [17:0] din,    // {therm[14:0], rst, pq, pd}
     output logic [19:0] dout    // {orst, code[3:0], sel[14:0]}
 );
 
+    logic [14:0] held;
+
+    decision_register register (
+        .clk  (din[1]),
+        .rst  (din[2]),
+        .therm(din[17:3]),
+        .held (held)
+    );
+
     dwa core (
         .clk  (din[0]),
-        .rst  (din[1]),
-        .therm(din[16:2]),
+        .rst  (din[2]),
+        .therm(held),
         .sel  (dout[14:0]),
         .code (dout[18:15])
     );
 
     ovld detector (
         .clk  (din[0]),
-        .rst  (din[1]),
-        .therm(din[16:2]),
+        .rst  (din[2]),
+        .therm(held),
         .orst (dout[19])
     );
 

@@ -14,7 +14,7 @@ module ovld #(
     parameter int UNITS = 15,
     parameter int RUN   = 4
 ) (
-    input  logic             clk,     // pd: rises with p1, while the latches still hold the last code
+    input  logic             clk,     // pd: rises with p1; the decision register holds the last code
     input  logic             rst,
     input  logic [UNITS-1:0] therm,   // comparator k on bit k-1
     output logic             orst     // resets the integrators and Cc: rst, or one cycle after RUN outer codes

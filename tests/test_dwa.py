@@ -11,6 +11,8 @@ from model.dwa import UNITS, Dwa, thermometer
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl/dwa.sv", ROOT / "tests/bench/dwa_tb.sv"]
+LOGIC = [ROOT / "rtl/decision_register.sv", ROOT / "rtl/dwa.sv", ROOT / "rtl/ovld.sv", ROOT / "rtl/dwa_cosim.sv",
+         ROOT / "tests/bench/dwa_cosim_tb.sv"]
 
 
 def reference(codes):
@@ -21,9 +23,9 @@ def reference(codes):
     return rows
 
 
-def simulate(codes, folder):
+def simulate(codes, folder, sources=SOURCES):
     rows = []
-    for line in run_codes(SOURCES, codes, folder, "dwa"):
+    for line in run_codes(sources, codes, folder, "dwa"):
         bits, code = line.split()
         rows.append(([int(bit) for bit in reversed(bits)], int(code)))
     return rows
@@ -65,3 +67,13 @@ def test_rtl_comparison_catches_a_wrong_rotation(tmp_path):
     codes = [thermometer(level) for level in (3, 9, 14, 1, 15, 0, 8)]
     wrong = [(sel[1:] + sel[:1], code) for sel, code in reference(codes)]
     assert simulate(codes, tmp_path) != wrong
+
+
+def test_register_holds_the_code_taken_at_pq(tmp_path):
+    # the bench moves the latches to the complement after pq: sel must follow the code taken at pq
+    generator = random.Random(20261224)
+    codes = [thermometer(generator.randint(0, UNITS)) for _ in range(300)]
+    expected = reference(codes)
+    got = simulate(codes, tmp_path, LOGIC)
+    differing = [n for n, (a, b) in enumerate(zip(got, expected)) if a != b]
+    assert not differing, f"{len(differing)} cycles differ, first at {differing[0]}: rtl {got[differing[0]]}, model {expected[differing[0]]}"

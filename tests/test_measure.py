@@ -9,25 +9,36 @@ from model.measure import MeasureError, Record, decision_misses, mean_error_pct,
 PERIOD = 195.3125e-9
 
 
-def make_vcd(levels, rotate=0, unknown_at=None):
-    """A VCD as the bench writes it: reset for one cycle, then one decision a cycle 40 ns after pd."""
-    names = ["dpd", "drst"] + [f"dt{k}" for k in range(1, UNITS + 1)] + [f"ds{k}" for k in range(1, UNITS + 1)]
+def make_vcd(levels, rotate=0, unknown_at=None, late=None, unregistered=False):
+    """A VCD as the bench writes it: reset for one cycle, then one decision a cycle 40 ns after pd,
+    taken by the decision register at pq, 45 ns after pd. late: {cycle: level} that the latches
+    change to 60 ns after pd, after the register has taken the code; with unregistered, the
+    selection follows them, as a DWA without the register would."""
+    names = ["dpd", "dpq", "drst"] + [f"dt{k}" for k in range(1, UNITS + 1)] + [f"ds{k}" for k in range(1, UNITS + 1)]
     codes = {name: chr(33 + index) for index, name in enumerate(names)}
-    events, dwa, held = [], Dwa(), thermometer(0)
-    events.append((0, {"dpd": 0, "drst": 1, **{f"dt{k}": 0 for k in range(1, 16)}, **{f"ds{k}": 0 for k in range(1, 16)}}))
+    events, dwa, registered = [], Dwa(), thermometer(0)
+    events.append((0, {"dpd": 0, "dpq": 0, "drst": 1, **{f"dt{k}": 0 for k in range(1, 16)}, **{f"ds{k}": 0 for k in range(1, 16)}}))
     events.append((int(0.9 * PERIOD * 1e12), {"drst": 0}))
     for cycle, new in enumerate(levels, start=1):
         edge = int(cycle * PERIOD * 1e12)
-        dwa.clock(held)
+        dwa.clock(registered)
         events.append((edge, {"dpd": 1}))
-        held = thermometer(new)
-        sel = dwa.select(held)
-        sel = sel[rotate:] + sel[:rotate]
-        change = {f"dt{k + 1}": held[k] for k in range(UNITS)} | {f"ds{k + 1}": sel[k] for k in range(UNITS)}
+        latched = thermometer(new)
+        change = {f"dt{k + 1}": latched[k] for k in range(UNITS)}
         if unknown_at == cycle:
             change["dt3"] = "x"
         events.append((edge + 40000, change))
-        events.append((edge + 97000, {"dpd": 0}))
+        registered = latched
+        sel = dwa.select(registered)
+        sel = sel[rotate:] + sel[:rotate]
+        events.append((edge + 45000, {"dpq": 1} | {f"ds{k + 1}": sel[k] for k in range(UNITS)}))
+        if late and cycle in late:
+            moved = thermometer(late[cycle])
+            change = {f"dt{k + 1}": bit for k, bit in enumerate(moved)}
+            if unregistered:
+                change |= {f"ds{k + 1}": bit for k, bit in enumerate(dwa.select(moved))}
+            events.append((edge + 60000, change))
+        events.append((edge + 97000, {"dpd": 0, "dpq": 0}))
     lines = ["$timescale 1 ps $end"] + [f"$var wire 1 {codes[name]} {name} $end" for name in names] + ["$enddefinitions $end"]
     for time, change in events:
         lines.append(f"#{time}")
@@ -66,6 +77,21 @@ def test_dwa_check_counts_no_difference_on_the_reference():
 def test_dwa_check_counts_a_wrong_rotation():
     differing, cycles = Record(read_vcd(make_vcd([3, 9, 14, 1, 13, 4, 8, 7, 6, 2], rotate=1)), PERIOD).dwa_differences()
     assert (differing, cycles) == (10, 10)
+
+
+def test_dwa_check_takes_the_code_at_pq():
+    # the latches move after pq in two cycles; the register, and so the DAC, keeps the code taken at pq
+    levels = [3, 9, 14, 1, 13, 4, 8, 7, 6, 2]
+    record = Record(read_vcd(make_vcd(levels, late={3: 2, 6: 12})), PERIOD)
+    assert record.dwa_differences() == (0, 10)
+    record = Record(read_vcd(make_vcd(levels, late={3: 2, 6: 12}, unregistered=True)), PERIOD)
+    assert record.dwa_differences() == (2, 10)
+
+
+def test_dwa_check_without_pq_fails():
+    text = make_vcd([5, 6]).replace(" dpq ", " other ")
+    with pytest.raises(MeasureError):
+        Record(read_vcd(text), PERIOD).dwa_differences()
 
 
 def test_too_few_cycles_fails():

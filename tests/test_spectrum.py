@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from model.spectrum import SpectrumError, read_samples, thd_dbc
+from model.spectrum import SpectrumError, harmonic_fit, read_samples, read_turns, thd_dbc, thd_of
 
 COUNT = 128
 
@@ -102,3 +102,88 @@ def test_garbled_file_fails(tmp_path):
         read_samples(write(tmp_path / "t.txt", rows), COUNT)
     with pytest.raises(SpectrumError):
         read_samples(write(tmp_path / "u.txt", [(c, 0.1) for c in range(COUNT)], header=""), COUNT)
+
+
+# ---- least-squares fit at the tone's known phases (sampler_thd: 32 samples over one period)
+SPREAD = 32
+
+
+def phased(harmonics, turns, offset=0.01):
+    """sum(a_k sin(2 pi k turn + k)) at the given turns, harmonics = {k: a_k}."""
+    return offset + sum(a * np.sin(2 * np.pi * k * turns + k) for k, a in harmonics.items())
+
+
+def test_fit_of_32_even_phases_reads_minus_80_dbc():
+    turns = np.arange(SPREAD) / SPREAD
+    assert thd_of(harmonic_fit(phased({1: 0.15, 2: 0.15e-4}, turns), turns, 9)) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_fit_shows_a_factor_of_two_and_adds_harmonics_as_power():
+    turns = np.arange(SPREAD) / SPREAD
+    amplitudes = harmonic_fit(phased({1: 0.15, 3: 2e-5, 9: 4e-5}, turns), turns, 9)
+    assert amplitudes[0] == pytest.approx(0.15, rel=1e-9)
+    assert amplitudes[2] == pytest.approx(2e-5, rel=1e-6)
+    assert amplitudes[8] == pytest.approx(4e-5, rel=1e-6)
+    assert thd_of(amplitudes) == pytest.approx(10 * math.log10((2e-5**2 + 4e-5**2) / 0.15**2), abs=0.01)
+
+
+def test_fit_agrees_with_the_fft_of_the_whole_record():
+    record = tone({1: 0.3, 2: 1e-4, 5: 3e-5})
+    turns = np.arange(COUNT) / COUNT
+    assert thd_of(harmonic_fit(record, turns, 9)) == pytest.approx(thd_dbc(record), abs=1e-6)
+
+
+def test_fit_takes_uneven_phases_over_the_period():
+    turns = np.sort(np.random.default_rng(3).uniform(0, 1, 48))
+    assert thd_of(harmonic_fit(phased({1: 0.15, 2: 0.15e-4}, turns), turns, 9)) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_fit_over_part_of_the_period_fails():
+    turns = 0.9 * np.arange(SPREAD) / SPREAD
+    with pytest.raises(SpectrumError):
+        harmonic_fit(phased({1: 0.15, 2: 0.15e-4}, turns), turns, 9)
+
+
+def test_fit_of_too_few_samples_fails():
+    turns = np.arange(18) / 18
+    with pytest.raises(SpectrumError):
+        harmonic_fit(phased({1: 0.15}, turns), turns, 9)
+
+
+def test_fit_of_a_missing_or_garbled_sample_fails():
+    turns = np.arange(SPREAD) / SPREAD
+    record = phased({1: 0.15}, turns)
+    record[5] = np.nan
+    with pytest.raises(SpectrumError):
+        harmonic_fit(record, turns, 9)
+    with pytest.raises(SpectrumError):
+        harmonic_fit(record[:-1], turns, 9)
+
+
+def test_fit_of_noise_without_a_tone_fails():
+    turns = np.arange(SPREAD) / SPREAD
+    with pytest.raises(SpectrumError):
+        harmonic_fit(np.random.default_rng(5).normal(size=SPREAD), turns, 9)
+
+
+def test_reads_the_turns_of_a_wrdata_file(tmp_path):
+    turns = np.arange(SPREAD) / SPREAD
+    values = phased({1: 0.15, 2: 0.15e-4}, turns)
+    path = write(tmp_path / "s.txt", [(f"{t:.9e}", f"{v:.9e}") for t, v in zip(turns, values)], header="turn sample")
+    read, samples = read_turns(path)
+    assert np.array_equal(read, np.round(turns, 9))
+    assert thd_of(harmonic_fit(samples, read, 9)) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_garbled_or_missing_turns_file_fails(tmp_path):
+    with pytest.raises(SpectrumError):
+        read_turns(tmp_path / "none.txt")
+    rows = [(c / SPREAD, 0.1) for c in range(SPREAD)]
+    rows[7] = (7 / SPREAD, "0.1q")
+    with pytest.raises(SpectrumError):
+        read_turns(write(tmp_path / "s.txt", rows))
+    rows[7] = (9 / SPREAD, 0.1)
+    with pytest.raises(SpectrumError):
+        read_turns(write(tmp_path / "t.txt", rows))
+    with pytest.raises(SpectrumError):
+        read_turns(write(tmp_path / "u.txt", [(c, 0.1) for c in range(SPREAD)]))

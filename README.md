@@ -15,34 +15,34 @@ cycle later at the summing node, which adds a third zero, NTF = (1 - z^-1)^3.
                               |                              |   v
                               |                        [quantizer: 15 StrongARM, ladder]
                               |                                  | t1..t15
-                              +-------------- [rtl/dwa.sv] <-----+--> code, once a cycle
+                              +-- [rtl: DWA, register] <-------+--> code, once a cycle
  clk --> [clkgen: p1 p1e p2 p2e pl pq pd]            [bias: constant-gm, 2 x 20 uA]
 ```
 
 ## 1. Results
 
-The figures below are from the CI run (`.ci/run` on a clean clone, 4908 s on 8 cores, `make tone`
-beside it for its first 68 minutes) of commit 87b9778. The blocks are those of commit a8d0e63, and every
-bench whose deck did not change since then read the same figures in both runs. "Schematic" figures
-simulate every block as its schematic with junction areas and estimated wire loads (`signoff run
-signoff/gatquill.toml`). "Extracted" figures simulate the drawn first integrator's C-only extraction
-(`signoff run signoff/integ1.toml`, same run). "Worst" is the worst of the four corners (tt, ss_cold,
-ss_hot, ff_hot) unless the row names one. `integ1.toml` ended `SIGNOFF OPEN` (its two model rows are
-listed); `gatquill.toml` ended `SIGNOFF FAIL` on one row, `quant_decisions`, added after a8d0e63 (4.69 mV
-at ss_hot against 3 mV), which `signoff/pending` lists since; every other row that failed there is listed.
+The figures below are from the CI run of commit e345943 (`.ci/run` on a clean clone, 4407 s on
+8 cores, 604 CPU-minutes of ngspice). "Schematic" figures simulate every block as its schematic with
+junction areas and estimated wire loads, now on every block but qsum's inner nets and clkgen's
+(`signoff run signoff/gatquill.toml`). "Extracted" figures simulate the drawn first integrator's C-only
+extraction (`signoff run signoff/integ1.toml`, same run). "Worst" is the worst of the four corners
+(tt, ss_cold, ss_hot, ff_hot) unless the row names one. Both configurations ended `SIGNOFF OPEN`:
+every row that failed is on `signoff/pending`. With the wire loads, the project rows
+`integ1_transfer_*` and `comp_energy`, met before, now miss, and `quant_decisions` misses at every
+corner instead of at ss_hot alone; they are listed with their figures (`doc/failures.md` 38 to 42).
 
 | Row of the specification | Limit | Worst | Source | Bench, corner | Status |
 |---|---|---|---|---|---|
 | Peak SNDR at <= -5 dBFS (`sndr_peak`) | >= 68 dB | none | model | `model_sndr` | not built |
 | No quantizer overload at -5 dBFS (`no_overload`) | <= 1 | none | model | `model_sndr` | not built |
 | THD at -6 dBFS, 40 kHz, worst of 40 samples (`thd`) | <= -72 dBc | none | model | `model_thd` | not built |
-| In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.4 uVrms / 35.3 uVrms | schematic / extracted | `noise`, ff_hot | met |
-| Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 87.8 ns / 81.6 ns | schematic / extracted | `settle`, ss_cold / ss_hot | met |
-| Mean code against a half-scale DC input (`dc_accuracy`, `function_tt`) | <= 1 %FS | 0.067 %FS (also at tt) | schematic | `mod_dc`, ss_hot | met |
-| OTA1 DC gain, phase margin, CM margin | 60 dB, 60 deg, 45 deg | 74.4 dB, 75.7 deg, 92.2 deg | schematic | `ota1_ac` | met |
-| OTA2 DC gain, phase margin in its phase-1 network, CM margin | 60 dB, 60 deg, 45 deg | 69.9 dB, 69.1 deg, 85.9 deg | schematic | `ota2_ac`, ss_hot / ss_cold / ss_cold | met |
+| In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.3 uVrms / 35.3 uVrms | schematic / extracted | `noise`, ff_hot | met |
+| Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 79.8 ns / 81.6 ns | schematic / extracted | `settle`, ss_hot | met |
+| Mean code against a half-scale DC input (`dc_accuracy`, `function_tt`) | <= 1 %FS | 0.133 %FS (0 at tt) | schematic | `mod_dc`, ss_hot | met |
+| OTA1 DC gain, phase margin, CM margin | 60 dB, 60 deg, 45 deg | 74.4 dB, 75.7 deg, 92.2 deg | schematic | `ota1_ac`, ss_hot / ff_hot / ff_hot | met |
+| OTA2 DC gain, phase margin in its phase-1 network, CM margin | 60 dB, 60 deg, 45 deg | 69.9 dB, 67.0 deg, 88.0 deg | schematic | `ota2_ac`, ss_hot / ss_cold / ss_cold | met |
 | Start-up of both bias outputs (`startup_iref1`, `startup_iref2`) | 16 to 24 uA | 16.8 / 23.2 uA | schematic | `bias_start`, ss_cold / ff_hot | met |
-| Power at typical (`power`) | <= 2.0 mW | 1.60 mW | schematic | `mod_dc`, tt | met |
+| Power at typical (`power`) | <= 2.0 mW | 1.61 mW | schematic | `mod_dc`, tt | met |
 | Model against transistors (`model_agreement`) | <= 10 % | none | model | `mod_tone` | not built |
 | DWA bench, reset test, flow (`dwa_*`) | 0, 0, >= 0 ns | none | logic | `dwa_bench`, `dwa_flow` | not built |
 | Stretch: peak SNDR, SFDR | >= 72 dB, >= 82 dB | none | model | `model_sndr`, `model_thd` | not built |
@@ -52,22 +52,23 @@ from the same run.
 
 | Project row | Limit | Worst | Bench, corner |
 |---|---|---|---|
-| `integ1_phase1_step` (X1's step as phase 1 begins, whole modulator) | <= 50 uV rms | 17.3 uV rms | `mod_dc`, ff_hot |
-| `quant_decisions` (decisions against Y in the whole modulator) | <= 3 mV | 4.69 mV (0.40 at tt) | `mod_dc`, ss_hot (missed, listed) |
-| `integ1_transfer_rms`, `integ1_transfer_worst` (integ1 alone) | <= 25 / 50 uV | 8.35 / 16.9 uV | `integ1_transfer`, tt |
-| `integ1_offset_sigma` | <= 1.45 mV | 1.20 mV | `integ1_offset`, tt, 40 samples |
-| `quant_thresh_static`, `quant_thresh_memory` | <= 3 mV | 2.18 / 0.90 mV | `quant_thresh`, ff_hot / ss_cold |
-| `phase1_latch_error`, `phase1_decision_margin`, `y_common_mode` | <= 3 mV, >= 2 ns, <= 1 mV | 0.87 mV, 5.38 ns, 0.67 mV | `phase1_timing`, tt / ss_cold / ff_hot |
-| `coupling_weight` | within 1 % | +0.81 % | `qsum_weight`, ff_hot |
-| `comp_offset_sigma` | <= 3 mV | 2.66 mV | `comp_offset`, ss_hot, 40 samples |
-| `overload_recovery` | <= 50 cycles | 37 | `overload`, tt |
+| `integ1_phase1_step` (X1's step as phase 1 begins, whole modulator) | <= 50 uV rms | 2.07 uV rms | `mod_dc`, ff_hot |
+| `quant_decisions` (decisions against Y in the whole modulator) | <= 3 mV | 4.92 mV (3.02 at tt) | `mod_dc`, ss_hot (missed, listed) |
+| `integ1_transfer_rms`, `integ1_transfer_worst` (integ1 alone) | <= 25 / 50 uV | 197 / 1058 uV | `integ1_transfer`, ff_hot (missed, listed) |
+| `integ1_offset_sigma` | <= 1.45 mV | 1.19 mV | `integ1_offset`, tt, 40 samples |
+| `quant_thresh_static`, `quant_thresh_memory` | <= 3 mV | 1.59 / 0.87 mV | `quant_thresh`, ss_cold / ss_hot |
+| `phase1_latch_error`, `phase1_decision_margin`, `y_common_mode` | <= 3 mV, >= 2 ns, <= 1 mV | 0.57 mV, 4.48 ns, 0.15 mV | `phase1_timing`, tt / ss_cold / ss_cold |
+| `coupling_weight` | within 1 % | +0.82 % | `qsum_weight`, ff_hot |
+| `comp_offset_sigma` | <= 3 mV | 2.63 mV | `comp_offset`, ss_hot, 40 samples |
+| `overload_recovery` | <= 50 cycles | 3 | `overload`, tt |
+| `comp_energy` | <= 0.5 pJ | 0.529 pJ | `comp_speed`, tt (missed, listed) |
 | `dwa_match` (DWA selection against the Python reference) | 0 cycles | 0 | `mod_dc`, every corner |
 | `clkgen_order`, `clkgen_pq_window` | 1, >= 40 ns | 1, 43.5 ns | `clkgen_timing`, ss_hot |
 | `sampling_switch_ron` | <= 6 kOhm | 5.04 kOhm | `switch_ron`, ss_cold |
 | `ota1_overshoot_p1`, `ota1_cm_overshoot` (extracted) | <= 9 %, <= 23 % | 0.006 %, 0 % | `integ1_step` |
 
 A -6 dBFS, 40 kHz tone on transistors at tt (`make tone`, 512 codes after 16 cycles of reset and 32 of
-warm-up, the blocks and decks of commit 87b9778) gives 84.2 dB SNDR in 160 kHz, with H2 at -94.6 dBc
+warm-up, the blocks and decks of commit 87b9778, before the wire loads and the decision register) gives 84.2 dB SNDR in 160 kHz, with H2 at -94.6 dBc
 and H3 at -90.4 dBc; the same analysis of an ideal loop's codes gives 81.5 dB. The spectrum is in `doc/tone_tt.png`, the codes of a DC run in `doc/mod_dc_tt.png` and the
 drawn first integrator in `doc/integ1_layout.png`.
 
@@ -88,10 +89,12 @@ too long for CI and are made by hand, with their results recorded in the datashe
 tone above, about 100 minutes) and `make crossings` (each block's shortest bench at the four crossings
 of transistor and passive corners, from `benches/sweeps.toml`). `make layout` draws integ1
 (`build/layout/integ1.gds`, never committed) and its picture.
-`.ci/run` installs the Python packages, checks the tools, runs `make test` with an empty HOME and
-prints `signoff/pending`. On 8 cores it took 82 minutes for commit 87b9778 (about 680 CPU-minutes of
-ngspice, 247 of them the whole modulator's DC runs), over the 30 minutes that the specification aims
-at and the 60 that the project allows; `signoff/pending` keeps that as `ci_time`, with each bench's share.
+`.ci/run` installs the Python packages, checks the tools, runs `make test` with an empty HOME,
+prints each bench's ngspice CPU-minutes and their total, and prints `signoff/pending`. On 8 cores it
+took 73 minutes for commit e345943 (604 CPU-minutes of ngspice, 203 of them the whole modulator's DC
+runs), over the 50 minutes and 400 CPU-minutes that the project sets before the model's benches
+come and the 30 minutes that the specification aims at; `signoff/pending` keeps that as `ci_time`,
+with each bench's share.
 
 ## 3. Layout of the repository
 

@@ -8,7 +8,8 @@ transfer function, NTF = (1 - z^-1)^3, by quantization-noise coupling: the quant
 cycle is held on a capacitor branch and subtracted at the summing node one cycle later. The DAC
 elements are selected by data-weighted averaging. The modulator samples at 5.12 MHz and is meant for a
 160 kHz band (OSR 16). Its output is the quantizer's thermometer code, once a cycle; the DWA, written in
-SystemVerilog, turns it into the DAC selection and a 4-bit code.
+SystemVerilog, takes it into a decision register once the comparators have decided and turns it into
+the DAC selection and a 4-bit code.
 
 ## 2. Pins
 
@@ -25,6 +26,7 @@ The analog top level `blocks/gatquill.sp` has the following ports.
 | t1..t15 | output | thermometer code from the comparators, held through phase 2 |
 | s1..s15 | input | DAC selection from the DWA, valid in phase 2 |
 | pd | output | DWA clock, rises with phase 1 |
+| pq | output | decision register clock: rises 40 to 50 ns into phase 1, after the last decision |
 | orst | input | overload reset from the logic (`rtl/ovld.sv`), active high for one cycle: clears both integrators and the stored error on Cc; the logic raises it with rst and after four outer decisions in a row |
 
 ## 3. Operation
@@ -37,6 +39,14 @@ charge moves on Cc after it floats. pl falls with p1, so the comparators reconne
 output, with their decision-dependent charge, only after Cc's switch is off. In phase 2 the first integrator takes
 the input sampled at the end of phase 1 less the DAC level, and the second integrator follows it without
 delay. The derived clocks of phase 1 are gated by it and fall with it.
+
+The logic takes the code once a cycle. The decision register (`rtl/decision_register.sv`) takes
+t1..t15 as pq rises, at least 2 ns after the last comparator has decided (row
+`phase1_decision_margin`, 5.38 ns at ss_cold in the CI run of 87b9778). The DWA forms sel from the
+registered code, and integ1 first uses sel when phase 2 begins, at least 40 ns after pq (row
+`clkgen_pq_window`, 43.5 ns at ss_hot, same run), which leaves the selection logic, the bridges and
+the DAC drivers that time. pd, which rises with the next phase 1, moves the DWA's pointer past the
+registered code and clocks the overload detector.
 
 After four decisions in a row at either end of the range (comparator 15 high, or comparator 1 low)
 the logic raises orst for one cycle, which clears Ci1, Ci2 and Cc; the loop is then back in range
@@ -56,6 +66,13 @@ switched-capacitor common-mode feedback starts from 0 V and needs about 8 cycles
 the supply rail; until then the quantizer's thresholds are wrong.
 
 ## 4. Performance
+
+The blocks have carried estimated wire loads on every net since commit 5b784ad, and the CI run of
+commit e345943 on them moved some figures of the table below, which predates them: settling 79.8 ns
+(ss_hot), OTA2's phase margin 67.0 deg (ss_cold), power 1.61 mW, overload recovery 3 cycles, and
+three rows now missed and listed: integ1's transfer error (197 uV rms and 1058 uV worst at ff_hot),
+the comparator's energy (0.529 pJ at tt) and the decisions against Y (4.92 mV at ss_hot, 3.02 mV at
+tt). README's tables give that run's figures; `doc/failures.md` 38 to 42 the causes found so far.
 
 Schematic figures below are from the CI run of commit 87b9778 (`.ci/run` on a clean clone; its blocks
 are those of a8d0e63, and every bench whose deck did not change since read the same figures) and
@@ -145,6 +162,7 @@ does not apply.
 The Python model of the loop (peak SNDR, overload, THD and the model's agreement with the
 transistors), the DWA's bench and OpenROAD flow, the sinc3 decimator and the chopped input stage are
 not built. In the whole modulator at ss_hot, thresholds 10-13 sit up to 4.69 mV high (row
-`quant_decisions`, 3 mV), which `quant_thresh` does not show; the quantizer's thresholds miss their 3 mV
-at the two fast, 1.7 V crossings; CI takes 82 minutes on 8 cores. `signoff/pending` lists every item
+`quant_decisions`, 3 mV), which `quant_thresh` does not show, and with the wire loads the decisions
+miss at every corner; the quantizer's thresholds miss their 3 mV at the two fast, 1.7 V crossings; CI
+takes 73 minutes on 8 cores (CI run of e345943). `signoff/pending` lists every item
 still open with its figure.

@@ -441,3 +441,77 @@ merged: the balance is set against the bench's model of OTA2's output, which has
 kicks more than OTA2 in its phase-1 network does, and the change would move the phase-1 margin at the
 slow crossing below its row. Open: drive `quant_thresh` from OTA2's phase-1 output impedance, then set
 the balance; the decision-to-pq margin for a decision of under 1 mV at ss, low R and C, -40 C.
+
+## 38. The comparator's energy missed 0.5 pJ once its wiring was estimated (open)
+
+Seen in `comp_speed` at tt with the comparator's estimated wire loads (`blocks/comparator_wires.sp`,
+5b784ad; signoff sim beside a checkout of c026207): 0.529 pJ a decision against the 0.5 pJ of
+`comp_energy`, 0.458 pJ without them. The 1 mV decision took 3.64 ns at tt (3.30 before) and 4.13 ns
+at ss_cold (3.70 before), against 10 ns. Cause: about 22 fF of estimated wiring on nodes that swing
+the whole supply at each decision, 22 fF x (1.8 V)^2 = 0.071 pJ, the whole rise: en 3.6 fF, sw and
+swb 3.0 fF each, xa, xb, p, q and the tail 1.8 fF each, the inverters', the SR latch's and the
+buffers' outputs 1.2 fF each, the clock gates' inner nodes 0.6 fF each. Fifteen comparators at
+0.53 pJ and 5.12 MS/s draw 41 uW against 35 uW at 0.458 pJ; the power row (2.0 mW at tt) read
+1.60 mW in the CI run of 87b9778. Open: no device was resized.
+
+## 39. OTA2's margin and the last decision's lead on pq at ss, low R and C, -40 C, with wire loads (open)
+
+Seen at the crossing x_ss_lowrc_cold (signoff sim of benches/sweeps.toml on 5b784ad, beside a checkout of
+c026207): `ota2_ac`'s worst phase margin 58.75 deg against 60 (60.76 before); a scratch copy without
+OTA2's own wire loads read 59.35 deg, so OTA2's inner nets take 0.6 deg and the loads on its outputs
+and inputs the rest. `phase1_timing`: 1.20 ns from the last decision to pq against 2 (2.29 before).
+The loads moved the loop's codes (X2 before cycle 4 read 268 mV against 281): in cycle 7 Y sat 3.6 mV
+below comparator 8's threshold at pl, where base came no nearer than 5 mV, and that decision ended
+4.99 ns after pl (3.97 ns worst before); a scratch copy without the comparators' own wire loads gave
+1.74 ns with Y at -3.9 mV, so they cost 0.53 ns of it (`comp_speed` at ss_cold: 3.70 -> 4.13 ns).
+At ss_cold both hold: 67.02 deg (69.05 before), decision to pq 4.48 ns (5.38), latch error 0.43 mV
+(0.42). As in entry 37, the row asks for a decision of 1 mV, which base met only because Y did not
+land that near a threshold. Open: no device was resized.
+
+## 40. The first integrator's transfer error with its whole extraction as wire loads (open)
+
+Seen in `integ1_transfer` at tt (signoff sim, f20055b with 5b784ad, beside a checkout of c026207): 172 uV
+rms and 924 uV worst after the fit, against 25 and 50 (8.35 and 16.9 before); OTA1's input common mode
+moved 1.88 mV over the counted cycles against the 1 mV of `integ1_transfer_settled` (0.16 before); the
+fit's leak term +3214 ppm (-141 before), U gain -17651 ppm and V gain +20873 ppm (-12810, +12804).
+Scratch copies of integ1_wires.sp without one group each: OTA1's CMFB nets (cmfb, vbn, the Cd and
+refresh plates) 172 uV, drift 0.93 mV; the 30 bottom plates 171 uV, drift 1.86 mV; OTA1's core nets
+172 uV, drift 2.16 mV. So the CMFB nets' loads cause the drift, and the transfer error comes from what
+the file gives the nets it held before (virtual grounds, top plates, outputs, inputs, references,
+clocks), now with every coupling of 4.5 fF or more between them: one candidate is the 4.7 fF from vgp
+to x1p, feedback of the wrong sign worth about 0.24 % of Ci1, near the leak term. The drawn integ1
+itself, as signoff extracts it (a scratch configuration with integ1.toml's extracted netlist and
+this bench, tt), read 1168 uV rms, 6270 uV worst, drift 2.44 mV, leak +22153 ppm and X1's phase-1
+step 6.7 mV rms, so the estimate is milder than the layout it comes from. Open: no device was
+resized; the layout is to be redrawn (fifth review, R27).
+
+## 41. The time-point guard across pl missed pl at ss_hot
+
+Seen while making the whole-modulator benches cheaper: 3-cycle probes of the modulator fixture with a
+0.05 ns max step (scratch copies of c026207) put pl's rise 35.2 ns after clk rises at ff_hot, 38.3
+at tt, 40.9 at ss_cold and 45.5 at ss_hot, while the fixture's guard (entry 36) puts breakpoints
+from 24 to 44.5 ns only. In a 60-cycle copy of `mod_dc` at ss_hot (16 reset, 4 warm, 40 counted
+cycles) ngspice stepped 0.64 and 0.62 ns across pl (44.10, 44.74, 45.36 ns), against 0.1 ns and
+less inside the window; that copy gave one miss at 0.19 mV. Cause: the window was set from "30-38 ns
+after p1" but counted from clk, and p1 follows clk by 5 to 8 ns.
+
+Fix: the guard follows pl (adc_bridges that answer pl's rise one period later, first tried in commit
+359e1b9 with an 8 ns max step, which moved the X1 step beyond 2 % of its limit), kept with the decks'
+1 ns max step (commit e345943). In 30-cycle copies at ss_hot (98821e3, side by side) it
+takes 293 s against 344 s and reads one miss, comparator 11 with Y 2.51 mV above its threshold,
+where the fixed window, with pl outside it, read none; at tt and ss_cold it holds every figure
+(benches/mod_dc.sp). What is left of the ss_hot misses is the quantizer's (pending,
+quant_decisions).
+
+## 42. The quantizer's decisions in the loop miss at every corner once the wire loads are in (open)
+
+Seen in the clean-clone CI run of e345943 (`mod_dc`, 200 counted cycles, decisions against Y read
+1 ns before pl): the largest miss is 3.02 mV at tt (5 misses), 4.39 mV at ss_cold (10), 4.92 mV at
+ss_hot (16) and 2.20 mV at ff_hot (11), against 0.40, 2.12, 4.69 and 0.08 mV in the CI run of
+87b9778, before the blocks carried their wire loads (entries 38-40) and before the time-point guard
+followed pl (entry 41). Full runs side by side at tt and ss_cold (benches/mod_dc.sp) put the change
+on the blocks, not on the guard: the fixed window read 8 misses up to 3.31 mV at tt and 10 up to
+4.30 mV at ss_cold on the same blocks. Cause: not found; the comparator's own wiring (gate and
+hold nodes, the gate switches' clock lines) and Y's run along the comparator row are the candidates,
+as `quant_thresh`, whose Y comes from a source without that row, meets its rows. Open, with the
+judging of every threshold in a tone run (fifth review, R25).
