@@ -4,6 +4,10 @@ integ1_offset: input-referred offset of the first integrator, switches' charge i
 * ------------------------------------------------------------------------------------------
 .include integ1_fixture.sp
 
+* KLU in place of ngspice's default sparse solver: 31-39 s a sample against 42-46 s at tt, three
+* samples run side by side (3115a3d), the same offsets to the microvolt
+.options klu
+
 .param period = 195.3125n
 .param first = 2
 .param counted = 2

@@ -8,6 +8,10 @@ integ1_step: OTA1's small steps in both phases and in common mode, clocks from c
 .include ../blocks/integ1.sp
 .include ../blocks/clkgen.sp
 
+* KLU in place of ngspice's default sparse solver: 69 s against 94 s on the extracted integ1 at tt,
+* run side by side (3115a3d), every printed figure the same
+.options klu
+
 * supplies and bias; vcm steps by 50 mV 30 ns into phase 1 of cycle 5
 .param tc=195.3125n
 Vdd   vdd   0 {vdd}

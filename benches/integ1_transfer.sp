@@ -4,6 +4,10 @@ integ1_transfer: per-cycle charge transfer of the first integrator over every co
 * ------------------------------------------------------------------------------------------
 .include integ1_fixture.sp
 
+* KLU in place of ngspice's default sparse solver: 468 s against 575 s at tt, run side by side
+* (3115a3d), every printed figure the same to its third digit (transfer_worst_uv 923.82 against 923.76)
+.options klu
+
 .param period = 195.3125n
 .param fs = 0.6
 .param delta = 0.1

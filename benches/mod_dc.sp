@@ -62,6 +62,16 @@ mod_dc: whole modulator on transistors, DWA in d_cosim, DC input at half of full
 * 3.02 mV against 8 up to 3.31 mV. The same with a 4 ns max step, run beside them:
 * tt 2122 s, X1 step 3.43 uV rms (worst 12.4), 12 misses up to 3.08 mV; ss_cold 2022 s, 1.39 uV,
 * 13 misses up to 4.64 mV: not kept, as the X1 step at tt moved by 4 % of its limit and the misses grew.
+* A 2 ns max step (full runs side by side at tt, signoff sim on 3115a3d): 2894 s against 3223 s,
+* 1.6063 against 1.6059 mW, mean_err_pct 0 both, dwa_diff_cycles 0 both, X1 step 2.44 against
+* 1.32 uV rms (worst 6.31 against 4.60), 10 misses up to 3.78 mV against 5 up to 3.02: not kept, as
+* the X1 step moved by 2.2 % of its limit and the misses grew.
+* A shorter reset from an initial state, looked at, not run in full: a probe of this deck's first 20
+* cycles at tt (3115a3d) read OTA2's CMFB gate settled to 0.1 mV by cycle 5 of the reset, but OTA1's
+* output common mode still moving at cycle 15 (0.8419 V at cycle 10, 0.8395 V at 12, 0.8387 V at 15,
+* 0.16 mV a cycle), and every reset cycle costs as much as a counted one (278 s for 20.25 cycles). An .ic of
+* both CMFB gates and OTA1's outputs would need each corner's values, and could save at most 10 of
+* the 228 cycles (4 %).
 
 .param period = 195.3125n
 .param vin = 0.3

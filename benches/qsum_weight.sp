@@ -13,6 +13,11 @@ qsum_weight: coupling weight and Cdq/Cu of the passive sum on OTA2, fixed thermo
 .include ../blocks/quantizer.sp
 .include comparator_fixture.sp
 
+* KLU in place of ngspice's default sparse solver: 1375 s against 1631 s at tt, run side by side
+* (3115a3d); coupling_err_pct 0.7723 against 0.7701, capture_v_mv -0.0124 against -0.0095,
+* cdq_ratio_err_pct 0.1904 against 0.1909, each within 0.1 % of its limit
+.options klu
+
 .param period = 195.3125n
 .param tfirst = 20n
 .param ncycles = 36
