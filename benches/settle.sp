@@ -9,9 +9,10 @@ settle: first integrator settling after a full-scale step, clocks from clkgen
 .include ../blocks/clkgen.sp
 
 * KLU in place of ngspice's default sparse solver: 65 s against 71 s at tt, run side by side
-* (3115a3d), the same figures. KLU was slower for phase1_timing, quant_thresh and sampler_thd:
-* their KLU runs, stopped unfinished at tt, had taken 1.3 to 1.55 times the default's whole run. KLU
-* also breaks .noise (noise.sp).
+* (3115a3d), the same figures. KLU was slower elsewhere, so the decks that gain from it set it
+* themselves: the KLU runs of phase1_timing, quant_thresh and sampler_thd at tt, stopped unfinished,
+* had taken 1.3 to 1.55 times the default's whole run, and comp_offset's first sample 400 s against
+* 5 s. KLU also breaks .noise (noise.sp).
 .options klu
 
 * supplies and bias
