@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------
 * comparator.sp  StrongARM with two input pairs and SR latch
 * ----------------------------------------------------------------
-* Budget: offset sigma <= 3 mV; 1 mV decided in <= 10 ns at ss_cold; <= 0.5 pJ a decision
+* Budget: offset sigma <= 3 mV; 1 mV decided in <= 10 ns at ss_cold; <= 0.5 pJ a decision at tt
 .include comparator_wires.sp
 .subckt comparator vdd vss inp inn refp refn clk outp outn
 
@@ -23,7 +23,7 @@ XMa1 enb  clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XMa2 enb  swb  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMa1
 XMa3 enb  clk  na   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
 XMa4 na   swb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-XMa5 en   enb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ en = clk and swb: tail and reset gates, 10 fF
+XMa5 en   enb  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = clk and swb: tail, reset and equaliser gates, about 10 fF with its wire; w=1 (was 2) -5 fJ a decision, +0.05 ns (comp_speed scratch, tt, on 3115a3d)
 XMa6 en   enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMa5
 
 * gate sampling switches, lvt transmission gates
@@ -64,19 +64,29 @@ XM7  xa   xb   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 
 XM8  xb   xa   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM7
 
 * reset while en is low; p and q reach vdd - Vth through XM5 and XM6, which saves 40% of their charge
-XMr1 xa   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges 30 fF in under 1 ns
-XMr2 xb   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMr1
+XMr1 xa   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: recharges xa's 20-25 fF in a few ns of the 100 ns reset; w=1 to 0.42 took 1.5 fF off en and 6 fJ off a decision (comp_speed scratch, tt, on 3115a3d)
+XMr2 xb   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMr1
 
 * p and q equalised while en is low. Reset through XM5 and XM6 alone leaves p and q creeping up
 * to vdd - Vth in subthreshold from where the last decision and X2 left them; the difference was
 * an input offset of up to 65 mV that followed X2 and the previous decision (quant_thresh, tt).
 XMeq p    en   q    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: 10 kOhm at ss_cold against 15 fF settles in ns of the 100 ns reset
 
-* equal inverters on xa and xb; a gate of the SR latch here would load them by its state
-XMi1 ya   xa   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pfet against a weak nfet: trips near 0.5 V
-XMi2 ya   xa   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak nfet: the common-mode dip of xa and xb before regeneration must not trip it
-XMi3 yb   xb   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMi1
-XMi4 yb   xb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMi2
+* equal inverters on xa and xb; a gate of the SR latch here would load them by its state.
+* Before regeneration xa and xb fall together, and the winner dips to 0.87-1.11 V for 1 mV (0.71 V at
+* ss_cold for 10 uV) before it returns to vdd (comp_speed scratch copies, 3115a3d). The inverter
+* must stay low through that dip, so it trips low: the earlier strong pfet and weak nfet (2/0.15
+* against 0.42/1) tripped at 1.00 V at tt and 1.22 V at ff_hot (DC sweep), so the winner's inverter
+* rose to 1.42 V at tt and 1.77 V at ff_hot with the loser's, set and reset came together, and the
+* crowbar current through the strong pfet took 0.052 pJ of the 0.529 pJ at tt. Two minimum devices
+* trip at 0.78-0.86 V over the four corners: the winner's output stays under 0.05 V for 1 mV (0.72
+* V at ss_cold for 10 uV, against 1.69 V before), the inverters take 0.020 pJ, and the gates on xa
+* and xb fall from 0.72 to 0.13 um2, so the latch regenerates faster (comp_speed scratch, tt: 0.471
+* pJ, 2.91/3.04 ns, against 0.529 pJ, 2.87/3.64 ns).
+XMi1 ya   xa   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: trips at 0.78-0.86 V with XMi2, under the winner's dip (see above)
+XMi2 ya   xa   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; a longer pfet (0.42/0.5) trips at 0.71 V but decides 0.7 ns later at ss_cold
+XMi3 yb   xb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMi1
+XMi4 yb   xb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMi2
 
 * SR latch of two NORs: ya rises when inp wins, setting sp
 XMl1 ma   yb   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pfets at twice the nfet width; the latch drives only the output buffers
@@ -91,8 +101,8 @@ XMl8 sn   sp   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.1
 * output buffers, sn inverted gives outp
 XMb1 outp sn   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 20 fF of logic in about 0.3 ns
 XMb2 outp sn   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet for a centred trip point
-XMb3 outn sp   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMb1
-XMb4 outn sp   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMb2
+XMb3 outn sp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ outn is open in the quantizer (2 fF of wire), so half of XMb1's size; 6 fJ a decision less (comp_speed scratch, tt, on 3115a3d)
+XMb4 outn sp   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, half of XMb3
 
 * estimated wire loads (blocks/comparator_wires.sp)
 Xwires vss inp inn refp refn clk outp outn gip gin grp grn tail p q xa xb
