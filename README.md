@@ -30,6 +30,8 @@ extraction (`signoff run signoff/integ1.toml`, same run). "Worst" is the worst o
 every row that failed is on `signoff/pending`. With the wire loads, the project rows
 `integ1_transfer_*` and `comp_energy`, met before, now miss, and `quant_decisions` misses at every
 corner instead of at ss_hot alone; they are listed with their figures (`doc/failures.md` 38 to 42).
+`comp_energy` reads 0.4525 pJ at tt since commit 012b3c0 (`signoff sim`, not yet a CI run), whose
+comparator inverters no longer trip inside the latch's common-mode dip (`doc/failures.md` 38, 43).
 
 | Row of the specification | Limit | Worst | Source | Bench, corner | Status |
 |---|---|---|---|---|---|
@@ -61,7 +63,7 @@ from the same run.
 | `coupling_weight` | within 1 % | +0.82 % | `qsum_weight`, ff_hot |
 | `comp_offset_sigma` | <= 3 mV | 2.63 mV | `comp_offset`, ss_hot, 40 samples |
 | `overload_recovery` | <= 50 cycles | 3 | `overload`, tt |
-| `comp_energy` | <= 0.5 pJ | 0.529 pJ | `comp_speed`, tt (missed, listed) |
+| `comp_energy` | <= 0.5 pJ | 0.529 pJ (0.4525 pJ on 012b3c0, signoff sim) | `comp_speed`, tt (missed in the CI run, listed) |
 | `dwa_match` (DWA selection against the Python reference) | 0 cycles | 0 | `mod_dc`, every corner |
 | `clkgen_order`, `clkgen_pq_window` | 1, >= 40 ns | 1, 43.5 ns | `clkgen_timing`, ss_hot |
 | `sampling_switch_ron` | <= 6 kOhm | 5.04 kOhm | `switch_ron`, ss_cold |

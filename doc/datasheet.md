@@ -73,6 +73,8 @@ commit e345943 on them moved some figures of the table below, which predates the
 three rows now missed and listed: integ1's transfer error (197 uV rms and 1058 uV worst at ff_hot),
 the comparator's energy (0.529 pJ at tt) and the decisions against Y (4.92 mV at ss_hot, 3.02 mV at
 tt). README's tables give that run's figures; `doc/failures.md` 38 to 42 the causes found so far.
+Since commit 012b3c0 the comparator's energy reads 0.4525 pJ at tt and its 1 mV decision 3.89 ns at
+ss_cold (`comp_speed`, `signoff sim`; `doc/failures.md` 38 and 43).
 
 Schematic figures below are from the CI run of commit 87b9778 (`.ci/run` on a clean clone; its blocks
 are those of a8d0e63, and every bench whose deck did not change since read the same figures) and

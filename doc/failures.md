@@ -547,8 +547,8 @@ ss_cold -0.11 to +0.18 mV against -0.11 to +0.28 mV. Probes of sample 2 of a scr
 new inverters alone (0.60 mV of memory) showed p - q, xa - xb and the four gates alike within
 0.1 mV at the start of every test after a high and after a low decision. The same copy with a
 0.05 ns max step in place of the bench's 1 ns read 0.00 mV of memory in samples 1 and 2, and so did
-the base design (0.12 and 0.17 mV at 1 ns); the offsets moved by up to 0.24 mV. Cause: each
+the base design (0.12 and 0.17 mV at 1 ns); the offsets moved by up to 0.22 mV. Cause: each
 test decides a comparator held within a bisection step of its threshold, near metastability,
-whose outcome the 1 ns step moves by tenths of a millivolt; the lighter latch nodes regenerate
-faster than that step resolves. Open: a finer step across the decision costs about three times
+whose outcome the 1 ns step moves by tenths of a millivolt; why the new design shows more of it
+at tt (its latch nodes are lighter) was not shown. Open: a finer step across the decision costs about three times
 the bench's CPU (74 s against 24 s for two samples); the offset row is judged at the 1 ns step.
