@@ -101,7 +101,7 @@ XMl8 sn   sp   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.1
 * output buffers, sn inverted gives outp
 XMb1 outp sn   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 20 fF of logic in about 0.3 ns
 XMb2 outp sn   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet for a centred trip point
-XMb3 outn sp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ outn is open in the quantizer (2 fF of wire), so half of XMb1's size; 6 fJ a decision less (comp_speed scratch, tt, on 3115a3d)
+XMb3 outn sp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ outn is open in the quantizer (2 fF of wire), so 0.84/0.42 in place of XMb1's 2/1; 6 fJ a decision less (comp_speed scratch, tt, on 3115a3d)
 XMb4 outn sp   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, half of XMb3
 
 * estimated wire loads (blocks/comparator_wires.sp)

@@ -541,14 +541,18 @@ the inverters take 0.020 pJ at tt (0.052). A lower trip (pfet 0.42/0.5 or 0.42/1
 
 ## 44. comp_offset's memory at its 1 ns step is partly the simulator's (open)
 
-Seen in `comp_offset` at tt, 40 samples (signoff sim, 012b3c0 against 3115a3d): memory -0.69 to
-+0.70 mV (sigma 0.32) against -0.03 to +0.24 mV (sigma 0.06), both inside the row's 3 mV; at
-ss_cold -0.11 to +0.18 mV against -0.11 to +0.28 mV. Probes of sample 2 of a scratch copy with the
-new inverters alone (0.60 mV of memory) showed p - q, xa - xb and the four gates alike within
-0.1 mV at the start of every test after a high and after a low decision. The same copy with a
-0.05 ns max step in place of the bench's 1 ns read 0.00 mV of memory in samples 1 and 2, and so did
-the base design (0.12 and 0.17 mV at 1 ns); the offsets moved by up to 0.22 mV. Cause: each
-test decides a comparator held within a bisection step of its threshold, near metastability,
-whose outcome the 1 ns step moves by tenths of a millivolt; why the new design shows more of it
-at tt (its latch nodes are lighter) was not shown. Open: a finer step across the decision costs about three times
-the bench's CPU (74 s against 24 s for two samples); the offset row is judged at the 1 ns step.
+Seen in `comp_offset`, 40 samples (signoff sim, 012b3c0 against 3115a3d): memory -0.69 to +0.70 mV
+at tt (sigma 0.32; base -0.03 to +0.24, sigma 0.06) and -1.10 to +1.56 mV at ff_hot (sigma 0.57;
+base +0.01 to +0.18), inside the row's 3 mV; at ss_cold and ss_hot 0.18 and 0.35 mV worst (base
+0.28 and 0.26). Probes of sample 2 at tt (a scratch copy with the new inverters alone, 0.60 mV)
+showed p - q, xa - xb and the four gates alike within 0.1 mV at the start of every test after a
+high and after a low decision. Scratch copies of the bench on 012b3c0 at ff_hot, 17 samples: with
+the bench's 1 ns max step they read the signoff figures (1.56 mV in sample 17); with a 0.05 ns step
+0.00 mV in every sample, with a 0.2 ns step at most 0.001 mV, and both moved single offsets by up
+to 0.7 mV (sigma 2.35 mV for the 17 at either step, 2.37 at 1 ns). At tt, 40 samples, the 0.2 ns
+copy read memory within 0.004 mV and offset sigma 2.64 mV (2.65 at 1 ns, base 2.58). At tt the base design also read
+0.00 mV in samples 1 and 2 at 0.05 ns (0.12 and 0.17 at 1 ns). Cause: each test decides a
+comparator held within a bisection step of its threshold, near metastability, whose outcome the
+1 ns step moves by tenths of a millivolt to 1.5 mV; why the new design shows more of it (its latch
+nodes are lighter) was not shown. Open: a 0.2 ns max step costs 2.4 times
+the bench's CPU (194 s of ngspice for 17 samples against 81 s); the rows are judged at 1 ns.
