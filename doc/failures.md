@@ -446,23 +446,22 @@ the balance; the decision-to-pq margin for a decision of under 1 mV at ss, low R
 
 Seen in `comp_speed` at tt with the comparator's estimated wire loads (`blocks/comparator_wires.sp`,
 5b784ad; signoff sim beside a checkout of c026207): 0.529 pJ a decision against the 0.5 pJ of
-`comp_energy`, 0.458 pJ without them. The 1 mV decision took 3.64 ns at tt (3.30 before) and 4.13 ns
-at ss_cold (3.70 before), against 10 ns. Cause: about 22 fF of estimated wiring on nodes that swing
-the whole supply at each decision, 22 fF x (1.8 V)^2 = 0.071 pJ, the whole rise: en 3.6 fF, sw and
-swb 3.0 fF each, xa, xb, p, q and the tail 1.8 fF each, the inverters', the SR latch's and the
-buffers' outputs 1.2 fF each, the clock gates' inner nodes 0.6 fF each. Fifteen comparators at
-0.53 pJ and 5.12 MS/s draw 41 uW against 35 uW at 0.458 pJ; the power row (2.0 mW at tt) read
-1.60 mW in the CI run of 87b9778. Where it went (a scratch copy of `comp_speed` with a source for
-each group of pfets, tt, 3115a3d): clock sequencer 0.135 pJ; reset pfets 0.225 (xa, xb, p, q, the
-tail and the input devices' channels: 94 fC a reset through XM5 and XM6); latch pfets 0.041;
-inverters 0.052, SR latch 0.035, output buffers 0.041. The inverters' share was crowbar current
-(0.018 pJ at ss_cold), through an inverter that tripped inside the winner's dip (entry 43). Fix
-(012b3c0): minimum inverters that trip under the dip, 0.471 pJ; the reset pfets at minimum (they
-recharge xa in a few ns of the 100 ns reset), outn's buffer at half size (outn is open in the
-quantizer) and en's pfet driver at w=1, 6, 6 and 5 fJ; the wire loads kept at their estimates.
-`comp_speed` (signoff sim, 012b3c0 against 3115a3d): 0.4525 pJ at tt (0.529); 1 mV decided in
-2.89/3.00 ns at tt (2.87/3.64), 3.73/3.89 at ss_cold (3.94/4.13), 3.22/3.37 at ss_hot (3.13/3.92),
-2.63/2.72 at ff_hot (2.45/3.28).
+`comp_energy`, 0.458 pJ without them. The 1 mV decision took 3.64 ns at tt (3.30 before) and 4.13 ns at
+ss_cold (3.70 before), against 10 ns. Cause: about 22 fF of estimated wiring on nodes that swing the
+whole supply at each decision, 22 fF x (1.8 V)^2 = 0.071 pJ, the whole rise: en 3.6 fF, sw and swb 3.0
+fF each, xa, xb, p, q and the tail 1.8 fF each, the inverters', the SR latch's and the buffers' outputs
+1.2 fF each, the clock gates' inner nodes 0.6 fF each. Fifteen comparators at 0.53 pJ and 5.12 MS/s
+draw 41 uW against 35 uW at 0.458 pJ; the power row (2.0 mW at tt) read 1.60 mW in the CI run of
+87b9778. Where it went (a scratch copy of `comp_speed` with a source for each group of pfets, tt,
+3115a3d): clock sequencer 0.135 pJ; reset pfets 0.225 (xa, xb, p, q, the tail and the input devices'
+channels: 94 fC a reset through XM5 and XM6); latch pfets 0.041; inverters 0.052, SR latch 0.035,
+output buffers 0.041. The inverters' share was crowbar current (0.018 pJ at ss_cold), through an
+inverter that tripped inside the winner's dip (entry 43). Fix (012b3c0): minimum inverters that trip
+under the dip, 0.471 pJ; the reset pfets at minimum (they recharge xa in a few ns of the 100 ns reset),
+outn's buffer at half size (outn is open in the quantizer) and en's pfet driver at w=1, 6, 6 and 5 fJ;
+the wire loads kept at their estimates. `comp_speed` (signoff sim, 012b3c0 against 3115a3d): 0.4525 pJ
+at tt (0.529); 1 mV decided in 2.89/3.00 ns at tt (2.87/3.64), 3.73/3.89 at ss_cold (3.94/4.13),
+3.22/3.37 at ss_hot (3.13/3.92), 2.63/2.72 at ff_hot (2.45/3.28).
 
 ## 39. OTA2's margin and the last decision's lead on pq at ss, low R and C, -40 C, with wire loads (open)
 
@@ -528,31 +527,31 @@ judging of every threshold in a tone run (fifth review, R25).
 
 ## 43. The inverters after the latch tripped inside the winner's dip
 
-Seen in the branch-by-branch energy of `comp_speed` (entry 38, scratch copies on 3115a3d): in a
-1 mV decision the winner's inverter rose to 1.42 V at tt and 1.77 V at ff_hot beside the loser's
-(1.77 V at tt for 10 uV), so the SR latch's set and reset came together and both outputs rose until
-the winner's fell back. Cause: before regeneration xa and xb fall together and the winner dips to
-0.86-1.07 V; the inverters were a strong pfet (2/0.15) against a weak nfet (0.42/1), which trips
-high, at 1.00 V at tt and 1.22 V at ff_hot in a DC sweep, where their comment said 0.5 V. Fix
-(012b3c0): two minimum devices, which trip at 0.78-0.86 V over the four corners; the winner's
-output stays under 0.05 V for 1 mV and reaches 0.36 V at tt and 0.72 V at ss_cold for 10 uV, and
-the inverters take 0.020 pJ at tt (0.052). A lower trip (pfet 0.42/0.5 or 0.42/1 against nfets of
-0.42-2 um, 0.63-0.73 V) keeps the winner flat even at 10 uV but decides 0.7-1.5 ns later at ss_cold.
+Seen in the branch-by-branch energy of `comp_speed` (entry 38, scratch copies on 3115a3d): in a 1 mV
+decision the winner's inverter rose to 1.42 V at tt and 1.77 V at ff_hot beside the loser's (1.77 V at
+tt for 10 uV), so the SR latch's set and reset came together and both outputs rose until the winner's
+fell back. Cause: before regeneration xa and xb fall together and the winner dips to 0.86-1.07 V; the
+inverters were a strong pfet (2/0.15) against a weak nfet (0.42/1), which trips high, at 1.00 V at tt
+and 1.22 V at ff_hot in a DC sweep, where their comment said 0.5 V. Fix (012b3c0): two minimum devices,
+which trip at 0.78-0.86 V over the four corners; the winner's output stays under 0.05 V for 1 mV and
+reaches 0.36 V at tt and 0.72 V at ss_cold for 10 uV, and the inverters take 0.020 pJ at tt (0.052). A
+lower trip (pfet 0.42/0.5 or 0.42/1 against nfets of 0.42-2 um, 0.63-0.73 V) keeps the winner flat even
+at 10 uV but decides 0.7-1.5 ns later at ss_cold.
 
 ## 44. comp_offset's memory at its 1 ns step is partly the simulator's (open)
 
-Seen in `comp_offset`, 40 samples (signoff sim, 012b3c0 against 3115a3d): memory -0.69 to +0.70 mV
-at tt (sigma 0.32; base -0.03 to +0.24, sigma 0.06) and -1.10 to +1.56 mV at ff_hot (sigma 0.57;
-base +0.01 to +0.18), inside the row's 3 mV; at ss_cold and ss_hot 0.18 and 0.35 mV worst (base
-0.28 and 0.26). Probes of sample 2 at tt (a scratch copy with the new inverters alone, 0.60 mV)
-showed p - q, xa - xb and the four gates alike within 0.1 mV at the start of every test after a
-high and after a low decision. Scratch copies of the bench on 012b3c0 at ff_hot, 17 samples: with
-the bench's 1 ns max step they read the signoff figures (1.56 mV in sample 17); with a 0.05 ns step
-0.00 mV in every sample, with a 0.2 ns step at most 0.001 mV, and both moved single offsets by up
-to 0.7 mV (sigma 2.35 mV for the 17 at either step, 2.37 at 1 ns). At tt, 40 samples, the 0.2 ns
-copy read memory within 0.004 mV and offset sigma 2.64 mV (2.65 at 1 ns, base 2.58). At tt the base design also read
-0.00 mV in samples 1 and 2 at 0.05 ns (0.12 and 0.17 at 1 ns). Cause: each test decides a
-comparator held within a bisection step of its threshold, near metastability, whose outcome the
-1 ns step moves by tenths of a millivolt to 1.5 mV; why the new design shows more of it (its latch
-nodes are lighter) was not shown. Open: a 0.2 ns max step costs 2.4 times
-the bench's CPU (194 s of ngspice for 17 samples against 81 s); the rows are judged at 1 ns.
+Seen in `comp_offset`, 40 samples (signoff sim, 012b3c0 against 3115a3d): memory -0.69 to +0.70 mV at
+tt (sigma 0.32; base -0.03 to +0.24, sigma 0.06) and -1.10 to +1.56 mV at ff_hot (sigma 0.57; base
++0.01 to +0.18), inside the row's 3 mV; at ss_cold and ss_hot 0.18 and 0.35 mV worst (base 0.28 and
+0.26). Probes of sample 2 at tt (a scratch copy with the new inverters alone, 0.60 mV) showed p against
+q, xa against xb and the four gates alike within 0.1 mV at the start of every test after a high and
+after a low decision. Scratch copies of the bench on 012b3c0 at ff_hot, 17 samples: with the bench's 1
+ns max step they read the signoff figures (1.56 mV in sample 17); with a 0.05 ns step 0.00 mV in every
+sample, with a 0.2 ns step at most 0.001 mV, and both moved single offsets by up to 0.7 mV (sigma 2.35
+mV for the 17 at either step, 2.37 at 1 ns). At tt, 40 samples, the 0.2 ns copy read memory within
+0.004 mV and offset sigma 2.64 mV (2.65 at 1 ns, base 2.58). At tt the base design also read 0.00 mV in
+samples 1 and 2 at 0.05 ns (0.12 and 0.17 at 1 ns). Cause: each test decides a comparator held within a
+bisection step of its threshold, near metastability, whose outcome the 1 ns step moves by tenths of a
+millivolt to 1.5 mV; why the new design shows more of it (its latch nodes are lighter) was not shown.
+Open: a 0.2 ns max step costs 2.4 times the bench's CPU (194 s of ngspice for 17 samples against 81 s);
+the rows are judged at 1 ns.
