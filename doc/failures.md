@@ -475,7 +475,9 @@ below comparator 8's threshold at pl, where base came no nearer than 5 mV, and t
 1.74 ns with Y at -3.9 mV, so they cost 0.53 ns of it (`comp_speed` at ss_cold: 3.70 -> 4.13 ns).
 At ss_cold both hold: 67.02 deg (69.05 before), decision to pq 4.48 ns (5.38), latch error 0.43 mV
 (0.42). As in entry 37, the row asks for a decision of 1 mV, which base met only because Y did not
-land that near a threshold. Open: no device was resized.
+land that near a threshold. With the comparator of entry 43 (012b3c0, signoff sim of benches/sweeps.toml
+beside 3115a3d): decision to pq 1.61 ns (1.20), the last decision 4.58 ns after pl (4.99), latch error
+1.01 mV (1.07); at ss_cold 5.04 ns (4.48) and 0.49 mV (0.43). Open: still under 2 ns at the crossing.
 
 ## 40. The first integrator's transfer error with its whole extraction as wire loads (open)
 
