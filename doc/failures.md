@@ -550,10 +550,11 @@ q, xa against xb and the four gates alike within 0.1 mV at the start of every te
 after a low decision. Scratch copies of the bench on 012b3c0 at ff_hot, 17 samples: with the bench's 1
 ns max step they read the signoff figures (1.56 mV in sample 17); with a 0.05 ns step 0.00 mV in every
 sample, with a 0.2 ns step at most 0.001 mV, and both moved single offsets by up to 0.7 mV (sigma 2.35
-mV for the 17 at either step, 2.37 at 1 ns). At tt, 40 samples, the 0.2 ns copy read memory within
-0.004 mV and offset sigma 2.64 mV (2.65 at 1 ns, base 2.58). At tt the base design also read 0.00 mV in
-samples 1 and 2 at 0.05 ns (0.12 and 0.17 at 1 ns). Cause: each test decides a comparator held within a
-bisection step of its threshold, near metastability, whose outcome the 1 ns step moves by tenths of a
-millivolt to 1.5 mV; why the new design shows more of it (its latch nodes are lighter) was not shown.
-Open: a 0.2 ns max step costs 2.4 times the bench's CPU (194 s of ngspice for 17 samples against 81 s);
-the rows are judged at 1 ns.
+mV for the 17 at either step, 2.37 at 1 ns). With 40 samples the 0.2 ns copy read memory within 0.004
+mV and offset sigma 2.64 mV at tt (2.65 at 1 ns, base 2.58 at 1 ns), and memory -0.002 to +0.12 mV and
+sigma 2.70 mV at ff_hot (2.69 at 1 ns, base 2.63). At tt the base design also read 0.00 mV in samples 1
+and 2 at 0.05 ns (0.12 and 0.17 at 1 ns). Cause: each test decides a comparator held within a bisection
+step of its threshold, near metastability, whose outcome the 1 ns step moves by tenths of a millivolt
+to 1.5 mV; why the new design shows more of it (its latch nodes are lighter) was not shown. Open: a 0.2
+ns max step costs 2.4 times the bench's CPU (194 s of ngspice for 17 samples against 81 s); the rows
+are judged at 1 ns.
