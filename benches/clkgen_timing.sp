@@ -9,23 +9,51 @@ vrst rst 0 pwl(0 {vdd} 400n {vdd} 401n 0)
 
 Xdut vdd 0 clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
 
-* loads: gate charge of integ1, qsum and the quantizer at tt, doubled for wires and integ2
-* In the whole modulator the clock generator draws more: a 30-cycle copy of mod_dc at tt (4a10a81)
-* read 1.598 mW with it and 1.512 mW with ideal sources in its place, 86 uW against the 63 uW
-* read here at tt, as if these loads were about 1.4 pF light in all; still within its 100 uW.
+* Loads: each line's gate load plus its wiring, each term in fF with its source.
+* gate: the charge that the line gives the blocks it drives over one high interval, over the supply,
+*   at tt (tools/clock_loads.sp, the largest of cycles 7-9, rounded up; signoff sim at tt on a
+*   scratch copy of 3115a3d with blocks/qsum_wires.sp and blocks/clkgen_wires.sp), less the blocks'
+*   own wire lines that the run holds; pq adds the decision register's fifteen flip-flop clocks
+*   (1.79 fF a CLK pin, sky130_fd_sc_hd__dfrtp_1 at tt: 27 fF), pd keeps the 50 fF set for the
+*   DWA's clock before (blocks/clkgen.sp). clock_loads read p1 150, p1b 280, p2 192, p2b 280,
+*   p1e 28, p1eb 46, p2e 34, p2eb 57, pl 132, pq 39, pqb 57 fF
+* blk: the runs inside integ2, OTA2's CMFB, qsum, the quantizer and its comparators
+*   (integ2_wires.sp, ota2_wires.sp, qsum_wires.sp, quantizer_wires.sp, 15 x comparator_wires.sp)
+* top: from clkgen to the blocks (gatquill_wires.sp)
+* integ1: the extraction of the drawn integ1 (integ1_wires.sp), the line's capacitance to vss and to
+*   quiet nets (inp, inn, vcm); its couplings to the other clock lines stay between the lines below,
+*   as they sit in the modulator
+* In the whole modulator the clock generator drew more than the earlier loads (each line's gate
+* charge of integ1, qsum and the quantizer, doubled for wires and integ2: 2.3 pF in all): a 30-cycle
+* copy of mod_dc at tt (4a10a81) read 1.598 mW with it and 1.512 mW with ideal sources in its place,
+* 86 uW against the 63 uW those loads read here at tt.
+* What these loads and clkgen's inner wires moved (signoff sim of this deck on 3115a3d and on this
+* commit side by side, base -> new): power at tt 63.06 -> 93.24 uW (row 100 uW); nonoverlap 2.87 ->
+* 3.29 ns at tt, 3.79 -> 4.53 at ss_cold, 3.95 -> 4.51 at ss_hot, 2.28 -> 2.57 at ff_hot (row 1.5);
+* pq window 51.99 -> 50.46 ns at tt, 49.32 -> 47.33 at ss_cold, 43.51 -> 41.62 at ss_hot, 55.50 ->
+* 54.32 at ff_hot (row 40); order kept at all four; pq after p1 e.g. 0.73 -> 0.81 ns at ss_hot.
 .param kload=1
-cp1   p1   0 {kload*0.25p}
-cp1b  p1b  0 {kload*0.5p}
-cp2   p2   0 {kload*0.25p}
-cp2b  p2b  0 {kload*0.5p}
-cp1e  p1e  0 {kload*0.05p}
-cp1eb p1eb 0 {kload*0.1p}
-cp2e  p2e  0 {kload*0.05p}
-cp2eb p2eb 0 {kload*0.1p}
-cpl   pl   0 {kload*0.2p}
-cpq   pq   0 {kload*0.1p}
-cpqb  pqb  0 {kload*0.15p}
-cpd   pd   0 {kload*50f}
+*     line      gate   blk                       top  integ1
+cp1   p1   0 {kload*(121.2 + 9.6+7.2+12         + 60 + 160+21+10+7.2)*1f}
+cp1b  p1b  0 {kload*(251.2 + 9.6+7.2+12         + 60 + 162+9.4+9.2+7.0)*1f}
+cp2   p2   0 {kload*(127.2 + 9.6+7.2+48         + 60 + 254)*1f}
+cp2b  p2b  0 {kload*(215.2 + 9.6+7.2+48         + 60 + 280)*1f}
+cp1e  p1e  0 {kload*(16  + 12                 + 60 + 4.7)*1f}
+cp1eb p1eb 0 {kload*(34  + 12                 + 60 + 5.3)*1f}
+cp2e  p2e  0 {kload*(22  + 12                 + 60 + 4.0)*1f}
+cp2eb p2eb 0 {kload*(45  + 12                 + 60 + 6.4)*1f}
+cpl   pl   0 {kload*(69  + 36+15*1.8          + 12)*1f}
+cpq   pq   0 {kload*(39+27                    + 36)*1f}
+cpqb  pqb  0 {kload*(57                       + 36)*1f}
+cpd   pd   0 {kload*(50                       + 12)*1f}
+* integ1's couplings between clock lines (integ1_wires.sp)
+cp1p1b   p1   p1b  {kload*151f}
+cp1p2eb  p1   p2eb {kload*6.0f}
+cp1bp2   p1b  p2   {kload*40f}
+cp2p2b   p2   p2b  {kload*100f}
+cp1ep1eb p1e  p1eb {kload*4.8f}
+cp1ebp2e p1eb p2e  {kload*5.3f}
+cp2ep2eb p2e  p2eb {kload*6.0f}
 
 .save v(vdd) v(clk) v(p1) v(p1e) v(p2) v(p2e) v(pl) v(pq) v(pd) i(vdd)
 

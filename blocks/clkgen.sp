@@ -2,8 +2,13 @@
 * clkgen.sp  non-overlapping two-phase clock generator with derived clocks
 * ----------------------------------------------------------------
 * Budget: <= 100 uW at tt with its loads; non-overlap >= 1.5 ns at ff_hot
-* Loads: gate charge of integ1, qsum and quantizer (tt, ngspice) x 2 for wires and integ2:
-* p1 p2 0.25 pF, p1b p2b 0.5 pF, p1e p2e 0.05 pF, p1eb p2eb 0.1 pF, pl 0.2 pF, pq 0.1 pF, pqb 0.15 pF, pd 50 fF
+* Loads (benches/clkgen_timing.sp): each line's gate load (tools/clock_loads.sp at tt) plus its wiring
+* (the blocks' wire files, gatquill_wires.sp and integ1's extraction): to vss p1 0.41 pF, p1b 0.53 pF,
+* p2 0.51 pF, p2b 0.62 pF, p1e 93 fF, p1eb 111 fF, p2e 98 fF, p2eb 123 fF, pl 144 fF, pq 102 fF,
+* pqb 93 fF, pd 62 fF; between the lines 151 fF p1-p1b, 100 fF p2-p2b, 40 fF p1b-p2 and 5-6 fF
+* among the early phases. These sizes were set for lighter loads (about half on p1, p1b, p2, p2b)
+* and hold every clkgen row with these (clkgen_timing at the four corners; figures in its comment).
+.include clkgen_wires.sp
 .subckt clkgen vdd vss clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd
 
 * rst is not used: the clocks run through reset
@@ -92,6 +97,11 @@ Xf2a p2  f2n  vdd vss clkgen_inv wn=0.84 $ logic stage, twice minimum: 61 ps at 
 XRf2 f2n rf2 vss sky130_fd_pr__res_high_po_0p35 l=30 $ as XRf1
 XCf2 rf2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xf2  rf2 f2   vdd vss clkgen_inv wn=0.84 $ logic stage, twice minimum: 61 ps at fanout 4 from delay_tt
+
+* estimated wire loads of the inner nets (blocks/clkgen_wires.sp)
+Xwires vss ck ckb a1 a2 f1 f2 p1 p2 pq e1b e1 p1en p1ebn r1 l1b l1 p1n p1bn pdn f1n rf1
++ rl pln pld plx rq pqn1 pqd p1sn p1sa p1sb p1s pqx
++ e2b e2 p2en p2ebn r2 l2b l2 p2n p2bn f2n rf2 clkgen_wires
 .ends clkgen
 
 * ---- gates of the clock generator

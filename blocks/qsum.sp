@@ -2,6 +2,7 @@
 * qsum.sp  passive feedforward sum and quantization-error branch
 * ----------------------------------------------------------------
 * Budget: 2 x 68 units of 26.7 fF; coupling weight and Cdq/Cu within 1%
+.include qsum_wires.sp
 .subckt qsum vdd vss inp inn x1p x1n x2p x2n vgp vgn vrefp vrefn vcm t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 p1 p1b p1e p1eb p2 p2b p2e p2eb pq pqb orst
 
 * Unit Cq: cap_mim_m3_1 3.5 x 3.5 um, 2 fF/um2 on (w + 0.15)(l + 0.15): 26.7 fF. Every branch is a
@@ -201,6 +202,10 @@ xdq12 vdd vss sp sn t12 pq pqb p2 p2b vrefp vrefn vcm qsum_unit
 xdq13 vdd vss sp sn t13 pq pqb p2 p2b vrefp vrefn vcm qsum_unit
 xdq14 vdd vss sp sn t14 pq pqb p2 p2b vrefp vrefn vcm qsum_unit
 xdq15 vdd vss sp sn t15 pq pqb p2 p2b vrefp vrefn vcm qsum_unit
+
+* estimated wire loads of the other nets (blocks/qsum_wires.sp)
+Xwires vss inp inn x1p x1n x2p x2n vgp vgn vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb orst
++ bup bun b1p b1n b2p b2n ccrp ccrn qsum_wires
 .ends qsum
 
 * One Cdq unit per side. In pq the p-side bottom goes to vrefp when t is high and to vrefn when
@@ -233,4 +238,7 @@ XMnn bqn hi vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * back to vcm in phase 2
 xcmp bqp vcm p2 p2b vdd vss tg wn=1 wp=2 $ 27 fF only: a quarter of the default switch
 xcmn bqn vcm p2 p2b vdd vss tg wn=1 wp=2 $ as xcmp
+
+* estimated wire loads (blocks/qsum_wires.sp)
+Xwires vss t hib hi lo lob mh ml bqp bqn qsum_unit_wires
 .ends qsum_unit
