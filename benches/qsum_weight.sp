@@ -23,6 +23,10 @@ qsum_weight: coupling weight and Cdq/Cu of the passive sum on OTA2, fixed thermo
 * by side on c026207): 947 s against 1044 s; coupling_err_pct 0.8022 against 0.8053, capture_v_mv
 * +0.0011 against -0.0020, cdq_ratio_err_pct 0.2943 against 0.2933. One warm-up cycle (900 s, run
 * after them) read cdq_ratio_err_pct -0.054 and coupling_err_pct 0.784: not taken.
+* With qsum's and clkgen's estimated wire loads (qsum_wires.sp, clkgen_wires.sp; ff_hot, signoff sim
+* of 404d287 beside 3115a3d, side by side): coupling_err_pct 0.8224 -> 0.8818, cdq_ratio_err_pct
+* 0.3151 -> 0.0590, u_weight_err_pct 0.3050 -> 0.0499, capture_v_mv -0.0004 -> +0.0023, fit
+* residual 103.2 -> 42.6 uV; 1191 -> 1246 s of ngspice.
 .csparam period = {period}
 .csparam tfirst = {tfirst}
 .csparam ncycles = {ncycles}

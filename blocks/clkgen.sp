@@ -61,7 +61,7 @@ Xplc pld l1 plx vdd vss clkgen_nand2 wn=0.84 $ gates the derived clock with late
 Xpl  plx pl   vdd vss clkgen_inv wn=3 $ 0.2 pF: rdrive 1.1 kOhm from delay_tt, 0.5 ns edge
 
 * pq: 40-50 ns after p1 over the corners, falls only after p1 is low
-XRq  l1 rq vss sky130_fd_pr__res_high_po_0p35 l=316 $ 332 kOhm into the pfet cap: 40 ns from pq to p1e falling at ff, high R and C, 1.9 V (make crossings); 2 ns after the last decision at every corner
+XRq  l1 rq vss sky130_fd_pr__res_high_po_0p35 l=312 $ 328 kOhm into the pfet cap: 40.4 ns from pq to p1e falling at ff, high R and C, 1.9 V with the wire loads (make crossings; 39.8 ns at l=316, doc/failures.md 43); 2 ns after the last decision at every corner
 XMcq vdd rq vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=4 nf=1 ad=2.2 as=2.2 pd=16 ps=16 $ as XMcl
 XMq  rq l1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3 $ empties the cap in phase 2
 Xpqa rq  pqn1 vdd vss clkgen_inv wn=0.42 length=1 $ as pla
