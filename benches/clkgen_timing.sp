@@ -27,17 +27,20 @@ Xdut vdd 0 clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
 * charge of integ1, qsum and the quantizer, doubled for wires and integ2: 2.3 pF in all): a 30-cycle
 * copy of mod_dc at tt (4a10a81) read 1.598 mW with it and 1.512 mW with ideal sources in its place,
 * 86 uW against the 63 uW those loads read here at tt.
-* What these loads and clkgen's inner wires moved (signoff sim of this deck on 3115a3d and on this
-* commit side by side, base -> new): power at tt 63.06 -> 93.24 uW (row 100 uW); nonoverlap 2.87 ->
-* 3.29 ns at tt, 3.79 -> 4.53 at ss_cold, 3.95 -> 4.51 at ss_hot, 2.28 -> 2.57 at ff_hot (row 1.5);
-* pq window 51.99 -> 50.46 ns at tt, 49.32 -> 47.33 at ss_cold, 43.51 -> 41.62 at ss_hot, 55.50 ->
-* 54.32 at ff_hot (row 40); order kept at all four; pq after p1 e.g. 0.73 -> 0.81 ns at ss_hot.
+* What these loads and clkgen's inner wires moved (signoff sim of this deck on 3115a3d and on 404d287
+* side by side, base -> new): power at tt 63.06 -> 93.24 uW (row 100 uW); nonoverlap 2.87 -> 3.29 ns
+* at tt, 3.79 -> 4.53 at ss_cold, 3.95 -> 4.51 at ss_hot, 2.28 -> 2.57 at ff_hot (row 1.5); pq
+* window 51.99 -> 50.46 ns at tt, 49.32 -> 47.33 at ss_cold, 43.51 -> 41.62 at ss_hot, 55.50 -> 54.32
+* at ff_hot (row 40), and 41.20 -> 39.80 at the crossing ff, high R and C, 1.9 V, which pq's
+* resistor's comment asks to hold 40 ns; order kept everywhere. With pq's resistor at 312 um
+* (a042d86, doc/failures.md 43) the window reads 50.96, 47.85, 42.21 and 54.79 ns at the four
+* corners and 40.44 at that crossing (a scratch copy of the same netlist); power and nonoverlap as above. About 27 s of ngspice a run.
 .param kload=1
-*     line      gate   blk                       top  integ1
-cp1   p1   0 {kload*(121.2 + 9.6+7.2+12         + 60 + 160+21+10+7.2)*1f}
-cp1b  p1b  0 {kload*(251.2 + 9.6+7.2+12         + 60 + 162+9.4+9.2+7.0)*1f}
-cp2   p2   0 {kload*(127.2 + 9.6+7.2+48         + 60 + 254)*1f}
-cp2b  p2b  0 {kload*(215.2 + 9.6+7.2+48         + 60 + 280)*1f}
+*                    gate    blk                top  integ1
+cp1   p1   0 {kload*(121.2 + 9.6+7.2+12       + 60 + 160+21+10+7.2)*1f}
+cp1b  p1b  0 {kload*(251.2 + 9.6+7.2+12       + 60 + 162+9.4+9.2+7.0)*1f}
+cp2   p2   0 {kload*(127.2 + 9.6+7.2+48       + 60 + 254)*1f}
+cp2b  p2b  0 {kload*(215.2 + 9.6+7.2+48       + 60 + 280)*1f}
 cp1e  p1e  0 {kload*(16  + 12                 + 60 + 4.7)*1f}
 cp1eb p1eb 0 {kload*(34  + 12                 + 60 + 5.3)*1f}
 cp2e  p2e  0 {kload*(22  + 12                 + 60 + 4.0)*1f}

@@ -21,6 +21,16 @@ phase1_timing: OTA2's sum at the latch instant and the comparators' decisions be
 * (tt, scratch run). At ff_hot it read -0.668, -0.664, -0.667, -0.667 mV in cycles 16-19 and
 * -0.670 to -0.665 mV in cycles 20-23 (scratch copy of c026207), so the run ends at cycle 20, not 24:
 * 628 s against 769 s, y_cm_mv 0.6683 against 0.6696, latch error and decision margin unchanged.
+* With qsum's and clkgen's estimated wire loads (signoff sim of 404d287 beside 3115a3d, side by side,
+* then a042d86, pq's resistor at 312 um, alone), base -> 404d287 -> a042d86: at tt decision_to_pq_ns
+* 5.420 -> 5.565 -> 4.934, latch_error_mv 0.570 -> 0.542 -> 0.436, y_cm_mv 0.040 -> 0.049 -> 0.049
+* (793, 860, 781 s); at ss_cold, the smallest margin of the four (4.48 ns in the CI run of e345943),
+* 4.484 -> 4.963 -> 4.429 ns, 0.428 -> 0.394 -> 0.536 mV, 0.154 -> 0.134 -> 0.134 mV (675, 684,
+* 623 s). The pattern's path is not the same in all three: Y at pl in cycle 4 reads 133.7, 133.5 and
+* -54.0 mV at tt, so a decision of the warm-up cycles went the other way on a042d86; at ss_cold the
+* three start within 4 mV, but cycle 8's Y, 81.7 mV on base and 74.7 mV with the loads, falls on
+* either side of comparator 9's threshold (80 mV), and cycle 9 reads 536.8 against 608.9 mV. The
+* margins above therefore come from different cycles; not traced further.
 .param ncm = 20
 .param tstop = {tfirst + ncm*period}
 .csparam period = {period}

@@ -26,7 +26,9 @@ qsum_weight: coupling weight and Cdq/Cu of the passive sum on OTA2, fixed thermo
 * With qsum's and clkgen's estimated wire loads (qsum_wires.sp, clkgen_wires.sp; ff_hot, signoff sim
 * of 404d287 beside 3115a3d, side by side): coupling_err_pct 0.8224 -> 0.8818, cdq_ratio_err_pct
 * 0.3151 -> 0.0590, u_weight_err_pct 0.3050 -> 0.0499, capture_v_mv -0.0004 -> +0.0023, fit
-* residual 103.2 -> 42.6 uV; 1191 -> 1246 s of ngspice.
+* residual 103.2 -> 42.6 uV; 1191 -> 1246 s of ngspice. With pq's resistor at 312 um (a042d86, pq
+* about 0.5 ns earlier; doc/failures.md 43): coupling_err_pct 0.9017, cdq_ratio_err_pct 0.0693,
+* u_weight_err_pct 0.0600, capture_v_mv -0.0008, residual 39.1 uV (1106 s, run alone).
 .csparam period = {period}
 .csparam tfirst = {tfirst}
 .csparam ncycles = {ncycles}

@@ -515,3 +515,18 @@ on the blocks, not on the guard: the fixed window read 8 misses up to 3.31 mV at
 hold nodes, the gate switches' clock lines) and Y's run along the comparator row are the candidates,
 as `quant_thresh`, whose Y comes from a source without that row, meets its rows. Open, with the
 judging of every threshold in a tone run (fifth review, R25).
+
+## 43. The window after pq fell under 40 ns at ff, high R and C, 1.9 V once the clock lines carried their wiring
+
+Seen in `clkgen_timing` at the crossing x_ff_highrc_hot (signoff sim of benches/sweeps.toml on 404d287,
+beside 3115a3d): 39.80 ns from pq rising to p1e falling, against 41.20 ns before and the 40 ns that pq's
+resistor's comment sets for this crossing; the row `clkgen_pq_window` held at the four corners (41.62 ns
+at ss_hot, 43.51 before). Cause: clkgen's inner wiring (blocks/clkgen_wires.sp: 2.4 fF on pq's RC node,
+6 fF on l1, which drives it) and the clock lines' new loads, gate load plus wiring, 2.3 pF in all before
+and 2.89 pF to vss and 0.31 pF between lines now, put pq 0.84 ns later after p1 at the crossing (50.20
+-> 51.04 ns) and 0.81 ns later at tt. Fix (a042d86): XRq 316 -> 312 um, 40.44 ns at the crossing and
+50.96, 47.85, 42.21, 54.79 ns at tt, ss_cold, ss_hot, ff_hot. It costs the last decision's lead on pq:
+pq after pl at ss_cold 8.30 ns on 3115a3d, 8.06 now; at x_ss_lowrc_cold 6.17, 6.01 with 312 um (a
+scratch copy of the same clkgen), where `phase1_timing`'s decision-to-pq margin is already open (entry
+39; not rerun there). `phase1_timing` at ss_cold reads 4.43 ns from the last decision to pq (4.48 on
+3115a3d, 4.96 on 404d287).
