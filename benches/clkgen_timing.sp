@@ -11,8 +11,8 @@ Xdut vdd 0 clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
 
 * Loads: each line's gate load plus its wiring, each term in fF with its source.
 * gate: the charge that the line gives the blocks it drives over one high interval, over the supply,
-*   at tt (tools/clock_loads.sp, the largest of cycles 7-9, rounded up; signoff sim at tt on a
-*   scratch copy of 3115a3d with blocks/qsum_wires.sp and blocks/clkgen_wires.sp), less the blocks'
+*   at tt (tools/clock_loads.sp, the largest of cycles 7-9, rounded up; signoff sim at tt on the
+*   blocks of 404d287, through a scratch configuration, 852 s), less the blocks'
 *   own wire lines that the run holds; pq adds the decision register's fifteen flip-flop clocks
 *   (1.79 fF a CLK pin, sky130_fd_sc_hd__dfrtp_1 at tt: 27 fF), pd keeps the 50 fF set for the
 *   DWA's clock before (blocks/clkgen.sp). clock_loads read p1 150, p1b 280, p2 192, p2b 280,
