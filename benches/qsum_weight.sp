@@ -28,7 +28,10 @@ qsum_weight: coupling weight and Cdq/Cu of the passive sum on OTA2, fixed thermo
 * 0.3151 -> 0.0590, u_weight_err_pct 0.3050 -> 0.0499, capture_v_mv -0.0004 -> +0.0023, fit
 * residual 103.2 -> 42.6 uV; 1191 -> 1246 s of ngspice. With pq's resistor at 312 um (a042d86, pq
 * about 0.5 ns earlier; doc/failures.md 43): coupling_err_pct 0.9017, cdq_ratio_err_pct 0.0693,
-* u_weight_err_pct 0.0600, capture_v_mv -0.0008, residual 39.1 uV (1106 s, run alone).
+* u_weight_err_pct 0.0600, capture_v_mv -0.0008, residual 39.1 uV (1106 s, run alone). At ss_cold,
+* 3115a3d -> a042d86 (overlapping runs): coupling_err_pct 0.2279 -> 0.1763, cdq_ratio_err_pct -0.0513
+* -> -0.0801, u_weight_err_pct -0.0466 -> -0.0752, capture_v_mv -0.925 -> -0.963, residual 123.0 ->
+* 134.4 uV (1025 s for a042d86).
 .csparam period = {period}
 .csparam tfirst = {tfirst}
 .csparam ncycles = {ncycles}
