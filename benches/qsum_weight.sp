@@ -31,7 +31,7 @@ qsum_weight: coupling weight and Cdq/Cu of the passive sum on OTA2, fixed thermo
 * u_weight_err_pct 0.0600, capture_v_mv -0.0008, residual 39.1 uV (1106 s, run alone). At ss_cold,
 * 3115a3d -> a042d86 (overlapping runs): coupling_err_pct 0.2279 -> 0.1763, cdq_ratio_err_pct -0.0513
 * -> -0.0801, u_weight_err_pct -0.0466 -> -0.0752, capture_v_mv -0.925 -> -0.963, residual 123.0 ->
-* 134.4 uV (1025 s for a042d86).
+* 134.4 uV (841 and 1025 s).
 .csparam period = {period}
 .csparam tfirst = {tfirst}
 .csparam ncycles = {ncycles}
