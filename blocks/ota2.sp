@@ -31,7 +31,7 @@ XMtop2 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=1 nf=12 ad=26.4 as=26.4
 * and the same W/L the gate area halves and fT rises from about 1.0 to 1.9 GHz (tools/tables pfet_01v8
 * tt, between L=0.25 and 0.5), for +1.67 deg there (state 2, Y = 0, scratch probe on ba5c2d9); the
 * lower gm ro costs about 3.2 dB of DC gain (71.8 -> 68.6 dB there; row 60 dB).
-XMpc1  outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 nf=4 ad=9.1 as=9.1 pd=64.2 ps=64.2  $ gm/ID about 12 at 80 uA, 1.9 uA/um (W/L 120 as at L=0.5); 16 mV less Vsg, so XMtop keeps more of its Vsd
+XMpc1  outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 nf=4 ad=9.1 as=9.1 pd=64.2 ps=64.2  $ gm/ID about 12 at 80 uA, 1.9 uA/um (W/L 120 as at L=0.5); 16 mV less Vsg at x_ss_lowrc_cold (scratch op), which XMtop gains in Vsd
 XMpc2  outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 nf=4 ad=9.1 as=9.1 pd=64.2 ps=64.2  $ matched to XMpc1
 XMnc1  outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2  $ gm/ID 12 from tools/tables nfet_01v8 L=0.5: 80 uA at 5.7 uA/um
 XMnc2  outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2  $ matched to XMnc1
@@ -46,26 +46,27 @@ XMbp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=
 XMbp3 vbnc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8.67 l=1 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9  $ copy of XMbp1: 10 uA
 XMbn3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W/L 1/3: 0.28 V across XMsink at tt (swept)
 
-* differential lead network across the outputs, 30 kOhm in series with 0.172 pF
+* differential lead network across the outputs, 25 kOhm in series with 0.146 pF
 * In phase 1 the feedback runs through qsum's Cc output switch (tg wn=1 wp=2 on p1e), 10.6 kOhm at
 * mid-rail at ss_cold against 3.3-6.9 kOhm at Y = +-0.3 V: with Cc's 0.32 pF in series it put a pole
-* near crossover and cost 10-14 deg at Y = 0 (doc/failures.md 32). Above 1/(2 pi 30k 0.172p) = 31 MHz
-* the outputs see 30 kOhm, a resistive load whose lead cancels most of that lag; below it, 0.172 pF.
+* near crossover and cost 10-14 deg at Y = 0 (doc/failures.md 32). Above 1/(2 pi 25k 0.146p) = 44 MHz
+* the outputs see 25 kOhm, a resistive load whose lead cancels most of that lag; below it, 0.146 pF.
 * 16 kOhm with 0.25 pF gave more margin but slowed Y: phase1_timing 4.0 mV at the latch at ss_cold.
 * Swept in scratch runs at ss_cold and x_ss_lowrc_cold (R 8-36 kOhm, C 0.1-0.35 pF); the poly
 * resistor tracks the constant-gm bias, so R gm holds over the resistor corners. No DC flows; the
 * common-mode loop does not see it.
-* 20 kOhm and 0.146 pF met 60 deg until the wire loads came (58.75 deg at x_ss_lowrc_cold, state 2,
-* Y = 0, fu 62.8 MHz; doc/failures.md 39). With the cascodes at L=0.35 (above), scratch probes of
-* that point on ba5c2d9: 20k, 0.146p 60.43 deg at 63.5 MHz; 30k 61.29 deg at 67.6 MHz; 40k 60.59 deg
-* at 70.9 MHz; 30k, 0.172p 62.89 deg at 67.3 MHz; 30k, 0.19p 64.27 deg at 67.1 MHz. More R takes the
-* capacitor off the outputs below crossover, so crossover rises while the lead grows, up to about
-* 30k; more C then adds lead at the same crossover, but puts a slower doublet (1/(2 pi R C)) under
-* it, which is what slowed Y at 0.25 pF, so C stops at 0.172 pF.
-XRz1 outp za vss sky130_fd_pr__res_high_po_0p69 l=30  $ about 14.9 kOhm at tt (l=20 read 9.95 kOhm, scratch op); half of the 30 kOhm, one a side for symmetry
-XRz2 outn zb vss sky130_fd_pr__res_high_po_0p69 l=30  $ as XRz1
-XCz1 za zb sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4  $ 2 fF/um2 on 6.55 x 6.55 um: 86 fF; with XCz2 0.172 pF
-XCz2 zb za sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4  $ as XCz1, plates reversed so each side carries one bottom plate
+* 20 kOhm met 60 deg until the wire loads came (58.75 deg at x_ss_lowrc_cold, state 2, Y = 0, fu
+* 62.8 MHz; doc/failures.md 39). With the cascodes at L=0.35 (above), scratch probes of that point
+* (ba5c2d9): 20k, 0.146p 60.43 deg at 63.5 MHz; 30k 61.29 deg at 67.6 MHz; 40k 60.59 deg at 70.9 MHz;
+* 30k, 0.172p 62.89 deg at 67.3 MHz; 30k, 0.19p 64.27 deg at 67.1 MHz. More R takes the capacitor
+* off the outputs near crossover, so crossover rises while the lead grows, up to about 30k. But R C
+* is the time constant with which the capacitor follows a large step of Y: at 30k and 0.172p (5.2 ns
+* against 2.9) phase1_timing read 2.63 mV at the latch at ss_cold against 0.43 (doc/failures.md 43).
+* 25k and 0.146p (3.65 ns): 61.15 deg at 65.6 MHz there, 0.94 mV at the latch at ss_cold.
+XRz1 outp za vss sky130_fd_pr__res_high_po_0p69 l=25  $ about 12.4 kOhm at tt (l=20 read 9.95 kOhm, scratch op); half of the 25 kOhm, one a side for symmetry
+XRz2 outn zb vss sky130_fd_pr__res_high_po_0p69 l=25  $ as XRz1
+XCz1 za zb sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9  $ 2 fF/um2 on 6.05 x 6.05 um: 73 fF; with XCz2 0.146 pF
+XCz2 zb za sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9  $ as XCz1, plates reversed so each side carries one bottom plate
 
 * estimated wire loads (blocks/ota2_wires.sp)
 Xwires vss inp inn outp outn tail foldn foldp sinkn sinkp iref vbp vbpc vbnc cmfb za zb ota2_core_wires

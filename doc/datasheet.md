@@ -58,8 +58,9 @@ of Y's common mode from the ladder's as a scale error of the outer thresholds (a
 mV). Its switched-capacitor common-mode feedback therefore refreshes to vbr, the gate voltage at
 which a replica of one whole side of OTA2's core, in the core's own finger widths and bias voltages,
 sinks what its folding source leaves; refresh capacitors of 70 fF keep the switches' charge small
-against them (doc/failures.md 33 and 34). A 20 kOhm and 0.146 pF lead network across OTA2's outputs
-holds its phase-1 margin against the lag of Cc's output switch (doc/failures.md 32).
+against them (doc/failures.md 33 and 34). A 25 kOhm and 0.146 pF lead network across OTA2's outputs
+holds its phase-1 margin against the lag of Cc's output switch, and its pfet cascodes at L = 0.35 um
+keep the folding nodes' pole above crossover (doc/failures.md 32 and 39).
 
 Reset must be held for at least 16 cycles after the supply and the clock start. Each OTA's
 switched-capacitor common-mode feedback starts from 0 V and needs about 8 cycles to bring its outputs off
