@@ -467,6 +467,20 @@ below comparator 8's threshold at pl, where base came no nearer than 5 mV, and t
 At ss_cold both hold: 67.02 deg (69.05 before), decision to pq 4.48 ns (5.38), latch error 0.43 mV
 (0.42). As in entry 37, the row asks for a decision of 1 mV, which base met only because Y did not
 land that near a threshold. Open: no device was resized.
+Fix of the margin (commit f6f51af, entry 43): OTA2's pfet cascodes at L = 0.35 um (w = 42, the same W/L)
+and its lead network at 2 x 12.4 kOhm (l = 25) with the same 0.146 pF. The cascodes' Cgs is most of the
+folding nodes' capacitance, whose pole is the loop's second: an ideal -100 fF on each folding node gave
++1.65 deg at the worst point (state 2, Y = 0) and the shorter cascodes +1.67 deg (scratch probes of
+`ota2_ac` there on ba5c2d9), for about 3.2 dB of DC gain. More R takes the lead capacitor off the
+outputs near crossover, so crossover and lead both rise, up to about 30 kOhm. `ota2_ac` (signoff sim of
+benches/sweeps.toml, f6f51af's netlist): worst margin 61.15 deg at x_ss_lowrc_cold (58.75 on ba5c2d9),
+68.97 deg at ss_cold, 79.33 at ss_hot, 84.25 at tt, 87.01 at ff_hot, 84.42 to 88.93 at the three fast
+crossings; DC gain 65.33 dB at worst (x_ff_lowrc_hot_lowv; row 60), common-mode margin 86.93 deg, op_dev
+1.21 mV and y_hold 0.38 mV at worst. `phase1_timing` (f6f51af's netlist; ba5c2d9 in brackets): at
+x_ss_lowrc_cold latch error 0.69 mV (1.07), decision to pq 1.47 ns (1.20, both with Y 6.2 and 3.6 mV
+under comparator 8's threshold in cycle 7), Y's common mode 0.25 mV (0.26); at ss_cold 0.94 mV (0.43),
+4.76 ns (4.48), 0.14 mV (0.15). The decision to pq stays open (pending, crossings_analog): it is the
+comparator's time for a few mV at this crossing, not OTA2's.
 
 ## 40. The first integrator's transfer error with its whole extraction as wire loads (open)
 
@@ -515,3 +529,13 @@ on the blocks, not on the guard: the fixed window read 8 misses up to 3.31 mV at
 hold nodes, the gate switches' clock lines) and Y's run along the comparator row are the candidates,
 as `quant_thresh`, whose Y comes from a source without that row, meets its rows. Open, with the
 judging of every threshold in a tone run (fifth review, R25).
+
+## 43. OTA2's lead network at 30 kOhm and 0.172 pF slowed Y's large steps
+
+Seen in `phase1_timing` at ss_cold (commit 443d977, signoff sim beside a checkout of ba5c2d9): latch
+error 2.63 mV in cycle 5 (Y at -638 mV) and 2.61 mV in cycle 9 (+533 mV), against 0.10 and 0.27 mV on
+ba5c2d9 and the row's 3 mV; that network had given the best margin at x_ss_lowrc_cold, 62.89 deg
+(`ota2_ac`, 443d977). Cause: the lead capacitor follows a step of Y through the resistors, with R C
+at 5.2 ns against 2.9 ns before, so the slow part of Y's settling grows with the step and with R C.
+Fix: 25 kOhm and 0.146 pF (3.65 ns, f6f51af): 0.94 mV in cycle 9 at ss_cold, 61.15 deg at the
+crossing (entry 39).
