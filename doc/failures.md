@@ -479,8 +479,10 @@ crossings; DC gain 65.33 dB at worst (x_ff_lowrc_hot_lowv; row 60), common-mode 
 1.21 mV and y_hold 0.38 mV at worst. `phase1_timing` (f6f51af's netlist; ba5c2d9 in brackets): at
 x_ss_lowrc_cold latch error 0.69 mV (1.07), decision to pq 1.47 ns (1.20, both with Y 6.2 and 3.6 mV
 under comparator 8's threshold in cycle 7), Y's common mode 0.25 mV (0.26); at ss_cold 0.94 mV (0.43),
-4.76 ns (4.48), 0.14 mV (0.15). The decision to pq stays open (pending, crossings_analog): it is the
-comparator's time for a few mV at this crossing, not OTA2's.
+4.76 ns (4.48), 0.14 mV (0.15); at ss_hot 0.93 mV (0.37), 6.57 ns (6.57), 0.07 mV (0.05). The larger R C
+(3.65 ns against 2.9) and the lower gain cost latch error at the slow corners, within the 3 mV row. The
+decision to pq stays open (pending, crossings_analog): it is the comparator's time for a few mV at this
+crossing, not OTA2's.
 
 ## 40. The first integrator's transfer error with its whole extraction as wire loads (open)
 
