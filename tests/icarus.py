@@ -3,8 +3,11 @@
 # ------------------------------------------------------------------------------------------
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
+
+BENCHES = Path(__file__).resolve().parent / "bench"
 
 
 def run_codes(sources, codes, folder, name):
@@ -13,7 +16,7 @@ def run_codes(sources, codes, folder, name):
     if not (shutil.which("iverilog") and shutil.which("vvp")):
         pytest.fail("Icarus Verilog is not installed")
     image = folder / f"{name}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(BENCHES), "-o", str(image), *map(str, sources)], check=True)
     (folder / "codes.txt").write_text("".join("".join(map(str, reversed(therm))) + "\n" for therm in codes))
     done = subprocess.run(["vvp", "-n", str(image), f"+codes={folder / 'codes.txt'}", f"+out={folder / 'out.txt'}"],
                           capture_output=True, text=True)
