@@ -53,7 +53,7 @@ whose integ1 is that of 983dab3.
      - Benches apply their input while reset is held; the model clips at the OTAs' swings. On transistors the stored error on Cc integrated to OTA2's rail and held the loop there, so an overload detector beside the DWA (``rtl/ovld.sv``) clears Ci1, Ci2 and Cc for one cycle after four outer decisions in a row.
      - Model burst test; overload recovery run at tt
      - Transistor run met; the model burst test is not built
-     - 37 cycles at tt, Y's final peak 0.500 V (CI run of 87b9778). The 149 of the CI run of a8d0e63 came from decisions that the simulator stepped over (failures.md 35, 36)
+     - 32 cycles at tt, Y's final peak 0.471 V (CI run of c30c237; 37 cycles and 0.500 V in that of 87b9778). The 149 of the CI run of a8d0e63 came from decisions that the simulator stepped over (failures.md 35, 36)
    * - R5
      - A capture clock made by delaying p1 runs 13.5 ns into phase 2.
      - High
@@ -252,14 +252,14 @@ Second reading of the plan
      - The last cycle at which X1, X2 or Y leaves the range kept over the final 100 cycles; a run whose final cycles still overload counts as not recovered.
      - ``overload`` (row ``overload_recovery``)
      - Met at tt
-     - 37 cycles at tt (CI run of 87b9778; see R4)
+     - 32 cycles at tt (CI run of c30c237; 37 in that of 87b9778; see R4)
    * - R22
      - integ1's schematic, drawn, would run with no wire loads.
      - Medium
      - ``integ1_wires`` beside integ1, from its extraction (every net, the DAC's bottom plates and OTA1's inner nets included), and ``gatquill_wires`` between the blocks, included by ``gatquill.toml`` only; the blocks not drawn carry their own (``*_wires.sp``) inside.
      - ``settle``, ``noise``, ``mod_dc`` on ``gatquill.toml``
-     - Met for settling and noise; with every block's loads ``integ1_transfer``, ``comp_energy`` and ``quant_decisions`` miss (listed, failures.md 38-42)
-     - settling 79.8 ns at ss_hot with the estimates (CI run of e345943)
+     - Met for settling and noise; every block, qsum and clkgen included, carries its loads since 404d287; ``integ1_transfer`` and ``quant_decisions`` miss (listed, failures.md 40, 42); ``comp_energy`` met again with the comparator of 012b3c0 (failures.md 38, 43)
+     - settling 79.8 ns at ss_hot, comp_energy 0.4525 pJ at tt, clkgen_power 93.2 uW at tt (CI run of c30c237)
 
 4. Review of a transistor tone run
 ==================================
@@ -311,28 +311,28 @@ Second reading of the plan
      - Judge the decisions of a tone run (``mod_tone``) at every corner. Found since: the fixture's fixed time-point guard left pl at ss_hot (45.5 ns after clk rises) outside its 24-44 ns window; the guard now follows pl at every corner (failures.md 41).
      - ``mod_dc`` (row ``quant_decisions``); ``mod_tone`` is not built
      - Open: part of the next work
-     - decisions against Y 4.92 mV worst at ss_hot, 3.02 mV at tt (CI run of e345943; failures.md 42)
+     - decisions against Y 5.41 mV worst at ss_cold, 3.81 mV at tt (CI run of c30c237; failures.md 42); Y at pl within 0.8 mV of Y 1 ns before it (probe of mod_dc at tt and ss_hot, 3115a3d)
    * - R26
      - An ideal register between the comparators and the DWA: fifteen XSPICE flip-flops clocked by an ideal pulse 55 ns into phase 1.
      - High
      - ``rtl/decision_register.sv`` takes t1..t15 at pq's rise, ahead of the DWA and the overload detector; the analog top brings pq out to the logic. The fixture holds only the bridges to and from d_cosim. ``dwa_match`` compares the DWA's selection with the reference fed the latches' code read at pq.
      - ``mod_dc`` at the four corners (row ``dwa_match``); ``tests/test_dwa.py`` (the register holds the code taken at pq while the latches move); ``tests/test_measure.py``
      - Met at the four corners; no selection one element short
-     - dwa_match 0 of 212 cycles at every corner (CI run of e345943)
+     - dwa_match 0 of 212 cycles at every corner (CI runs of e345943 and c30c237)
    * - R27
      - The drawn first integrator is placed in netlist order and routed by a channel router; its halves are not mirrored.
      - High
      - A hand floorplan with one half mirrored (next work). Found since: with every net of today's extraction in ``integ1_wires.sp``, couplings kept, the schematic's per-cycle transfer error grows twentyfold (failures.md 40).
      - ``integ1_transfer``; ``integ1.toml``
      - Open: part of the next work; ``integ1_transfer_*`` listed
-     - integ1_transfer 197 uV rms, 1058 uV worst at ff_hot (limits 25, 50 uV; CI run of e345943)
+     - integ1_transfer 197 uV rms, 1058 uV worst at ff_hot (limits 25, 50 uV; CI runs of e345943 and c30c237)
    * - R28
      - CI's time will not hold the model and ``mod_tone``.
      - High
-     - Cheaper settings kept only where every figure stays within 2 % of its limit: the pl guard narrowed to 5 ns around pl (15 % off a full mod_dc run; larger max steps, bypass and looser tolerances moved figures and were not kept, ``benches/mod_dc.sp``); a 32-sample ``sampler_thd`` fitted at its phases; shorter runs of ``phase1_timing``, ``qsum_weight``, ``integ1_offset``; a 1 ns max step in ``integ1_transfer``. ``.ci/run`` prints each bench's CPU-minutes and the total.
+     - Cheaper settings kept only where every figure stays within 2 % of its limit: the pl guard narrowed to 5 ns around pl (15 % off a full mod_dc run; larger max steps, bypass and looser tolerances moved figures and were not kept, ``benches/mod_dc.sp``); a 32-sample ``sampler_thd`` fitted at its phases; shorter runs of ``phase1_timing``, ``qsum_weight``, ``integ1_offset``; a 1 ns max step in ``integ1_transfer``; KLU in ``qsum_weight``, ``integ1_transfer``, ``integ1_offset``, ``settle`` and ``integ1_step`` (16 to 27 % less, figures kept). Not kept: a 2 ns max step (10 % less, the X1 step moved 2.2 % of its limit). ``.ci/run`` prints each bench's CPU-minutes and the total.
      - ``.ci/run`` on a clean clone
      - Missed: listed as ``ci_time``
-     - 73 minutes on 8 cores, 604 CPU-minutes of ngspice, against 50 and 400 (CI run of e345943)
+     - 67 minutes on 8 cores, 544 CPU-minutes of ngspice, against 50 and 400 (CI run of c30c237; 73 and 604 in that of e345943)
    * - R29
      - 512 codes leave the tone's harmonics at the record's noise floor.
      - Low

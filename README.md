@@ -21,17 +21,15 @@ cycle later at the summing node, which adds a third zero, NTF = (1 - z^-1)^3.
 
 ## 1. Results
 
-The figures below are from the CI run of commit e345943 (`.ci/run` on a clean clone, 4407 s on
-8 cores, 604 CPU-minutes of ngspice). "Schematic" figures simulate every block as its schematic with
-junction areas and estimated wire loads, now on every block but qsum's inner nets and clkgen's
-(`signoff run signoff/gatquill.toml`). "Extracted" figures simulate the drawn first integrator's C-only
-extraction (`signoff run signoff/integ1.toml`, same run). "Worst" is the worst of the four corners
-(tt, ss_cold, ss_hot, ff_hot) unless the row names one. Both configurations ended `SIGNOFF OPEN`:
-every row that failed is on `signoff/pending`. With the wire loads, the project rows
-`integ1_transfer_*` and `comp_energy`, met before, now miss, and `quant_decisions` misses at every
-corner instead of at ss_hot alone; they are listed with their figures (`doc/failures.md` 38 to 42).
-`comp_energy` reads 0.4525 pJ at tt since commit 012b3c0 (`signoff sim`, not yet a CI run), whose
-comparator inverters no longer trip inside the latch's common-mode dip (`doc/failures.md` 38, 43).
+The figures below are from the CI run of commit c30c237 (`.ci/run` on a clean clone, 4001 s on
+8 cores, 544 CPU-minutes of ngspice). "Schematic" figures simulate every block as its schematic with
+junction areas and estimated wire loads on every block (`signoff run signoff/gatquill.toml`).
+"Extracted" figures simulate the drawn first integrator's C-only extraction (`signoff run
+signoff/integ1.toml`, same run). "Worst" is the worst of the four corners (tt, ss_cold, ss_hot,
+ff_hot) unless the row names one. Both configurations ended `SIGNOFF OPEN`: every row that failed is
+on `signoff/pending`. Two project rows miss and are listed with their figures: `integ1_transfer_*`,
+since the schematic carries the drawn integ1's whole extraction as its wire load (`doc/failures.md`
+40), and `quant_decisions` at every corner (`doc/failures.md` 42).
 
 | Row of the specification | Limit | Worst | Source | Bench, corner | Status |
 |---|---|---|---|---|---|
@@ -40,9 +38,9 @@ comparator inverters no longer trip inside the latch's common-mode dip (`doc/fai
 | THD at -6 dBFS, 40 kHz, worst of 40 samples (`thd`) | <= -72 dBc | none | model | `model_thd` | not built |
 | In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.3 uVrms / 35.3 uVrms | schematic / extracted | `noise`, ff_hot | met |
 | Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 79.8 ns / 81.6 ns | schematic / extracted | `settle`, ss_hot | met |
-| Mean code against a half-scale DC input (`dc_accuracy`, `function_tt`) | <= 1 %FS | 0.133 %FS (0 at tt) | schematic | `mod_dc`, ss_hot | met |
+| Mean code against a half-scale DC input (`dc_accuracy`, `function_tt`) | <= 1 %FS | 0.067 %FS (0 at tt) | schematic | `mod_dc`, ss_cold | met |
 | OTA1 DC gain, phase margin, CM margin | 60 dB, 60 deg, 45 deg | 74.4 dB, 75.7 deg, 92.2 deg | schematic | `ota1_ac`, ss_hot / ff_hot / ff_hot | met |
-| OTA2 DC gain, phase margin in its phase-1 network, CM margin | 60 dB, 60 deg, 45 deg | 69.9 dB, 67.0 deg, 88.0 deg | schematic | `ota2_ac`, ss_hot / ss_cold / ss_cold | met |
+| OTA2 DC gain, phase margin in its phase-1 network, CM margin | 60 dB, 60 deg, 45 deg | 67.0 dB, 68.8 deg, 87.8 deg | schematic | `ota2_ac`, ss_hot / ss_cold / ss_cold | met |
 | Start-up of both bias outputs (`startup_iref1`, `startup_iref2`) | 16 to 24 uA | 16.8 / 23.2 uA | schematic | `bias_start`, ss_cold / ff_hot | met |
 | Power at typical (`power`) | <= 2.0 mW | 1.61 mW | schematic | `mod_dc`, tt | met |
 | Model against transistors (`model_agreement`) | <= 10 % | none | model | `mod_tone` | not built |
@@ -54,18 +52,18 @@ from the same run.
 
 | Project row | Limit | Worst | Bench, corner |
 |---|---|---|---|
-| `integ1_phase1_step` (X1's step as phase 1 begins, whole modulator) | <= 50 uV rms | 2.07 uV rms | `mod_dc`, ff_hot |
-| `quant_decisions` (decisions against Y in the whole modulator) | <= 3 mV | 4.92 mV (3.02 at tt) | `mod_dc`, ss_hot (missed, listed) |
+| `integ1_phase1_step` (X1's step as phase 1 begins, whole modulator) | <= 50 uV rms | 2.25 uV rms | `mod_dc`, ss_hot |
+| `quant_decisions` (decisions against Y in the whole modulator) | <= 3 mV | 5.41 mV (3.81 at tt) | `mod_dc`, ss_cold (missed, listed) |
 | `integ1_transfer_rms`, `integ1_transfer_worst` (integ1 alone) | <= 25 / 50 uV | 197 / 1058 uV | `integ1_transfer`, ff_hot (missed, listed) |
 | `integ1_offset_sigma` | <= 1.45 mV | 1.19 mV | `integ1_offset`, tt, 40 samples |
-| `quant_thresh_static`, `quant_thresh_memory` | <= 3 mV | 1.59 / 0.87 mV | `quant_thresh`, ss_cold / ss_hot |
-| `phase1_latch_error`, `phase1_decision_margin`, `y_common_mode` | <= 3 mV, >= 2 ns, <= 1 mV | 0.57 mV, 4.48 ns, 0.15 mV | `phase1_timing`, tt / ss_cold / ss_cold |
-| `coupling_weight` | within 1 % | +0.82 % | `qsum_weight`, ff_hot |
-| `comp_offset_sigma` | <= 3 mV | 2.63 mV | `comp_offset`, ss_hot, 40 samples |
-| `overload_recovery` | <= 50 cycles | 3 | `overload`, tt |
-| `comp_energy` | <= 0.5 pJ | 0.529 pJ (0.4525 pJ on 012b3c0, signoff sim) | `comp_speed`, tt (missed in the CI run, listed) |
+| `quant_thresh_static`, `quant_thresh_memory` | <= 3 mV | 1.59 / 0.86 mV | `quant_thresh`, ss_cold / ss_hot |
+| `phase1_latch_error`, `phase1_decision_margin`, `y_common_mode` | <= 3 mV, >= 2 ns, <= 1 mV | 1.47 mV, 4.34 ns, 0.39 mV | `phase1_timing`, ss_cold / ss_cold / ff_hot |
+| `coupling_weight` | within 1 % | +0.81 % | `qsum_weight`, ff_hot |
+| `comp_offset_sigma`, `comparator_memory` | <= 3 mV, within 3 mV | 2.71 mV, 1.56 mV | `comp_offset`, ss_hot / ff_hot, 40 samples |
+| `comp_energy` | <= 0.5 pJ | 0.4525 pJ | `comp_speed`, tt |
+| `overload_recovery` | <= 50 cycles | 32 | `overload`, tt |
 | `dwa_match` (DWA selection against the Python reference) | 0 cycles | 0 | `mod_dc`, every corner |
-| `clkgen_order`, `clkgen_pq_window` | 1, >= 40 ns | 1, 43.5 ns | `clkgen_timing`, ss_hot |
+| `clkgen_order`, `clkgen_pq_window`, `clkgen_power` | 1, >= 40 ns, <= 100 uW | 1, 42.2 ns, 93.2 uW | `clkgen_timing`, ss_hot / tt |
 | `sampling_switch_ron` | <= 6 kOhm | 5.04 kOhm | `switch_ron`, ss_cold |
 | `ota1_overshoot_p1`, `ota1_cm_overshoot` (extracted) | <= 9 %, <= 23 % | 0.006 %, 0 % | `integ1_step` |
 
@@ -93,10 +91,10 @@ of transistor and passive corners, from `benches/sweeps.toml`). `make layout` dr
 (`build/layout/integ1.gds`, never committed) and its picture.
 `.ci/run` installs the Python packages, checks the tools, runs `make test` with an empty HOME,
 prints each bench's ngspice CPU-minutes and their total, and prints `signoff/pending`. On 8 cores it
-took 73 minutes for commit e345943 (604 CPU-minutes of ngspice, 203 of them the whole modulator's DC
+took 67 minutes for commit c30c237 (544 CPU-minutes of ngspice, 197 of them the whole modulator's DC
 runs), over the 50 minutes and 400 CPU-minutes that the project sets before the model's benches
 come and the 30 minutes that the specification aims at; `signoff/pending` keeps that as `ci_time`,
-with each bench's share.
+with each bench's share and the settings tried.
 
 ## 3. Layout of the repository
 

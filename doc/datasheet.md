@@ -42,16 +42,16 @@ delay. The derived clocks of phase 1 are gated by it and fall with it.
 
 The logic takes the code once a cycle. The decision register (`rtl/decision_register.sv`) takes
 t1..t15 as pq rises, at least 2 ns after the last comparator has decided (row
-`phase1_decision_margin`, 5.38 ns at ss_cold in the CI run of 87b9778). The DWA forms sel from the
+`phase1_decision_margin`, 4.34 ns at ss_cold in the CI run of c30c237). The DWA forms sel from the
 registered code, and integ1 first uses sel when phase 2 begins, at least 40 ns after pq (row
-`clkgen_pq_window`, 43.5 ns at ss_hot, same run), which leaves the selection logic, the bridges and
+`clkgen_pq_window`, 42.2 ns at ss_hot, same run), which leaves the selection logic, the bridges and
 the DAC drivers that time. pd, which rises with the next phase 1, moves the DWA's pointer past the
 registered code and clocks the overload detector.
 
 After four decisions in a row at either end of the range (comparator 15 high, or comparator 1 low)
 the logic raises orst for one cycle, which clears Ci1, Ci2 and Cc; the loop is then back in range
-within a few cycles: the `overload` bench at tt reads 37 cycles, Y's peak over the final 100 cycles
-0.500 V (CI run of 87b9778, section 4).
+within tens of cycles: the `overload` bench at tt reads 32 cycles, Y's peak over the final 100 cycles
+0.471 V (CI run of c30c237, section 4).
 
 OTA2's output common mode sets the quantizer's scale, since the two-pair comparators read an offset
 of Y's common mode from the ladder's as a scale error of the outer thresholds (about 2.2 mV for each
@@ -68,47 +68,40 @@ the supply rail; until then the quantizer's thresholds are wrong.
 
 ## 4. Performance
 
-The blocks have carried estimated wire loads on every net since commit 5b784ad, and the CI run of
-commit e345943 on them moved some figures of the table below, which predates them: settling 79.8 ns
-(ss_hot), OTA2's phase margin 67.0 deg (ss_cold), power 1.61 mW, overload recovery 3 cycles, and
-three rows now missed and listed: integ1's transfer error (197 uV rms and 1058 uV worst at ff_hot),
-the comparator's energy (0.529 pJ at tt) and the decisions against Y (4.92 mV at ss_hot, 3.02 mV at
-tt). README's tables give that run's figures; `doc/failures.md` 38 to 42 the causes found so far.
-Since commit 012b3c0 the comparator's energy reads 0.4525 pJ at tt and its 1 mV decision 3.89 ns at
-ss_cold (`comp_speed`, `signoff sim`; `doc/failures.md` 38 and 43).
-
-Schematic figures below are from the CI run of commit 87b9778 (`.ci/run` on a clean clone; its blocks
-are those of a8d0e63, and every bench whose deck did not change since read the same figures) and
-simulate each block as its schematic with junction areas and estimated wire loads. Extracted figures
-simulate the drawn first integrator's C-only extraction, from `signoff run signoff/integ1.toml` in the
-same run. The conditions are the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
-ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with the resistor and capacitor corners that go with
-them. The bench and the worst corner are named beside each figure.
+Schematic figures below are from the CI run of commit c30c237 (`.ci/run` on a clean clone) and
+simulate each block as its schematic with junction areas and estimated wire loads on every block
+(`blocks/*_wires.sp`; integ1's are its whole extraction). Extracted figures simulate the drawn first
+integrator's C-only extraction, from `signoff run signoff/integ1.toml` in the same run. The conditions
+are the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and
+ff_hot (1.9 V, 85 C), with the resistor and capacitor corners that go with them. The bench and the
+worst corner are named beside each figure. Two rows miss and are listed in `signoff/pending`:
+integ1's transfer error, once integ1 carries its whole extraction (`doc/failures.md` 40), and the
+decisions against Y in the whole modulator (`doc/failures.md` 42).
 
 | Parameter | Worst | Limit | Source | Bench, corner |
 |---|---|---|---|---|
-| Mean code error, half-scale DC input, 200 cycles | 0.067 %FS | 1 %FS | schematic | `mod_dc`, tt and ss_hot |
-| Power, every supply and reference | 1.60 mW | 2.0 mW | schematic | `mod_dc`, tt |
-| In-band input-referred noise at 85 C (estimate from .noise and kT/C) | 35.4 uVrms | 50 uVrms | schematic | `noise`, ff_hot |
+| Mean code error, half-scale DC input, 200 cycles | 0.067 %FS | 1 %FS | schematic | `mod_dc`, ss_cold (0 at the other three) |
+| Power, every supply and reference | 1.61 mW | 2.0 mW | schematic | `mod_dc`, tt |
+| In-band input-referred noise at 85 C (estimate from .noise and kT/C) | 35.3 uVrms | 50 uVrms | schematic | `noise`, ff_hot |
 | The same | 35.3 uVrms | 50 uVrms | extracted | `noise`, ff_hot |
-| integ1 settling to 0.02% of a full-scale step | 87.8 ns | 90 ns | schematic | `settle`, ss_cold |
+| integ1 settling to 0.02% of a full-scale step | 79.8 ns | 90 ns | schematic | `settle`, ss_hot |
 | The same | 81.6 ns | 90 ns | extracted | `settle`, ss_hot |
 | integ1 overshoot, phase-1 step / CM step | 0.006 % / 0 % | 9 % / 23 % | extracted | `integ1_step` |
-| X1's step as phase 1 begins, whole modulator | 17.3 uV rms | 50 uV rms | schematic | `mod_dc`, ff_hot |
-| Quantizer decisions against Y 1 ns before pl, whole modulator, largest miss | 4.69 mV (missed) | 3 mV | schematic | `mod_dc`, ss_hot (0.40 mV at tt) |
-| integ1 transfer error against Cs (U - V) / Ci, rms / worst | 8.35 / 16.9 uV | 25 / 50 uV | schematic | `integ1_transfer`, tt |
-| integ1 input-referred offset sigma, 40 samples | 1.20 mV | 1.45 mV | schematic | `integ1_offset`, tt |
-| OTA1 DC gain / phase margin / common-mode margin | 74.4 dB / 75.7 deg / 92.2 deg | 60 dB / 60 deg / 45 deg | schematic | `ota1_ac` |
-| OTA2 DC gain / phase margin in its phase-1 network / common-mode margin | 69.9 dB / 69.1 deg / 85.9 deg | 60 dB / 60 deg / 45 deg | schematic | `ota2_ac`, ss_hot / ss_cold / ss_cold |
-| Input sampler distortion, -6 dBFS, 40 kHz | -89.1 dBc | -85 dBc | schematic | `sampler_thd`, ss_cold |
-| Coupling weight error / level term of the capture | +0.81 % (ff_hot) / -0.82 mV (ss_cold) | 1 % / 3 mV | schematic | `qsum_weight` |
-| Comparator offset sigma, 40 samples | 2.66 mV | 3 mV | schematic | `comp_offset`, ss_hot |
-| Quantizer threshold error, static / memory of X2 | 2.18 / 0.90 mV | 3 / 3 mV | schematic | `quant_thresh`, ff_hot / ss_cold |
-| Error on Y at the latch / last decision to pq / Y's common mode | 0.87 mV (tt) / 5.38 ns (ss_cold) / 0.67 mV (ff_hot) | 3 mV / 2 ns / 1 mV | schematic | `phase1_timing` |
-| Comparator decision, 1 mV / energy a decision | 3.70 ns / 0.458 pJ | 10 ns / 0.5 pJ | schematic | `comp_speed`, ss_cold / tt |
+| X1's step as phase 1 begins, whole modulator | 2.25 uV rms | 50 uV rms | schematic | `mod_dc`, ss_hot |
+| Quantizer decisions against Y 1 ns before pl, whole modulator, largest miss | 5.41 mV (missed) | 3 mV | schematic | `mod_dc`, ss_cold (3.81 mV at tt) |
+| integ1 transfer error against Cs (U - V) / Ci, rms / worst | 197 / 1058 uV (missed) | 25 / 50 uV | schematic with integ1's extraction | `integ1_transfer`, ff_hot |
+| integ1 input-referred offset sigma, 40 samples | 1.19 mV | 1.45 mV | schematic | `integ1_offset`, tt |
+| OTA1 DC gain / phase margin / common-mode margin | 74.4 dB / 75.7 deg / 92.2 deg | 60 dB / 60 deg / 45 deg | schematic | `ota1_ac`, ss_hot / ff_hot / ff_hot |
+| OTA2 DC gain / phase margin in its phase-1 network / common-mode margin | 67.0 dB / 68.8 deg / 87.8 deg | 60 dB / 60 deg / 45 deg | schematic | `ota2_ac`, ss_hot / ss_cold / ss_cold |
+| Input sampler distortion, -6 dBFS, 40 kHz | -89.2 dBc | -85 dBc | schematic | `sampler_thd`, ss_cold |
+| Coupling weight error / level term of the capture | +0.81 % (ff_hot) / -0.94 mV (ss_cold) | 1 % / 3 mV | schematic | `qsum_weight` |
+| Comparator offset sigma, 40 samples / memory | 2.71 mV (ss_hot) / 1.56 mV (ff_hot) | 3 mV / 3 mV | schematic | `comp_offset` |
+| Quantizer threshold error, static / memory of X2 | 1.59 / 0.86 mV | 3 / 3 mV | schematic | `quant_thresh`, ss_cold / ss_hot |
+| Error on Y at the latch / last decision to pq / Y's common mode | 1.47 mV (ss_cold) / 4.34 ns (ss_cold) / 0.39 mV (ff_hot) | 3 mV / 2 ns / 1 mV | schematic | `phase1_timing` |
+| Comparator decision, 1 mV / energy a decision | 3.89 ns / 0.4525 pJ | 10 ns / 0.5 pJ | schematic | `comp_speed`, ss_cold / tt |
 | Bias outputs after a supply ramp from 0 V | 16.8 to 23.2 uA | 16 to 24 uA | schematic | `bias_start` |
-| Clock non-overlap / window after pq | 2.28 ns / 43.5 ns | 1.5 ns / 40 ns | schematic | `clkgen_timing`, ff_hot / ss_hot |
-| Overload recovery, +1.2 FS for 30 cycles then half scale | 37 cycles | 50 cycles | schematic | `overload`, tt |
+| Clock non-overlap / window after pq / clock generator power | 2.57 ns / 42.2 ns / 93.2 uW | 1.5 ns / 40 ns / 100 uW | schematic | `clkgen_timing`, ff_hot / ss_hot / tt |
+| Overload recovery, +1.2 FS for 30 cycles then half scale | 32 cycles | 50 cycles | schematic | `overload`, tt |
 
 The drawn first integrator is 155,890 um2, clean in the kit's KLayout deck and
 Magic's full rules, and matched by netgen against its schematic (`doc/integ1_layout.png`).
@@ -164,8 +157,8 @@ does not apply.
 
 The Python model of the loop (peak SNDR, overload, THD and the model's agreement with the
 transistors), the DWA's bench and OpenROAD flow, the sinc3 decimator and the chopped input stage are
-not built. In the whole modulator at ss_hot, thresholds 10-13 sit up to 4.69 mV high (row
-`quant_decisions`, 3 mV), which `quant_thresh` does not show, and with the wire loads the decisions
-miss at every corner; the quantizer's thresholds miss their 3 mV at the two fast, 1.7 V crossings; CI
-takes 73 minutes on 8 cores (CI run of e345943). `signoff/pending` lists every item
+not built. In the whole modulator the decisions miss their 3 mV at every corner (row
+`quant_decisions`, 5.41 mV at ss_cold), which `quant_thresh` does not show; the quantizer's thresholds
+miss their 3 mV at the two fast, 1.7 V crossings; CI takes 67 minutes on 8 cores and 544 CPU-minutes
+of ngspice (CI run of c30c237). `signoff/pending` lists every item
 still open with its figure.
