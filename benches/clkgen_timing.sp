@@ -34,7 +34,8 @@ Xdut vdd 0 clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
 * at ff_hot (row 40), and 41.20 -> 39.80 at the crossing ff, high R and C, 1.9 V, which pq's
 * resistor's comment asks to hold 40 ns; order kept everywhere. With pq's resistor at 312 um
 * (a042d86, doc/failures.md 45) the window reads 50.96, 47.85, 42.21 and 54.79 ns at the four
-* corners and 40.44 at that crossing (a scratch copy of the same netlist); power and nonoverlap as above. About 27 s of ngspice a run.
+* corners and 40.44 at that crossing (a scratch copy of the same netlist); power and nonoverlap as
+* above. About 27 s of ngspice a run.
 .param kload=1
 *                    gate    blk                top  integ1
 cp1   p1   0 {kload*(121.2 + 9.6+7.2+12       + 60 + 160+21+10+7.2)*1f}
