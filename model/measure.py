@@ -253,3 +253,21 @@ def recovery_cycles(rows, first, final=100):
         if any(not low <= value <= high for value, low, high in zip(rows[n], lowest, highest)):
             last = n
     return last - first + 1
+
+
+def excursion_cycles(rows, first, limits):
+    """Cycles from `first` to the last one at which some |value| of a row exceeds its limit.
+
+    rows: one tuple of values a cycle from cycle 0 (X1, X2, Y, for example); limits: the bound on each
+    value's magnitude, taken from a run without the overload. 0 when no cycle from `first` on exceeds."""
+    if not 0 <= first < len(rows):
+        raise MeasureError(f"cycle {first} is outside the {len(rows)} cycles of the record")
+    if any(len(row) != len(limits) for row in rows):
+        raise MeasureError(f"a row does not hold {len(limits)} values")
+    if not numpy.all(numpy.isfinite(numpy.asarray(rows, dtype=float))) or not all(limit > 0 for limit in limits):
+        raise MeasureError("a value is not a number or a limit is not positive")
+    last = first - 1
+    for n in range(first, len(rows)):
+        if any(abs(value) > limit for value, limit in zip(rows[n], limits)):
+            last = n
+    return last - first + 1
