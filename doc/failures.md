@@ -599,3 +599,26 @@ ba5c2d9 and the row's 3 mV; that network had given the best margin at x_ss_lowrc
 at 5.2 ns against 2.9 ns before, so the slow part of Y's settling grows with the step and with R C.
 Fix: 25 kOhm and 0.146 pF (3.65 ns, f6f51af): 0.94 mV in cycle 9 at ss_cold, 61.15 deg at the
 crossing (entry 39).
+
+## 47. The coupling test read a +5 % error as 0.91 dB from four records
+
+Seen in the first version of `tests/test_loop.py` (loop model of 9c3b1db before its commit): SNDR
+at -5 dBFS over four records of 16384 codes read 83.47 dB for the ideal loop and 82.56 dB with a
++5 % coupling error, a cost of 0.91 dB against the test's 1 dB and the 0.57 dB of a white-noise
+estimate. Cause: the in-band noise of one record scatters. Sixteen tones of 16384 codes each read
+83.31 dB with 0.48 dB standard deviation, and sixteen records put the cost at 0.77 dB (0.45 dB
+for -5 %). Fix: the test averages the noise power over eight records, which read 0.59 dB for +5 %
+and 0.40 dB for -5 %. The cost is real, so the test's margin is about 0.3 dB, not the estimate's.
+
+## 48. Drawn offsets and scale errors overload the model's quantizer at +5 % coupling error (open)
+
+Seen in the loop model (`model.figures.vq_peak_ratio` on 9c3b1db, -5 dBFS tone of 39.7 kHz,
+16384 cycles after 256 of warm-up, every other parameter ideal). With comparator offsets drawn at
+3 mV sigma and each comparator's scale at 0.47 % sigma (the largest per-corner sigma that
+`comp_offset` reports), 40 seeds: at +5 % coupling error seed 28 reaches 1.012 of the 0.64 V bound,
+and the worst at 0 and -5 % are 0.999 and 0.974. Offsets alone give 0.992, 0.986 and 0.972 for
++5, 0 and -5 %. Cause: the ideal loop peaks at 0.93 of the bound at -5 dBFS with up to 5 % coupling
+error, and the outer thresholds' errors (about 4 mV rms at comparators 1 and 15) take the rest.
+Open: `no_overload` is judged by the `model_sndr` bench, not built yet, as the worst over fixed-seed
+draws at each corner (second reading of the plan, S3); the measured coupling errors (+0.2 to +0.9 %
+in `qsum_weight`) and the length of the record both move this figure.
