@@ -40,6 +40,16 @@ def test_ideal_loop_gives_the_textbook_sqnr(dbfs):
     assert sndr_db(Parameters(), dbfs) == pytest.approx(sqnr_db(dbfs, THIRD_ORDER), abs=1.0)
 
 
+def test_ideal_loop_agrees_with_the_difference_equations_code_for_code():
+    """With a2 = 2 and b2 = 1/2, the coefficients of the short loop in test_band_sndr.py, written
+    apart from the model, the model gives the same 512 codes of a 0.3 V tone."""
+    from test_band_sndr import COUNT, PERIODS, ideal_codes
+    turn = 2 * np.pi * PERIODS / COUNT * np.arange(COUNT + 64)
+    result = run(0.3 * np.sin(turn), Parameters(a2=2.0, b2=0.5), u2=0.3 * np.sin(turn + np.pi * PERIODS / COUNT))
+    levels = (2 * result.ones[64:] - 15) / 15 * 0.6
+    assert np.max(np.abs(levels - ideal_codes())) < 1e-12
+
+
 def test_ideal_loop_stays_in_range_at_minus_5_dbfs():
     """||h||1 of (1 - z^-1)^3 is 8, so |E| <= D/2 holds up to -4.4 dBFS; at -5 dBFS with coupling
     errors of -5, 0 and +5 % the ideal loop's Y stays under the 0.64 V bound (ratio < 1), and at
@@ -55,7 +65,7 @@ def test_coupling_error_of_5_percent_costs_under_1_db(error):
     """A weight of (1 + e) on the stored error turns the coupling's zero into 1 - (1 + e) z^-1, and
     |1 - (1 + e) e^-jw|^2 = (1 + e) |1 - e^-jw|^2 + e^2, so the in-band noise grows by
     (1 + e) + e^2 7 / (5 (pi/OSR)^2): 0.57 dB for +5 %, 0.17 dB for -5 % in a white-noise estimate
-    (the same chapter's Fig. 9 shows under 1 dB). Judged: under 1 dB at -5 dBFS, noise averaged over
+    (the same section's Fig. 9 shows under 1 dB at -6 dBFS). Judged: under 1 dB at -5 dBFS, noise averaged over
     eight records of 16384 codes."""
     case = CASES["coupling"]
     periods = tuple(case["periods"])
