@@ -65,8 +65,8 @@ def test_coupling_error_of_5_percent_costs_under_1_db(error):
     """A weight of (1 + e) on the stored error turns the coupling's zero into 1 - (1 + e) z^-1, and
     |1 - (1 + e) e^-jw|^2 = (1 + e) |1 - e^-jw|^2 + e^2, so the in-band noise grows by
     (1 + e) + e^2 7 / (5 (pi/OSR)^2): 0.57 dB for +5 %, 0.17 dB for -5 % in a white-noise estimate
-    (the same section's Fig. 9 shows under 1 dB at -6 dBFS). Judged: under 1 dB at -5 dBFS, noise averaged over
-    eight records of 16384 codes."""
+    (the same section's Fig. 9 shows under 1 dB at -6 dBFS). Judged: under 1 dB at -5 dBFS, noise
+    averaged over eight records of 16384 codes."""
     case = CASES["coupling"]
     periods = tuple(case["periods"])
     ideal = sndr_db(Parameters(), case["level_dbfs"], periods=periods)
