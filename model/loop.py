@@ -128,7 +128,8 @@ def draw(parameters, generator):
     coupling = generator.standard_normal()
 
     scale = 1 + p.threshold_scale_err_pct / 100
-    thresholds = [t * (scale + p.comparator_scale_sigma_pct / 100 * s) + 1e-3 * (fixed + p.comparator_offset_sigma_mv * o)
+    thresholds = [t * (scale + p.comparator_scale_sigma_pct / 100 * s)
+                  + 1e-3 * (fixed + p.comparator_offset_sigma_mv * o)
                   for t, s, fixed, o in zip(THRESHOLDS, scales, p.comparator_offsets_mv, offsets)]
 
     # integ1's input shares the DAC's units, so their mean is a loop gain against Ci1; only the spread is kept
@@ -204,7 +205,7 @@ def run(u1, parameters=Parameters(), seed=1, u2=None):
 
     x1 = x2 = e = u2_held = v_code = 0.0
     reset = 0
-    out = {name: [0.0] * count for name in ("ones", "y", "x1", "x2", "e", "resets")}
+    cycles = []
     for n in range(count):
         # phase 1: OTA2 sums what qsum sampled at the end of the last phase 2
         total = u_weight * u2_held + p.b1 * x1 + p.b2 * x2 + p.coupling_weight * d.coupling * e + capture_v * v_code
@@ -234,11 +235,11 @@ def run(u1, parameters=Parameters(), seed=1, u2=None):
             x1 = x2 = e = 0.0
         u2_held = held[n]
 
-        out["ones"][n], out["y"][n], out["x1"][n], out["x2"][n], out["e"][n], out["resets"][n] = ones, y, x1, x2, e, reset
+        cycles.append((ones, y, x1, x2, e, reset))
 
         # pd of the next cycle: the DWA's pointer and the detector take this cycle's code
         dwa.clock(therm)
         reset = detector.clock(therm) if detector else 0
 
-    return Run(np.array(out["ones"], dtype=int), np.array(out["y"]), np.array(out["x1"]), np.array(out["x2"]),
-               np.array(out["e"]), np.array(out["resets"], dtype=int), d)
+    ones, y, x1, x2, e, resets = np.array(cycles).T
+    return Run(ones.astype(int), y, x1, x2, e, resets.astype(int), d)

@@ -287,7 +287,8 @@ def test_garbled_inputs_fail():
 
 
 def test_excursion_counts_to_the_last_cycle_beyond_a_limit():
-    record = [(0.0, 0.0, 0.1)] * 10 + [(0.0, 0.0, 0.9)] + [(0.0, 0.0, 0.1)] * 5 + [(0.3, 0.0, 0.1)] + [(0.0, 0.0, 0.1)] * 20
+    quiet = [(0.0, 0.0, 0.1)]
+    record = quiet * 10 + [(0.0, 0.0, 0.9)] + quiet * 5 + [(0.3, 0.0, 0.1)] + quiet * 20
     assert excursion_cycles(record, 5, (0.2, 0.2, 0.5)) == 12
     assert excursion_cycles(record, 5, (0.4, 0.2, 0.5)) == 6
     assert excursion_cycles(record, 12, (0.4, 0.2, 0.5)) == 0
