@@ -51,8 +51,8 @@ whose integ1 is that of 983dab3.
      - The signal transfer function is 5 at fs/2, so a step reaches the quantizer three times its size and an unclipped loop diverges.
      - Medium
      - Benches apply their input while reset is held; the model clips at the OTAs' swings. On transistors the stored error on Cc integrated to OTA2's rail and held the loop there, so an overload detector beside the DWA (``rtl/ovld.sv``) clears Ci1, Ci2 and Cc for one cycle after four outer decisions in a row.
-     - Model burst test; overload recovery run at tt
-     - Transistor run met; the model burst test is not built
+     - Model burst tests (``tests/test_loop.py``); overload recovery run at tt
+     - Transistor run met; model burst tests pass (pytest on 47b8c36): unclipped, a burst and a tone from its peak diverge; clipped with the detector, the loop recovers. The swings the model clips at are assumed, as no bench measures the OTAs' output swing
      - 32 cycles at tt, Y's final peak 0.471 V (CI run of c30c237; 37 cycles and 0.500 V in that of 87b9778). The 149 of the CI run of a8d0e63 came from decisions that the simulator stepped over (failures.md 35, 36)
    * - R5
      - A capture clock made by delaying p1 runs 13.5 ns into phase 2.
@@ -137,8 +137,8 @@ Second reading of the plan
      - High
      - The no-overload figure is to be the largest over many fixed-seed offset and scale draws.
      - ``model_sndr`` (``vq_peak_ratio``)
-     - Open: the model is not built
-     - none
+     - Open: the model draws offsets and per-comparator scale errors (``model/loop.py``), but the ``model_sndr`` bench that feeds it the measured sigmas is not built
+     - 1.012 in 1 of 40 draws at +5 % coupling error, offsets 3 mV sigma and scale 0.47 % sigma, otherwise ideal (model alone on a2bfd43, failures.md 48); 0.999 at 0 % and 0.974 at -5 %
    * - S4
      - Rows that require the extracted first integrator could pass on its schematic.
      - High
