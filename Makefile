@@ -24,7 +24,7 @@ all: rtl
 # ---- Logic for the benches ---------------------------------------------------------------
 rtl: build/rtl/dwa_cosim.vvp
 
-build/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv rtl/decision_register.sv rtl/dwa.sv rtl/ovld.sv
+build/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv rtl/dwa_logic.sv rtl/decision_register.sv rtl/dwa.sv rtl/ovld.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 

@@ -9,27 +9,13 @@ module dwa_cosim (
     output logic [19:0] dout    // {orst, code[3:0], sel[14:0]}
 );
 
-    logic [14:0] held;
-
-    decision_register register (
-        .clk  (din[1]),
+    dwa_logic logic_block (
+        .pd   (din[0]),
+        .pq   (din[1]),
         .rst  (din[2]),
         .therm(din[17:3]),
-        .held (held)
-    );
-
-    dwa core (
-        .clk  (din[0]),
-        .rst  (din[2]),
-        .therm(held),
         .sel  (dout[14:0]),
-        .code (dout[18:15])
-    );
-
-    ovld detector (
-        .clk  (din[0]),
-        .rst  (din[2]),
-        .therm(held),
+        .code (dout[18:15]),
         .orst (dout[19])
     );
 

@@ -11,8 +11,8 @@ from model.dwa import UNITS, Dwa, thermometer
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl/dwa.sv", ROOT / "tests/bench/dwa_tb.sv"]
-LOGIC = [ROOT / "rtl/decision_register.sv", ROOT / "rtl/dwa.sv", ROOT / "rtl/ovld.sv", ROOT / "rtl/dwa_cosim.sv",
-         ROOT / "tests/bench/dwa_cosim_tb.sv"]
+LOGIC = [ROOT / "rtl/decision_register.sv", ROOT / "rtl/dwa.sv", ROOT / "rtl/ovld.sv", ROOT / "rtl/dwa_logic.sv",
+         ROOT / "rtl/dwa_cosim.sv", ROOT / "tests/bench/dwa_cosim_tb.sv"]
 
 
 def reference(codes):
