@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------
-# dwa_flow.py  the modulator's logic through the stock OpenROAD flow on sky130hd
+# dwa_flow.py  the logic through the stock OpenROAD flow on sky130hd
 # ------------------------------------------------------------------------------------------
 """Run ORFS on rtl/dwa_logic.sv with flow/dwa, time the routed block at the slow and fast corner
 and print the worst slacks and the violations left after detailed routing.

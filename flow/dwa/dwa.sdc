@@ -7,14 +7,16 @@
 set period      195.3125
 set p1_fall     93.0
 
-# pq rises 40 to 50 ns into phase 1 (clkgen); the latest edge leaves the least time to the next pd
-set pq_rise     50.0
+# pq rises 40 to 51 ns into phase 1 (51.04 ns at ff, high R and C, 1.9 V: doc/failures.md 45).
+# 55 ns leaves the paths from pq to the next pd less time than any corner does.
+set pq_rise     55.0
 
 # The selection is used from the start of phase 2, where integ1's select gates open with p2.
 # Row clkgen_pq_window holds at least 40 ns from pq to p1e falling, and phase 2 begins only
 # after p1 has followed p1e and the 1.5 ns non-overlap has passed, so 40 ns after pq is the
 # earliest start of phase 2. The path from the decision register's clock edge (pq) to sel
 # therefore gets 40 ns, including the drive of the select lines to integ1.
+# pd's own paths to sel take a few ns against the 80 ns or more that they have at the earliest pq.
 set pq_budget   40.0
 set p2_rise     [expr {$pq_rise + $pq_budget}]
 

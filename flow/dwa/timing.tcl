@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# timing.tcl  the routed logic at one corner, with its extracted parasitics
+# timing.tcl  the routed logic at one corner, extracted
 # ------------------------------------------------------------------------------------------
 # benches/dwa_flow.py runs it once a corner: DWA_LIBERTY, DWA_RESULTS, DWA_SDC, DWA_CHECKS.
 read_liberty $::env(DWA_LIBERTY)

@@ -599,3 +599,15 @@ ba5c2d9 and the row's 3 mV; that network had given the best margin at x_ss_lowrc
 at 5.2 ns against 2.9 ns before, so the slow part of Y's settling grows with the step and with R C.
 Fix: 25 kOhm and 0.146 pF (3.65 ns, f6f51af): 0.94 mV in cycle 9 at ss_cold, 61.15 deg at the
 crossing (entry 39).
+
+## 47. The DWA's routed timing read parasitics that missed its clock trees
+
+Seen in the first run of the stock flow on the logic (`dwa_flow`'s flow with `dwa_cosim` as the top, a
+scratch run on 3b559ac): read_spef gave 41 warnings (STA-1648, STA-1650) that the clock-tree buffers of
+pd and pq and their nets were not found, in the flow's own final report and in the script's timing alike,
+so the slacks were computed with those nets unextracted. Cause: the clocks entered as bits of the packed
+vector `din`, so the tree builder named its buffers `clkbuf_0_din[0]` and the like, and the SPEF's escaped
+brackets did not match these names again. Fix (e68672e): `rtl/dwa_logic.sv` holds the decision register,
+the DWA and the overload detector with named ports (pd, pq, rst, therm, sel, code, orst) and is the flow's
+top; `dwa_cosim` only packs its ports for d_cosim. `benches/dwa_flow.py` now fails on any STA-16xx
+warning from read_spef.
