@@ -602,8 +602,8 @@ crossing (entry 39).
 
 ## 47. The DWA's routed timing read parasitics that missed its clock trees
 
-Seen in the first run of the stock flow on the logic (`dwa_flow`'s flow with `dwa_cosim` as the top, a
-scratch run on 3b559ac): read_spef gave 41 warnings (STA-1648, STA-1650) that the clock-tree buffers of
+Seen in the first run of the stock flow on the logic (flow/dwa with `dwa_cosim` as the top, a scratch
+run beside 3b559ac): read_spef gave 41 warnings (STA-1648, STA-1650) that the clock-tree buffers of
 pd and pq and their nets were not found, in the flow's own final report and in the script's timing alike,
 so the slacks were computed with those nets unextracted. Cause: the clocks entered as bits of the packed
 vector `din`, so the tree builder named its buffers `clkbuf_0_din[0]` and the like, and the SPEF's escaped
