@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 BENCHES := ota1_ac ota2_ac settle noise mod_dc overload integ1_transfer integ1_offset \
            comp_offset comp_speed quant_thresh qsum_weight phase1_timing switch_ron sampler_thd \
-           clkgen_timing bias_start
+           clkgen_timing bias_start dwa_bench dwa_flow
 
 # Runs too long for CI, with their own configuration outside signoff/
 SWEEPS    := benches/sweeps.toml
@@ -24,7 +24,7 @@ all: rtl
 # ---- Logic for the benches ---------------------------------------------------------------
 rtl: build/rtl/dwa_cosim.vvp
 
-build/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv rtl/decision_register.sv rtl/dwa.sv rtl/ovld.sv
+build/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv rtl/dwa_logic.sv rtl/decision_register.sv rtl/dwa.sv rtl/ovld.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 

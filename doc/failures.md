@@ -622,3 +622,15 @@ error, and the outer thresholds' errors (about 4 mV rms at comparators 1 and 15)
 Open: `no_overload` is judged by the `model_sndr` bench, not built yet, as the worst over fixed-seed
 draws at each corner (second reading of the plan, S3); the measured coupling errors (+0.2 to +0.9 %
 in `qsum_weight`) and the length of the record both move this figure.
+
+## 49. The DWA's routed timing read parasitics that missed its clock trees
+
+Seen in the first run of the stock flow on the logic (flow/dwa with `dwa_cosim` as the top, a scratch
+run beside 3b559ac): read_spef gave 41 warnings (STA-1648, STA-1650) that the clock-tree buffers of
+pd and pq and their nets were not found, in the flow's own final report and in the script's timing alike,
+so the slacks were computed with those nets unextracted. Cause: the clocks entered as bits of the packed
+vector `din`, so the tree builder named its buffers `clkbuf_0_din[0]` and the like, and the SPEF's escaped
+brackets did not match these names again. Fix (e68672e): `rtl/dwa_logic.sv` holds the decision register,
+the DWA and the overload detector with named ports (pd, pq, rst, therm, sel, code, orst) and is the flow's
+top; `dwa_cosim` only packs its ports for d_cosim. `benches/dwa_flow.py` now fails on any STA-16xx
+warning from read_spef.
