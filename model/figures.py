@@ -7,7 +7,7 @@ import numpy as np
 
 from model.loop import OSR, RANGE, Parameters, run
 from model.measure import FULL_SCALE, level
-from model.spectrum import band_sndr
+from model.spectrum import band_distortion, band_sndr
 
 RECORD = 16384                      # cycles of one record: 1024 bins in 160 kHz
 PERIODS = (125, 127, 129, 131)      # tones of 39.1 to 40.9 kHz, one a record
@@ -42,6 +42,13 @@ def sndr_db(parameters=Parameters(), dbfs=-5.0, seed=1, periods=PERIODS, count=R
         sndr, _ = band_sndr([level(k) for k in ones], count_periods, count // (2 * OSR))
         ratios.append(10 ** (-sndr / 10))
     return -10 * np.log10(np.mean(ratios))
+
+
+def distortion(parameters=Parameters(), dbfs=-6.0, periods=PERIODS[1], seed=1, count=RECORD):
+    """In-band THD (dBc), SFDR (dB) and the record's floor (dBc) of the codes of one record of a tone
+    of `periods` periods (PERIODS[1]: 39.7 kHz, its second to fourth harmonics in the band)."""
+    _, ones, _ = record(parameters, dbfs, periods, seed, count)
+    return band_distortion([level(k) for k in ones], periods, count // (2 * OSR))
 
 
 def peak_sndr(parameters=Parameters(), sweep=SWEEP, seed=1, periods=PERIODS, count=RECORD):

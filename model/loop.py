@@ -67,6 +67,13 @@ class Parameters:
     cdq_unit_sigma_pct: float = 0.0             # qsum's 15 Cdq units
     coupling_sigma_pct: float = 0.0             # Cc/Cu
 
+    # the units as measured in one mismatch sample (model_thd); None draws them at the sigmas above
+    dac_unit_errors_pct: tuple | None = None    # integ1's 15 DAC units, each against their mean
+    cdq_unit_errors_pct: tuple | None = None    # qsum's 15 Cdq units, each against Cu/15
+    # Cc/Cu against 1. OTA2's output is Cu/Cc times the sum, stored error included, so the stored
+    # error's weight stays 1 and the ratio scales Y against every threshold (charge on S in phase 1)
+    cc_cu_err_pct: float = 0.0
+
     # thermal noise, input-referred, seeded
     cs_pf: float = 2.0                          # Cs per side, for kT/C (noise: cs_pf)
     ktc_temp_c: float | None = None             # None leaves kT/C out
@@ -91,6 +98,13 @@ class Parameters:
                 raise ValueError(f"{item.name} = {value!r} is not a number")
         if len(self.transfer_code_v) != UNITS + 1 or len(self.comparator_offsets_mv) != UNITS:
             raise ValueError("transfer_code_v needs 16 values and comparator_offsets_mv 15")
+        for name in ("dac_unit_errors_pct", "cdq_unit_errors_pct"):
+            value = getattr(self, name)
+            if value is not None and (not isinstance(value, tuple) or len(value) != UNITS
+                                      or any(v is None or not -100 < v for v in value)):
+                raise ValueError(f"{name} needs {UNITS} numbers above -100 %")
+        if not -100 < self.cc_cu_err_pct:
+            raise ValueError("cc_cu_err_pct must lie above -100 %")
         for name in ("integ1_settling", "integ2_settling", "sum_settling", "capture_settling"):
             if not 0 <= getattr(self, name) < 1:
                 raise ValueError(f"{name} must lie in 0..1")
@@ -127,16 +141,25 @@ def draw(parameters, generator):
     cdq = generator.standard_normal(UNITS)
     coupling = generator.standard_normal()
 
-    scale = 1 + p.threshold_scale_err_pct / 100
+    # Y reaches the comparators as Cu/Cc times the loop's sum: the thresholds, in the sum's volts, grow by Cc/Cu
+    scale = (1 + p.threshold_scale_err_pct / 100) * (1 + p.cc_cu_err_pct / 100)
     thresholds = [t * (scale + p.comparator_scale_sigma_pct / 100 * s)
                   + 1e-3 * (fixed + p.comparator_offset_sigma_mv * o)
                   for t, s, fixed, o in zip(THRESHOLDS, scales, p.comparator_offsets_mv, offsets)]
 
+    # each unit's relative error: drawn at its sigma, or the sample's measured value in its place
+    def error(measured_pct, sigma_pct, drawn):
+        return sigma_pct / 100 * drawn if measured_pct is None else np.array(measured_pct) / 100
+
+    dac = error(p.dac_unit_errors_pct, p.dac_unit_sigma_pct, dac)
+    cdq = error(p.cdq_unit_errors_pct, p.cdq_unit_sigma_pct, cdq)
+    coupling = p.coupling_sigma_pct / 100 * coupling
+
     # integ1's input shares the DAC's units, so their mean is a loop gain against Ci1; only the spread is kept
-    dac_units = 1 + p.dac_unit_sigma_pct / 100 * dac
+    dac_units = 1 + dac
     dac_units = UNIT * dac_units / dac_units.mean()
-    cdq_units = UNIT * (1 + p.cdq_ratio_err_pct / 100) * (1 + p.cdq_unit_sigma_pct / 100 * cdq)
-    weight = (1 + p.coupling_err_pct / 100) * (1 + p.coupling_sigma_pct / 100 * coupling)
+    cdq_units = UNIT * (1 + p.cdq_ratio_err_pct / 100) * (1 + cdq)
+    weight = (1 + p.coupling_err_pct / 100) * (1 + coupling)
     return Draws(thresholds, dac_units.tolist(), cdq_units.tolist(), weight)
 
 

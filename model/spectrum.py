@@ -140,3 +140,40 @@ def band_sndr(samples, periods, band_bins):
     harmonics = [power[h * periods - 1:h * periods + 2].sum() for h in (2, 3)]
     rest = band - signal
     return 10 * math.log10(signal / max(rest, 1e-300)), [10 * math.log10(max(p, 1e-300) / signal) for p in harmonics]
+
+
+def band_distortion(samples, periods, band_bins):
+    """THD and SFDR in bins 2..band_bins of a record holding exactly `periods` periods of a tone,
+    Hann window, as band_sndr reads it.
+
+    Every component is the power of its bin and the two beside it, which is all of a coherent
+    tone's power under the window. THD: harmonics 2, 3, ... whose bins lie in the band, against the
+    fundamental, in dBc. SFDR: the fundamental against the largest three-bin power anywhere else in
+    the band (a harmonic, another tone, or the noise), in dB. Also returned, the record's floor: the
+    median three-bin power of the band away from the tone and its harmonics, in dBc, under which a
+    harmonic can't be told from the noise (design review R29)."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise SpectrumError("the record is not a row of numbers")
+    if periods != int(periods) or not 3 <= periods or 2 * periods + 1 > band_bins or 2 * band_bins > count:
+        raise SpectrumError(f"{periods} periods and a band of {band_bins} bins do not fit {count} samples"
+                            " with the second harmonic in the band")
+    periods = int(periods)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    # three-bin power centred on each bin j of 3..band_bins-1, so that it stays inside bins 2..band_bins
+    centres = np.arange(3, band_bins)
+    triple = power[centres - 1] + power[centres] + power[centres + 1]
+    signal = power[periods - 1:periods + 2].sum()
+    band = power[2:band_bins + 1].sum()
+    if signal <= 0 or signal < 0.5 * band:
+        raise SpectrumError("the record holds no dominant tone at the fundamental bin")
+    harmonics = list(range(2 * periods, band_bins, periods))
+    thd = 10 * math.log10(max(sum(triple[h - 3] for h in harmonics), 1e-300) / signal)
+    # the fundamental's own bins, and the windows that overlap them, are not a spur
+    others = np.abs(centres - periods) > 2
+    sfdr = 10 * math.log10(signal / max(triple[others].max(), 1e-300))
+    quiet = others & np.all([np.abs(centres - h) > 2 for h in harmonics], axis=0)
+    floor = 10 * math.log10(max(float(np.median(triple[quiet])), 1e-300) / signal)
+    return thd, sfdr, floor

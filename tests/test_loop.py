@@ -201,6 +201,39 @@ def test_a_sample_keeps_its_draws_when_another_sigma_changes():
     assert first.dac_units != second.dac_units
 
 
+def test_measured_units_stand_in_for_the_drawn_ones():
+    """A sample's measured units (model_thd): DAC unit k is UNIT (1 + e_k) / mean(1 + e), 40 mV
+    times its share of the mean; Cdq unit k is UNIT (1 + c_k). Each replaces its draw whatever
+    its sigma, and the thresholds and the stored error's weight keep their draws."""
+    dac = tuple(0.1 * k - 0.7 for k in range(15))          # mean 0, so unit k is 40 mV (1 + e_k)
+    cdq = (0.8,) + (0.0,) * 14
+    sigmas = dict(comparator_offset_sigma_mv=3.0, dac_unit_sigma_pct=5.0, cdq_unit_sigma_pct=5.0,
+                  coupling_sigma_pct=5.0)
+    drawn = draw(Parameters(**sigmas), np.random.default_rng(7))
+    measured = Parameters(**sigmas, dac_unit_errors_pct=dac, cdq_unit_errors_pct=cdq)
+    d = draw(measured, np.random.default_rng(7))
+    assert d.dac_units == pytest.approx([0.04 * (1 + e / 100) for e in dac], rel=1e-12)
+    assert d.dac_units[0] == pytest.approx(0.03972, rel=1e-12)
+    assert d.cdq_units == pytest.approx([0.04 * 1.008] + [0.04] * 14, rel=1e-12)
+    assert d.thresholds == drawn.thresholds
+    assert d.coupling == drawn.coupling
+    # the DAC's mean is a loop gain, so only the spread of the measured units reaches the loop
+    shifted = draw(dataclasses.replace(measured, dac_unit_errors_pct=tuple(e + 2.0 for e in dac)),
+                   np.random.default_rng(7))
+    assert shifted.dac_units == pytest.approx([0.04 * (1.02 + e / 100) / 1.02 for e in dac], rel=1e-12)
+
+
+def test_cc_over_cu_scales_the_thresholds_and_leaves_the_weight():
+    """OTA2 gives (Cu/Cc)(U2 + b1 X1 + b2 X2 - E[n-1]) in phase 1 and (Cu/Cc)(Y - V) after pq, so
+    a Cc/Cu of 1.003 leaves the stored error's weight at 1 and moves every threshold, in the sum's
+    volts, by 0.3 %: threshold 15 (0.56 V) by 1.68 mV."""
+    ideal = draw(Parameters(), np.random.default_rng(7))
+    d = draw(Parameters(cc_cu_err_pct=0.3), np.random.default_rng(7))
+    assert d.thresholds == pytest.approx([t * 1.003 for t in THRESHOLDS], rel=1e-12)
+    assert d.thresholds[14] - ideal.thresholds[14] == pytest.approx(1.68e-3, rel=1e-9)
+    assert d.coupling == ideal.coupling == 1.0
+
+
 def test_finite_gain_gives_leak_and_branch_gain():
     """Charge on Ci with the virtual ground at -X/A: X = X_old (1 + 1/A)/(1 + (1 + a)/A) + a (U - V)/(1 + (1 + a)/A);
     at 60 dB and a = 1: leak 0.999002, gain 0.998004."""
@@ -227,7 +260,9 @@ SETTINGS = dict(
     transfer_code_v=(1e-3,) * 16, transfer_rms_v=1e-3, coupling_err_pct=2.0, cdq_ratio_err_pct=2.0,
     u_weight_err_pct=2.0, capture_v_mv=2.0, comparator_offsets_mv=(5.0,) * 15,
     comparator_offset_sigma_mv=3.0, threshold_scale_err_pct=2.0, comparator_scale_sigma_pct=1.0,
-    dac_unit_sigma_pct=1.0, cdq_unit_sigma_pct=1.0, coupling_sigma_pct=1.0, cs_pf=1.0,
+    dac_unit_sigma_pct=1.0, cdq_unit_sigma_pct=1.0, coupling_sigma_pct=1.0,
+    dac_unit_errors_pct=(1.0, -1.0) * 7 + (0.0,), cdq_unit_errors_pct=(1.0, -1.0) * 7 + (0.0,),
+    cc_cu_err_pct=2.0, cs_pf=1.0,
     ktc_temp_c=85.0, ota_noise_uvrms=30.0, sampler_k2=0.01, sampler_k3=0.01, ota1_swing_v=0.1,
     ota2_swing_v=0.5, overload_run=1)
 
@@ -280,6 +315,14 @@ def test_garbled_inputs_fail():
         Parameters(comparator_offsets_mv=(0.0,) * 14)
     with pytest.raises(ValueError):
         Parameters(sum_settling=1.0)
+    with pytest.raises(ValueError):
+        Parameters(dac_unit_errors_pct=(0.1,) * 14)
+    with pytest.raises(ValueError):
+        Parameters(cdq_unit_errors_pct=(0.1,) * 14 + (float("nan"),))
+    with pytest.raises(ValueError):
+        Parameters(cdq_unit_errors_pct=[0.1] * 15)
+    with pytest.raises(ValueError):
+        Parameters(cc_cu_err_pct=-100.0)
     with pytest.raises(ValueError):
         peak_sndr(Parameters(), sweep=(-6.0, -3.0))
     with pytest.raises(ValueError):

@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from model.spectrum import SpectrumError, harmonic_fit, read_samples, read_turns, thd_dbc, thd_of
+from model.spectrum import (SpectrumError, band_distortion, harmonic_fit, read_samples, read_turns, thd_dbc,
+                            thd_of)
 
 COUNT = 128
 
@@ -187,3 +188,74 @@ def test_garbled_or_missing_turns_file_fails(tmp_path):
         read_turns(write(tmp_path / "t.txt", rows))
     with pytest.raises(SpectrumError):
         read_turns(write(tmp_path / "u.txt", [(c, 0.1) for c in range(SPREAD)]))
+
+
+# ---- in-band THD and SFDR of a modulator's codes (model_thd: Hann window, bins 2..band) --------
+LONG, CYCLES, BAND = 4096, 31, 128      # 31 periods in 4096 codes; the band of OSR 16 holds 128 bins
+
+
+def in_band(harmonics, spurs=(), noise=0.0, count=LONG, periods=CYCLES, offset=0.01):
+    """sum(a_k sin(2 pi k periods n / count + k)) plus tones {bin: a} and seeded white noise of rms `noise`."""
+    n = np.arange(count)
+    record = offset + sum(a * np.sin(2 * np.pi * k * periods * n / count + k) for k, a in harmonics.items())
+    record += sum(a * np.sin(2 * np.pi * b * n / count + 0.7) for b, a in dict(spurs).items())
+    return record + noise * np.random.default_rng(4).standard_normal(count)
+
+
+def test_band_thd_and_sfdr_of_one_harmonic_at_minus_85_dbc():
+    """H3 at 0.3e-85/20 V under a 0.3 V tone: THD -85 dBc and SFDR 85 dB, both within 0.01 dB."""
+    thd, sfdr, _ = band_distortion(in_band({1: 0.3, 3: 0.3 * 10 ** (-85 / 20)}), CYCLES, BAND)
+    assert thd == pytest.approx(-85.0, abs=0.01)
+    assert sfdr == pytest.approx(85.0, abs=0.01)
+
+
+def test_band_thd_and_sfdr_show_a_factor_of_two():
+    """The same H3 twice as large: -78.98 dBc and 78.98 dB, 6.02 dB from the case above."""
+    thd, sfdr, _ = band_distortion(in_band({1: 0.3, 3: 2 * 0.3 * 10 ** (-85 / 20)}), CYCLES, BAND)
+    assert thd == pytest.approx(-85.0 + 6.02, abs=0.01)
+    assert sfdr == pytest.approx(85.0 - 6.02, abs=0.01)
+
+
+def test_band_thd_adds_in_band_harmonics_as_power_and_leaves_the_rest():
+    """H2 at -90 and H4 (bin 124) at -92 dBc add as power; H5 (bin 155) lies beyond the band's
+    128 bins and counts in neither figure; SFDR is the larger harmonic's 90 dB."""
+    record = in_band({1: 0.3, 2: 0.3 * 10 ** (-90 / 20),
+                      4: 0.3 * 10 ** (-92 / 20), 5: 0.3 * 10 ** (-60 / 20)})
+    thd, sfdr, _ = band_distortion(record, CYCLES, BAND)
+    assert thd == pytest.approx(10 * math.log10(10 ** -9 + 10 ** -9.2), abs=0.01)
+    assert sfdr == pytest.approx(90.0, abs=0.01)
+
+
+def test_band_sfdr_takes_a_tone_that_is_no_harmonic():
+    """A tone at bin 100 at -88 dBc is a spur for SFDR but not a harmonic for THD."""
+    record = in_band({1: 0.3, 3: 0.3 * 10 ** (-95 / 20)}, spurs={100: 0.3 * 10 ** (-88 / 20)})
+    thd, sfdr, _ = band_distortion(record, CYCLES, BAND)
+    assert thd == pytest.approx(-95.0, abs=0.01)
+    assert sfdr == pytest.approx(88.0, abs=0.01)
+
+
+def test_band_floor_of_white_noise():
+    """White noise of rms s under a tone of amplitude A, Hann window: each bin holds s^2 N 3/8 of
+    |FFT|^2 and the tone's three bins (A N/4)^2 (1 + 1/2), so a three-bin power of noise reads
+    12 s^2 / (A^2 N) against the tone: -74.87 dBc for 1 mV under 0.3 V in 4096 codes. The floor is
+    the median, which lies a little under that mean (0.3 to 1.7 dB in six seeds): within +-2 dB.
+    Twice the noise lifts it by 6.02 dB."""
+    _, _, floor = band_distortion(in_band({1: 0.3}, noise=1e-3), CYCLES, BAND)
+    _, _, louder = band_distortion(in_band({1: 0.3}, noise=2e-3), CYCLES, BAND)
+    assert floor == pytest.approx(10 * math.log10(12 * 1e-3 ** 2 / (0.3 ** 2 * LONG)), abs=2.0)
+    assert louder - floor == pytest.approx(6.02, abs=0.01)
+
+
+def test_band_distortion_of_garbled_records_fails():
+    with pytest.raises(SpectrumError):
+        band_distortion(in_band({1: 0.3})[:200], CYCLES, BAND)
+    record = in_band({1: 0.3})
+    record[99] = np.nan
+    with pytest.raises(SpectrumError):
+        band_distortion(record, CYCLES, BAND)
+    with pytest.raises(SpectrumError):
+        band_distortion(in_band({}, noise=1e-3), CYCLES, BAND)
+    with pytest.raises(SpectrumError):
+        band_distortion(in_band({1: 0.3}), 31.5, BAND)
+    with pytest.raises(SpectrumError):       # no second harmonic in the band
+        band_distortion(in_band({1: 0.3}, periods=70), 70, BAND)
