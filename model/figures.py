@@ -9,7 +9,7 @@ from model.loop import OSR, RANGE, Parameters, run
 from model.measure import FULL_SCALE, level
 from model.spectrum import band_distortion, band_sndr
 
-RECORD = 16384                      # cycles of one record: 1024 bins in 160 kHz
+RECORD = 16384                      # cycles of one record: 512 bins of 312.5 Hz in 160 kHz
 PERIODS = (125, 127, 129, 131)      # tones of 39.1 to 40.9 kHz, one a record
 WARM = 256                          # cycles from reset before a record starts
 SWEEP = (-20.0, -12.0, -9.0, -7.0, -6.0, -5.0)      # dBFS

@@ -65,7 +65,7 @@ class Parameters:
     # mismatch of the unit capacitors, drawn (kit: 2.8 % / sqrt(area in um2))
     dac_unit_sigma_pct: float = 0.0             # integ1's 15 DAC units
     cdq_unit_sigma_pct: float = 0.0             # qsum's 15 Cdq units
-    coupling_sigma_pct: float = 0.0             # Cc/Cu
+    coupling_sigma_pct: float = 0.0             # the stored error's weight (measured Cc/Cu: cc_cu_err_pct)
 
     # the units as measured in one mismatch sample (model_thd); None draws them at the sigmas above
     dac_unit_errors_pct: tuple | None = None    # integ1's 15 DAC units, each against their mean

@@ -634,3 +634,18 @@ brackets did not match these names again. Fix (e68672e): `rtl/dwa_logic.sv` hold
 the DWA and the overload detector with named ports (pd, pq, rst, therm, sel, code, orst) and is the flow's
 top; `dwa_cosim` only packs its ports for d_cosim. `benches/dwa_flow.py` now fails on any STA-16xx
 warning from read_spef.
+
+## 50. model_thd's unit capacitors spread six times less than the notes' 2.8 % / sqrt(area) (open)
+
+Seen in the first `model_thd` runs (signoff sim of `signoff/gatquill.toml`, tt, 40 samples, 84be5f8):
+from sample to sample each 8 x 8 um unit moved by 0.058 % sigma and each 3.5 x 3.5 um unit by
+0.128 %, where 2.8 % / sqrt(area in um2) gives 0.344 % and 0.767 %; the 120 instances draw apart
+(mean |r| between them 0.13 over 40 samples, what chance gives). Cause: signoff's header loads the
+kit's combined models, whose MIM capacitor draws `sw_mm_cmim` = 0.47 % / sqrt(wc lc)
+(`libs.tech/combined/continuous/models_global.spice` and `models_capacitors.spice`); 2.8 % is the
+coefficient of the older `libs.tech/ngspice` model, which the notes and the architecture's matching
+budget (DAC unit <= 0.35 %) quote. The bench keeps what the header loads: the rows' draws are the
+kit's as signoff runs it. Figures: worst of the 40, THD -91.14 dBc and SFDR 89.40 dB; the same 40
+samples' unit errors scaled by 2.8/0.47 (a scratch run of the model on those logs) read -89.66 dBc
+and 90.65 dB, so both rows hold at either coefficient. Open: which coefficient the design is to be
+judged at is for the owner of the notes and the budget.
