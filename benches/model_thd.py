@@ -238,9 +238,11 @@ def read_capacitances(text, names):
         except ValueError:
             raise BenchError(f"c_{name} = {value} is not a number") from None
     missing = [name for name in names if name not in found]
-    if missing or set(found) != set(names):
-        raise BenchError(f"the log lacks {len(missing)} capacitances ({', '.join(missing[:3])} ...)"
-                         if missing else f"the log holds capacitances the deck has not: {sorted(set(found) - set(names))[:3]}")
+    if missing:
+        raise BenchError(f"the log lacks {len(missing)} capacitances ({', '.join(missing[:3])} ...)")
+    extra = sorted(set(found) - set(names))
+    if extra:
+        raise BenchError(f"the log holds capacitances that the deck has not: {', '.join(extra[:3])}")
     bad = [name for name, c in found.items() if not math.isfinite(c) or c <= 0]
     if bad:
         raise BenchError(f"capacitance {bad[0]} = {found[bad[0]]} fF")

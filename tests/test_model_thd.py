@@ -49,7 +49,8 @@ def test_the_blocks_give_120_units_of_their_sizes():
 
 def test_units_follow_their_select_lines():
     """Unit k is the one on s<k> (integ1) or t<k> (qsum), whatever its instance name."""
-    swapped = BLOCKS["integ1"].replace("Xu1 vdd vss inp inn vrefp vrefn tp tn s1 ", "Xu1 vdd vss inp inn vrefp vrefn tp tn s16 ")
+    line = "Xu1 vdd vss inp inn vrefp vrefn tp tn s1 "
+    swapped = BLOCKS["integ1"].replace(line, line.replace(" s1 ", " s16 "))
     assert swapped != BLOCKS["integ1"]
     with pytest.raises(BenchError):
         units(cells(integ1=swapped))
