@@ -10,8 +10,9 @@
 One deck in $SIGNOFF_DIR holds each unit capacitor of integ1's DAC and of qsum's coupling branch
 as its own instance, with the device and size that the blocks give it, each on its own 1 V ac
 source; one .ac point at 1 MHz reads every capacitance from its source's current. Under signoff's
-samples the header loads the kit's mismatch, so each instance carries its own draw (the kit's
-2.8 % / sqrt(area in um2)), and the 40 samples of the rows are 40 draws of these 120 capacitors.
+samples the header loads the kit's mismatch, so each instance carries its own draw (0.47 % /
+sqrt(area in um2) in the models that the header loads, not the notes' 2.8 %: doc/failures.md 50),
+and the 40 samples of the rows are 40 draws of these 120 capacitors.
 The instances are read from the blocks' netlists (the configuration's cells where they define
 integ1 or qsum, blocks/ otherwise), so the deck follows the blocks:
   DAC     integ1: 15 integ1_unit instances, each a capacitor per side, unit k on select line s<k>
@@ -28,12 +29,13 @@ coupling"), both sides averaged as a differential signal sees them:
                         error's weight at 1
 Every other parameter of the model stays ideal in this first cut (offsets, gains, settling,
 noise, the sampler's distortion): the rows judge the units' mismatch, and the model_sndr bench
-characterises the rest. The figures come from one record of 16384 codes after 256 of warm-up,
+(not merged yet) is to characterise the rest. The figures come from one record of 16384 codes after 256 of warm-up,
 a tone of 127 periods (39.7 kHz, its second to fourth harmonics in the 160 kHz band), Hann
 window: THD of the in-band harmonics, SFDR against the largest other three-bin power in band.
 
 A run that fails, a capacitance missing or unread, or a deck that does not match the blocks
-stops the bench with a message and no figure.
+stops the bench with a message and no figure. Cost a sample (signoff sim, tt, 40 samples, 84be5f8):
+0.12 to 0.21 s of ngspice CPU, kit models included, and 0.22 to 0.38 s of Python CPU.
 """
 import math
 import os
