@@ -210,7 +210,7 @@ def write_deck(folder, header, sizes):
     # the source's current is -j w C for 1 V: C in fF
     for name in sizes:
         lines += [f"let c_{name} = -imag(v{name}#branch) / (2 * pi * {FREQUENCY:g}) * 1e15", f"print c_{name}"]
-    lines += [".endc", ".end"]
+    lines += ["rusage time", ".endc", ".end"]
     (folder / "model_thd.cir").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                        "set ngbehavior=hsa\n")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.figures import amplitude, peak_sndr, sndr_db, vq_peak_ratio
+from model.figures import amplitude, distortion, peak_sndr, sndr_db, vq_peak_ratio
 from model.loop import RANGE, THRESHOLDS, Parameters, draw, gains, run, settling_share
 from model.measure import MeasureError, excursion_cycles
 
@@ -278,6 +278,35 @@ def test_every_parameter_moves_the_loop():
         ideal = run(u1, base, u2=u2)
         moved = run(u1, dataclasses.replace(base, **{name: value}), u2=u2)
         assert not (np.array_equal(ideal.ones, moved.ones) and np.array_equal(ideal.y, moved.y)), name
+
+
+# ---- distortion (model_thd) ----------------------------------------------------------------
+
+def sampler_h3_dbc(k3, dbfs=-6.0, periods=127, count=16384):
+    """H3 against the fundamental in the codes, for U1 + k3 U1^3 at the input sampler. From the
+    loop equations with b1 = 1/a1, b2 = 1/(a1 a2): V = z^-1 (2 - z^-1) U1 + (1 - z^-1)^2 z^-1 U2
+    + (1 - z^-1)^3 E, U2 half a cycle after U1. The cube's H3, k3 A^3/4, enters with U1 alone;
+    the fundamental through both paths (STF 1.000004 at 39.7 kHz)."""
+    w = 2 * np.pi * periods / count
+    z1 = np.exp(-1j * w)
+    stf = z1 * ((2 - z1) + (1 - z1) ** 2 * np.exp(1j * w / 2))
+    z3 = np.exp(-3j * w)
+    peak = amplitude(dbfs)
+    return 20 * math.log10(k3 * peak ** 3 / 4 * abs(z3 * (2 - z3)) / (peak * abs(stf)))
+
+
+@pytest.mark.parametrize("level_dbc", [-70.0, -64.0])
+def test_thd_of_a_cubic_sampler_reads_its_third_harmonic(level_dbc):
+    """k3 set for an H3 of -70 (and, twice as large, -64) dBc at the input at -6 dBFS: the codes
+    read H3 0.18 dB higher, through the integrator path's |2 - z^-3|; THD and SFDR agree with it
+    within 0.5 dB, beside the ideal loop's own harmonics near -94 dBc."""
+    k3 = 4 * 10 ** (level_dbc / 20) / amplitude(-6.0) ** 2
+    thd, sfdr, floor = distortion(Parameters(sampler_k3=k3))
+    expected = sampler_h3_dbc(k3)
+    assert expected == pytest.approx(level_dbc + 0.18, abs=0.01)
+    assert thd == pytest.approx(expected, abs=0.5)
+    assert sfdr == pytest.approx(-expected, abs=0.5)
+    assert floor < expected - 30
 
 
 # ---- picking the largest, in both orders -------------------------------------------------
