@@ -124,6 +124,9 @@ set num_threads=1
 * 532 s), past 2 % of its row: not taken. Y read at pl's crossing, in the comparators' kick, is not
 * resolved at either step: at ff_hot a 0.25 ns copy read single cycles' latch errors 0.1-0.3 mV from
 * both (cycle 12: 0.063, 0.370 at 0.5 ns, 0.234 at 1 ns; worst 0.510).
+* Not kept: chgtol=1e-13 (default 1e-14), which loosens every charge's LTE tolerance at reltol 1e-4:
+* at ss_cold, run side by side on e9cabd7, 543 s against 818 s, but decision_to_pq_ns 3.703 against
+* 4.344 (32 % of its 2 ns limit), latch_error_mv 1.417 against 1.466, y_cm_mv 0.092 against 0.121.
 tran 0.1n $&tstop 0 0.5n
 
 let half = v(vdd)[0]/2

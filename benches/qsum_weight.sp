@@ -17,6 +17,10 @@ qsum_weight: coupling weight and Cdq/Cu of the passive sum on OTA2, fixed thermo
 * (3115a3d); coupling_err_pct 0.7723 against 0.7701, capture_v_mv -0.0124 against -0.0095,
 * cdq_ratio_err_pct 0.1904 against 0.1909, each within 0.1 % of its limit
 .options klu
+* Not kept: chgtol=1e-13 (ngspice's default 1e-14). At this deck's reltol 1e-4 the LTE tolerance of every
+* charge sits on chgtol's floor, so the setting loosens them all: at ff_hot, run side by side on e9cabd7,
+* 764 s against 1052 s, but coupling_err_pct 0.9196 against 0.8088 (11 % of its limit) and the fit's
+* residual 345 against 40 uV.
 
 .param period = 195.3125n
 .param tfirst = 20n
