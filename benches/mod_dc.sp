@@ -72,6 +72,23 @@ mod_dc: whole modulator on transistors, DWA in d_cosim, DC input at half of full
 * 0.16 mV a cycle), and every reset cycle costs as much as a counted one (278 s for 20.25 cycles). An .ic of
 * both CMFB gates and OTA1's outputs would need each corner's values, and could save at most 10 of
 * the 228 cycles (4 %).
+* A null change, a 2 ns max step and chgtol=1e-13 (full runs, signoff sim of scratch copies with the blocks
+* of c30c237, five at once at tt; times side by side):
+*   this deck                        3060 s, mean_err_pct 0,      12 misses up to 3.81 mV, X1 step 1.21 uV rms (worst 3.72), 1.6113 mW
+*   tran's step 0.21 ns, not 0.2    3067 s, mean_err_pct 0.0667,  6 misses up to 4.00 mV, X1 step 1.07 uV rms (worst 3.17), 1.6113 mW
+*   2 ns max step                    2713 s, mean_err_pct 0.0667,  9 misses up to 3.76 mV, X1 step 0.81 uV rms (worst 2.77), 1.6113 mW
+*   chgtol=1e-13                     2537 s, mean_err_pct 0.0667, 10 misses up to 3.09 mV, X1 step 1.96 uV rms (worst 4.84), 1.6122 mW
+*   both                             2104 s, mean_err_pct 0.0667,  7 misses up to 3.40 mV, X1 step 4.11 uV rms (worst 17.7), 1.6122 mW
+* At ss_cold: this deck 2943 s, 0.0667, 10 misses up to 5.41 mV, 0.58 uV rms; both 2031 s, 0.0667, 12 up to
+* 4.48 mV, 2.17 uV rms (worst 9.02); chgtol=1e-13, run later with fewer runs beside it, 2112 s, 0.0667, 15 up to
+* 4.74 mV, 1.04 uV rms. The null change, which changes no tolerance, moves mean_err_pct by one code in 200
+* (6.7 % of its limit) and the worst miss by 0.19 mV (6 % of its 3 mV), as the loop's codes take another path
+* after a first decision goes the other way; those two figures cannot show a setting within 2 % of their limits.
+* The X1 step, moved 0.14 uV by the null change, can. Not kept: both together (X1 step +2.9 uV at tt, 5.8 % of
+* its limit; +1.6 uV at ss_cold); chgtol=1e-13 alone (X1 step +0.75 and +0.46 uV, within 2 %, but the misses
+* at ss_cold grew from 10 to 15 and the worst miss moved by 0.7 mV at both corners, beyond the null change's
+* 0.19 mV); the 2 ns step alone was not run at ss_cold, and on 3115a3d it moved the X1 step by 2.2 % at tt.
+* chgtol=1e-13 at reltol 1e-4 was also tried on qsum_weight and phase1_timing (their comments): not kept.
 
 .param period = 195.3125n
 .param vin = 0.3
