@@ -17,7 +17,7 @@ CROSSINGS := x_ss_lowrc_cold x_ff_highrc_hot_lowv x_ff_lowrc_hot_lowv x_ff_highr
 SHORTEST  := bias_start clkgen_timing switch_ron ota1_ac ota2_ac settle noise comp_speed quant_thresh phase1_timing \
              qsum_weight
 
-.PHONY: all rtl layout tables run tone crossings test pytest signoff signoff-gatquill signoff-integ1 $(BENCHES) clean
+.PHONY: all rtl layout tables run tone mod_tone crossings test pytest signoff signoff-gatquill signoff-integ1 $(BENCHES) clean
 
 all: rtl
 
@@ -47,10 +47,15 @@ run: rtl
 	$(SIM) mod_dc --corner tt
 	$(PYTHON) tools/plot_mod_dc.py build/signoff/gatquill.sim.mod_dc/spec/mod_dc/tt doc/mod_dc_tt.png
 
-# ---- Outside CI: the tone on transistors and each block's shortest bench at the crossings ----
+# ---- Outside CI: the tones on transistors and each block's shortest bench at the crossings ----
 tone: rtl
 	$(SIGNOFF) sim $(SWEEPS) tone --corner tt --out build/sweeps/tone
 	$(PYTHON) tools/plot_tone.py build/sweeps/tone/spec/tone/tt doc/tone_tt.png
+
+# the whole modulator's quantizer input against the loop model, and its decisions (about 50
+# CPU-minutes a corner): make mod_tone CORNER=ss_hot
+mod_tone: rtl
+	$(SIGNOFF) sim $(SWEEPS) mod_tone --corner $(CORNER) -j 1 --out build/sweeps/mod_tone.$(CORNER)
 
 crossings: rtl
 	mkdir -p build/sweeps

@@ -33,7 +33,7 @@ mod_tone: whole modulator on transistors, DWA in d_cosim, -6 dBFS 40 kHz tone, Y
 Vinp inp_src 0 sin({vcm} {amplitude/2} {fin})
 Vinn inn_src 0 sin({vcm} {-amplitude/2} {fin})
 
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.pl) v(inp_src) v(inn_src)
+.save v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.pl) v(inp_src) v(inn_src)
 
 .control
 set num_threads=1

@@ -188,12 +188,15 @@ def clip(value, limit):
     return max(-limit, min(limit, value))
 
 
-def run(u1, parameters=Parameters(), seed=1, u2=None):
+def run(u1, parameters=Parameters(), seed=1, u2=None, reset_cycles=0):
     """The loop from reset on U1[n], the input at the end of phase 1 of cycle n; U2[n], the input
     half a cycle later that qsum samples, defaults to U1[n] (a held input).
 
     Cycle 0 starts with X1, X2, the stored error and qsum's samples at zero, the DWA's pointer and
-    the overload detector cleared. seed draws the mismatch sample and, apart from it, the noise."""
+    the overload detector cleared. seed draws the mismatch sample and, apart from it, the noise.
+    reset_cycles: the first cycles held in reset, as rst holds the transistors (rtl/ovld.sv: orst =
+    rst): each ends with X1, X2 and the stored error cleared, the DWA and the detector cleared, and
+    qsum's sample of U2 taken, so the first cycle after them sums U2 of the last reset cycle."""
     p = parameters
     u1 = np.asarray(u1, dtype=float)
     u2 = u1 if u2 is None else np.asarray(u2, dtype=float)
@@ -202,6 +205,8 @@ def run(u1, parameters=Parameters(), seed=1, u2=None):
     if not (np.all(np.isfinite(u1)) and np.all(np.isfinite(u2))):
         raise ValueError("an input value is not a number")
     count = len(u1)
+    if not isinstance(reset_cycles, int) or not 0 <= reset_cycles <= count:
+        raise ValueError("reset_cycles must be a count of cycles within the run")
     mismatch, noise = (np.random.default_rng(s) for s in np.random.SeedSequence(seed).spawn(2))
     d = draw(p, mismatch)
 
@@ -230,6 +235,8 @@ def run(u1, parameters=Parameters(), seed=1, u2=None):
     reset = 0
     cycles = []
     for n in range(count):
+        if n < reset_cycles:
+            reset = 1
         # phase 1: OTA2 sums what qsum sampled at the end of the last phase 2
         total = u_weight * u2_held + p.b1 * x1 + p.b2 * x2 + p.coupling_weight * d.coupling * e + capture_v * v_code
         y = sum_gain * total
@@ -263,6 +270,11 @@ def run(u1, parameters=Parameters(), seed=1, u2=None):
         # pd of the next cycle: the DWA's pointer and the detector take this cycle's code
         dwa.clock(therm)
         reset = detector.clock(therm) if detector else 0
+        if n < reset_cycles:
+            dwa.reset()
+            if detector:
+                detector.reset()
+            reset = 0
 
     ones, y, x1, x2, e, resets = np.array(cycles).T
     return Run(ones.astype(int), y, x1, x2, e, resets.astype(int), d)

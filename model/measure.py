@@ -141,6 +141,20 @@ def decision_misses(samples, code_at):
     return misses, worst
 
 
+def threshold_misses(samples, code_at):
+    """decision_misses threshold by threshold: for comparator k = 1..15, the decisions that disagree
+    with the Y they latched and the largest distance in volts of Y from the threshold of one of them
+    (0 without a miss), as two lists of 15."""
+    misses, worst = [0] * UNITS, [0.0] * UNITS
+    for time, y in samples:
+        for k, bit in enumerate(code_at(time), start=1):
+            threshold = (level(k - 1) + level(k)) / 2
+            if bit != (y > threshold):
+                misses[k - 1] += 1
+                worst[k - 1] = max(worst[k - 1], abs(y - threshold))
+    return misses, worst
+
+
 def mean_error_pct(ones, vin):
     """|mean DAC level - input| in percent of full scale."""
     if not ones:

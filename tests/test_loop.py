@@ -331,6 +331,26 @@ def test_vq_peak_takes_the_largest_case_in_either_order():
 
 # ---- garbled inputs -------------------------------------------------------------------------
 
+def test_reset_cycles_end_cleared_with_the_last_sample_of_u2_taken():
+    u1 = np.sin(np.arange(40) / 5) * 0.3
+    u2 = np.sin(np.arange(40) / 5 + 0.1) * 0.3
+    # unequal DAC units, so that a DWA pointer left over from the reset cycles would show
+    units = Parameters(dac_unit_sigma_pct=2.0)
+    held = run(u1, units, u2=u2, reset_cycles=6)
+    # the first cycle after reset sums U2 of the last reset cycle alone
+    assert held.y[6] == pytest.approx(u2[5])
+    assert np.all(held.resets[:6] == 1) and held.resets[6] == 0
+    assert np.all(held.x1[:6] == 0) and np.all(held.e[:6] == 0)
+    # what the loop did in reset leaves no trace: another input in the reset cycles, the same U2[5]
+    other = run(np.concatenate((-u1[:6], u1[6:])), units, u2=np.concatenate((-u2[:5], u2[5:])), reset_cycles=6)
+    assert np.array_equal(held.ones[6:], other.ones[6:])
+    assert np.allclose(held.y[6:], other.y[6:])
+    # no reset cycle leaves the loop as before
+    assert np.array_equal(run(u1, u2=u2, reset_cycles=0).ones, run(u1, u2=u2).ones)
+    with pytest.raises(ValueError):
+        run(u1, reset_cycles=41)
+
+
 def test_garbled_inputs_fail():
     with pytest.raises(ValueError):
         run([0.1, float("nan"), 0.2])
