@@ -17,7 +17,8 @@ Q[n] = Y[n] - U2[n-1]: in the loop equations (architecture.md) Y[n] = U2[n-1] + 
 b2 X2[n-1] - E[n-1], so Q is what the loop filter and the coupling branch add, the part that the
 loop's quantization noise shapes. On transistors U2[n-1] is the deck's input sample at clk's rise
 ending cycle n - 1, with its ideal weight of 1 (a weight error in qsum stays in Q). In the model,
-model.loop.run on the same samples U1 and U2 from cycle 0, with the same reset (the first
+model.loop.run on the same samples U1 and U2 (the deck's, checked against the sine; in the reset
+cycles, where the deck prints none, the sine's) from cycle 0, with the same reset (the first
 reset_cycles cycles held in reset, so the first cycle after it sums U2 of the last reset cycle,
 as on transistors where rst falls in phase 2) and the ideal Parameters (no bench here measures
 one; no offset is drawn), Q[n] = y[n] less the U2 that its cycle sums. Over the counted cycles
@@ -47,7 +48,9 @@ from model.measure import (MeasureError, Record, decision_misses, read_cycles, r
                            read_vcd, threshold_misses)
 
 SETTINGS = ["period", "amplitude", "fin", "tstop", "reset_cycles", "warm_cycles", "run_cycles"]
-SAMPLE_TOLERANCE = 20e-6    # V, the deck's printed input samples against the sine at clk's edges
+# V, the deck's printed input samples against the sine at clk's edges: the deck prints the period
+# to six digits (195.312 ns), 0.11 ns off by the last cycle, 9 uV at the tone's steepest
+SAMPLE_TOLERANCE = 50e-6
 
 
 def samples(amplitude, fin, period, count):
@@ -84,12 +87,14 @@ def figures(text, vcd_text):
         if missing:
             raise MeasureError(f"no {name} row for cycle {missing[0]}")
 
+    # the sine's samples; from reset on, the deck's own, which must lie on the same sine
     u1, u2 = samples(settings["amplitude"], settings["fin"], period, total)
     for n in range(reset, total):
         _, _, u_before, u_mid = cycles[n]
         if abs(u_before - u2[n - 1]) > SAMPLE_TOLERANCE or abs(u_mid - u1[n]) > SAMPLE_TOLERANCE:
             raise MeasureError(f"cycle {n}: the deck's input samples {u_before:.6f} and {u_mid:.6f} V"
                                f" are not the sine's {u2[n - 1]:.6f} and {u1[n]:.6f} V")
+        u2[n - 1], u1[n] = u_before, u_mid
 
     counted = range(first, total)
     q_transistors = [latched[n][1] - cycles[n][2] for n in counted]

@@ -4,7 +4,8 @@
 import pytest
 
 from model.dwa import UNITS, Dwa, thermometer
-from model.measure import MeasureError, Record, decision_misses, mean_error_pct, read_settings, read_vcd
+from model.measure import (MeasureError, Record, decision_misses, mean_error_pct, read_settings, read_vcd,
+                           threshold_misses)
 
 PERIOD = 195.3125e-9
 
@@ -148,6 +149,18 @@ def test_a_bubble_is_a_miss():
     misses, worst = decision_misses([(0, 0.33)], lambda _: bits)
     assert misses == 1
     assert worst == pytest.approx(0.15)
+
+
+def test_misses_are_kept_threshold_by_threshold():
+    # cycle 0: Y 36 mV above threshold 14, comparator 14 read 0; cycle 1: Y 10 mV below threshold 3
+    # (-0.40 V), comparator 3 read 1; cycle 2: Y 20 mV above threshold 14, comparator 14 read 0
+    samples = [(0, 0.516), (1, -0.41), (2, 0.5)]
+    codes = {0: thermometer(13), 1: thermometer(3), 2: thermometer(13)}
+    misses, worst = threshold_misses(samples, codes.get)
+    assert misses == [0, 0, 1] + [0] * 10 + [2, 0]
+    assert worst[13] == pytest.approx(0.036) and worst[2] == pytest.approx(0.010)
+    assert sum(worst) == pytest.approx(0.046)
+    assert (sum(misses), max(worst)) == pytest.approx(decision_misses(samples, codes.get))
 
 
 def test_a_selection_after_the_run_is_refused():

@@ -649,3 +649,11 @@ kit's as signoff runs it. Figures: worst of the 40, THD -91.14 dBc and SFDR 89.4
 samples' unit errors scaled by 2.8/0.47 (a scratch run of the model on those logs) read -89.66 dBc
 and 90.65 dB, so both rows hold at either coefficient. Open: which coefficient the design is to be
 judged at is for the owner of the notes and the budget.
+
+## 51. mod_tone's first run read no pl edge: the deck did not save v(vdd)
+
+Seen in a 21-cycle scratch copy of `benches/mod_tone.sp` (signoff sim, tt, 3539c7c, 247 s of ngspice),
+run beside the first full run: every cycle's `meas ... when v(xdut.pl)=half` failed ("&half: no such
+variable") and the run was voided. Cause: the deck's `.save` list, written from tone.sp's, left out
+v(vdd), from which the control block takes the pl threshold (mod_dc saves it). Fix (48366cc): v(vdd)
+saved; the full run was stopped after 5 minutes and started again on 48366cc.
