@@ -86,9 +86,9 @@ whose integ1 is that of 983dab3.
      - The quantizer input on transistors was known only at an unknown scale, so the model agreement could not be measured.
      - Medium
      - The quantizer input is OTA2's output at the latch instant; the model uses the corner's systematic offsets.
-     - ``mod_tone``; reversed coupling branch as a planted fault, caught by ``ota2_ac``'s row ``ota2_op_hold`` (OTA2's phase-1 loop cannot hold Y)
-     - Fault part: aimed at ota2_op_hold since the CI run of 256f7d2, where ota2_ac with the fault stopped on its own guard and so gave no failing figure; mod_tone is not built
-     - ota2_ac at tt with the fault: Y held up to 1063 mV from its wanted value (limit 20 mV; scratch signoff sim)
+     - ``mod_tone`` (outside CI, ``benches/sweeps.toml``, ``make mod_tone``); reversed coupling branch as a planted fault, caught by ``ota2_ac``'s row ``ota2_op_hold`` (OTA2's phase-1 loop cannot hold Y)
+     - Fault part: aimed at ota2_op_hold since the CI run of 256f7d2, where ota2_ac with the fault stopped on its own guard and so gave no failing figure. mod_tone built; its model takes the ideal parameters (no bench hands it the corner's systematic offsets yet); missed at tt, the other corners not run; cause open (failures.md 52)
+     - ota2_ac at tt with the fault: Y held up to 1063 mV from its wanted value (limit 20 mV; scratch signoff sim); mod_tone vq_rms_err_pct 13.60 % at tt (limit 10; signoff sim of benches/sweeps.toml, 48366cc)
    * - R10
      - The kT/C term was written four times too small.
      - High
@@ -309,9 +309,9 @@ Second reading of the plan
      - Every whole-modulator run drives a positive input, so thresholds 1 to 8 are never judged in operation, and the ss_hot misses of thresholds 10-13 are unexplained.
      - High
      - Judge the decisions of a tone run (``mod_tone``) at every corner. Found since: the fixture's fixed time-point guard left pl at ss_hot (45.5 ns after clk rises) outside its 24-44 ns window; the guard now follows pl at every corner (failures.md 41).
-     - ``mod_dc`` (row ``quant_decisions``); ``mod_tone`` is not built
-     - Open: part of the next work
-     - decisions against Y 5.41 mV worst at ss_cold, 3.81 mV at tt (CI run of c30c237; failures.md 42); Y at pl within 0.8 mV of Y 1 ns before it (probe of mod_dc at tt and ss_hot, 3115a3d)
+     - ``mod_dc`` (row ``quant_decisions``); ``mod_tone`` (row ``quant_decisions_tone`` in ``benches/sweeps.toml``, outside CI), which prints each threshold's misses
+     - Open: mod_tone run at tt only; ss_hot, ss_cold and ff_hot not run
+     - decisions against Y 5.41 mV worst at ss_cold, 3.81 mV at tt (CI run of c30c237; failures.md 42); Y at pl within 0.8 mV of Y 1 ns before it (probe of mod_dc at tt and ss_hot, 3115a3d); mod_tone at tt: 6 of 3000 decisions miss, worst 1.21 mV (threshold 5: 3 up to 1.07 mV; 10: 1, 0.74 mV; 11: 2 up to 1.21 mV), Y from -494.8 to +477.2 mV, so thresholds 2 to 13 (signoff sim of benches/sweeps.toml, 48366cc)
    * - R26
      - An ideal register between the comparators and the DWA: fifteen XSPICE flip-flops clocked by an ideal pulse 55 ns into phase 1.
      - High

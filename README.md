@@ -43,7 +43,7 @@ since the schematic carries the drawn integ1's whole extraction as its wire load
 | OTA2 DC gain, phase margin in its phase-1 network, CM margin | 60 dB, 60 deg, 45 deg | 67.0 dB, 68.8 deg, 87.8 deg | schematic | `ota2_ac`, ss_hot / ss_cold / ss_cold | met |
 | Start-up of both bias outputs (`startup_iref1`, `startup_iref2`) | 16 to 24 uA | 16.8 / 23.2 uA | schematic | `bias_start`, ss_cold / ff_hot | met |
 | Power at typical (`power`) | <= 2.0 mW | 1.61 mW | schematic | `mod_dc`, tt | met |
-| Model against transistors (`model_agreement`) | <= 10 % | none | model | `mod_tone` | not built |
+| Model against transistors (`model_agreement`) | <= 10 % | 13.6 % at tt only | schematic and model | `mod_tone`, tt (outside CI: `make mod_tone`, 48366cc) | missed at tt, other corners not run |
 | DWA bench, reset test, flow (`dwa_*`) | 0, 0, >= 0 ns | none | logic | `dwa_bench`, `dwa_flow` | not built |
 | Stretch: peak SNDR, SFDR | >= 72 dB, >= 82 dB | none | model | `model_sndr`, `model_thd` | not built |
 
@@ -84,9 +84,10 @@ make run     # the whole modulator at typical on transistors: prints its figures
 make test    # what CI runs: pytest, the layout, then signoff run of signoff/gatquill.toml and signoff/integ1.toml
 ```
 
-One bench at one corner runs as `make BENCH CORNER=ss_cold` (for example `make settle`). Two runs are
+One bench at one corner runs as `make BENCH CORNER=ss_cold` (for example `make settle`). Three runs are
 too long for CI and are made by hand, with their results recorded in the datasheet: `make tone` (the
-tone above, about 100 minutes) and `make crossings` (each block's shortest bench at the four crossings
+tone above, about 100 minutes), `make mod_tone CORNER=...` (the quantizer input against the loop model
+and every decision on a -6 dBFS tone, 2646 s of ngspice at tt on 48366cc) and `make crossings` (each block's shortest bench at the four crossings
 of transistor and passive corners, from `benches/sweeps.toml`). `make layout` draws integ1
 (`build/layout/integ1.gds`, never committed) and its picture.
 `.ci/run` installs the Python packages, checks the tools, runs `make test` with an empty HOME,

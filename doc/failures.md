@@ -657,3 +657,23 @@ run beside the first full run: every cycle's `meas ... when v(xdut.pl)=half` fai
 variable") and the run was voided. Cause: the deck's `.save` list, written from tone.sp's, left out
 v(vdd), from which the control block takes the pl threshold (mod_dc saves it). Fix (48366cc): v(vdd)
 saved; the full run was stopped after 5 minutes and started again on 48366cc.
+
+## 52. mod_tone: the quantizer input on transistors reads 13.6 % below the model's (open)
+
+Seen in the first full `mod_tone` run (signoff sim of benches/sweeps.toml, tt, deck of 48366cc, post
+script of b5fe214, 2646 s of ngspice): Q = Y - U2 over the 200 counted cycles reads 90.37 mV rms on
+transistors against 104.59 mV in the ideal model on the same samples and reset: vq_rms_err_pct 13.60
+(row model_agreement, 10 %). The codes part at cycle 19, the first decision that differs (Y 235.1 mV on
+transistors, 240.2 mV in the model, threshold 11 at 240 mV); cycles 16-18 agree within 2 mV.
+Found so far (scratch analysis of that run's printed rows, not a bench): the transistors follow the
+loop equations closely. A least-squares fit over the counted cycles gives Y = 1.0003 U2 + 1.009 X1 +
+0.529 X2 - 1.008 E (ideal 1, 1, 8/15, 1), 0.14 mV rms residual; integ2 a2 = 1.874 (ideal 1.875); but
+integ1's gain is 2.1 % low (a1 0.979 on U and on V alike, leak 0.9997). X1 reads 49.9 mV rms against the
+model's 58.9, E 22.1 mV rms in both. The model with a1 = 0.979 reads 12.4 %; with every fitted
+coefficient 15.1 %. The figure over 200 cycles moves by chance once the two loops part: the model with
+0.3 mV rms of per-cycle error at X1 (about the transistors' equation residual), 200 seeds, spreads
+the figure by 5.2 % sd about -2.9 %; with a1 = 0.979 as well, about -7.1 %, and 21 of the 200 seeds
+reach 13.6 %. Cause: not settled. Integ1's 2 % gain deficit and the figure's chance spread over a
+200-cycle record are the candidates; neither is fixed, no limit is changed. Next: the bench to measure
+the loop coefficients that it can (the fit above) and hand them to the model, and integ1's gain error
+to be found (integ1_transfer measures the linear part of integ1 alone).
