@@ -126,6 +126,21 @@ The earlier run of commit 0967ae0 (79.1 dB, H2 -92.8, H3 -82.3 dBc) predates the
 fix, the overload reset, the changes to OTA2 and the guard, and about one decision in a hundred of its
 kind of run was a numerical artefact.
 
+### The quantizer input against the model, and every decision (mod_tone)
+
+`make mod_tone` (benches/mod_tone.sp, outside CI) runs the whole modulator as mod_dc does (16 cycles
+of reset, 10 of warm-up, 200 counted, the same options) on the same -6 dBFS, 40 kHz tone, reads Y 1 ns
+before pl every cycle and runs the ideal loop model on the same input samples and reset. One run, at
+tt (signoff sim of benches/sweeps.toml, commit 48366cc, 2646 s of ngspice):
+
+| Figure | Value |
+|---|---|
+| Q = Y - U2, rms over 200 cycles: transistors / model | 90.37 / 104.59 mV |
+| vq_rms_err_pct (row model_agreement, <= 10 %) | 13.60 %, missed (doc/failures.md 52) |
+| Y at the latch, lowest / highest | -494.8 / +477.2 mV (thresholds 2 to 13) |
+| Decisions against Y: misses, worst (3 mV budget) | 6 of 3000, 1.21 mV (thresholds 5, 10 and 11) |
+| Overload resets: transistors / model | 0 / 0 |
+
 ## 6. Crossings
 
 Each block's shortest bench was run once outside CI (`make crossings`, configuration
