@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 BENCHES := ota1_ac ota2_ac settle noise mod_dc overload integ1_transfer integ1_offset \
            comp_offset comp_speed quant_thresh qsum_weight phase1_timing switch_ron sampler_thd \
-           clkgen_timing bias_start
+           clkgen_timing bias_start model_sndr
 
 # Runs too long for CI, with their own configuration outside signoff/
 SWEEPS    := benches/sweeps.toml

@@ -90,6 +90,7 @@ INTEG1_WARM = 4         # cycles after reset before the counted ones (even: X1 s
 SUM_CODES = (7, 8, 14, 2, 11, 4, 13, 0, 7)
 SUM_ERRORS_MV = (None, None, 30, -30, -30, 30, 30, -30, 0)
 SUM_WARM = 2
+B2 = 8 / 15             # C2/Cu, qsum's unit counts
 
 # ---- quantizer stimulus -------------------------------------------------------------------
 TESTED = (1, 15)        # comparators bisected; the others follow their line (see thresholds())
@@ -230,12 +231,18 @@ def gain_db(points, label):
 
 def tail_share(samples, step):
     """Share of a step still missing after the last of three samples 10 ns apart, for one pole:
-    the next differences shrink by r = d2/d1, so d2 r/(1 - r) remains. Where the two changes do not
-    shrink by 0.9 or more (numerical noise on a settled value), their sum stands in."""
+    the next differences shrink by r = d2/d1, so d2 r/(1 - r) remains. Where the second change is
+    0.9 of the first or more (a slow drift), both stand in; where it turns back (an overshoot that
+    has settled, or numerical noise), the second alone."""
     first, middle, last = samples
     d1, d2 = middle - first, last - middle
     ratio = d2 / d1 if d1 else math.inf
-    remaining = abs(d2 * ratio / (1 - ratio)) if 0 < ratio < 0.9 else abs(d1) + abs(d2)
+    if 0 < ratio < 0.9:
+        remaining = abs(d2 * ratio / (1 - ratio))
+    elif ratio <= 0:
+        remaining = abs(d2)
+    else:
+        remaining = abs(d1) + abs(d2)
     return remaining / abs(step)
 
 
@@ -325,10 +332,12 @@ def sum_parameters(text, full_scale):
     if not shares or not captures:
         raise BenchError("sum: no cycle steps Y or -E far enough to read their settling")
 
-    # Y[n+1] against U[n], the stored -E[n] and the level V[n], with an offset (as qsum_weight)
+    # Y[n+1] against U[n], the stored -E[n] and the level V[n], with an offset (as qsum_weight).
+    # X2 is not quite zero when C2 samples it: at ss_cold integ2's reset nfet closes OTA2's phase-2
+    # loop slowly enough to leave up to 20 mV, so its branch, b2 X2, comes off the read first.
     load = range(SUM_WARM, count - 1)
     terms = np.array([[u[n], stored[n], levels[n], 1.0] for n in load])
-    read = np.array([settled[n + 1] for n in load])
+    read = np.array([settled[n + 1] - B2 * before[n + 1] for n in load])
     if np.linalg.matrix_rank(terms) < 4:
         raise BenchError("sum: the stimulus does not separate U, E and V")
     (u_weight, weight, v_term, offset), *_ = np.linalg.lstsq(terms, read, rcond=None)
@@ -340,6 +349,7 @@ def sum_parameters(text, full_scale):
     ratio = -float(np.mean(dv * (steps - steps.mean())) / np.mean(dv * dv))
 
     record = {
+        "x2_left_mv": 1e3 * float(np.max(np.abs(before[1:]))),
         "sum_settling_pct": 100 * max(shares),
         "capture_settling_pct": 100 * max(captures),
         "coupling_err_pct": 100 * (weight - 1),

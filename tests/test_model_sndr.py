@@ -26,10 +26,12 @@ def test_tail_share_of_one_pole():
     assert tail_share(samples, -2.0) == pytest.approx(0.25 * math.exp(-2.5), rel=0.01)
 
 
-def test_tail_share_without_a_decay_is_the_sum_of_both_changes():
+def test_tail_share_without_a_decay():
+    """A change that does not shrink counts both changes; one that turns back counts the last."""
     assert tail_share([0.0, 1e-6, 3e-6], 0.5) == pytest.approx(6e-6)
-    assert tail_share([0.0, 2e-6, 0.0], 0.5) == pytest.approx(8e-6)
     assert tail_share([0.0, 1e-6, 2e-6], 0.5) == pytest.approx(4e-6)
+    assert tail_share([0.0, 2e-6, 0.0], 0.5) == pytest.approx(4e-6)
+    assert tail_share([0.0, -2e-6, 1e-6], 0.5) == pytest.approx(6e-6)
 
 
 def test_gain_is_the_slope_of_output_over_input():
@@ -110,21 +112,23 @@ def test_integ1_fails_on_a_missing_cycle():
 
 # ---- the sum's run ----------------------------------------------------------------------------
 
-def sum_text(weight=1.0, ratio=1.0, u_weight=1.0, v_term=0.0, late=0.0, flip_code=False):
-    """Rows that the sum deck would write: Y[n+1] = u_weight U[n] + weight (-E[n]) + v_term V[n], the
-    pq step -ratio V[n], Y at pl short of its settled value by `late` of its step from 0."""
+def sum_text(weight=1.0, ratio=1.0, u_weight=1.0, v_term=0.0, late=0.0, flip_code=False, x2_left=0.0):
+    """Rows that the sum deck would write: Y[n+1] = u_weight U[n] + weight (-E[n]) + v_term V[n]
+    + 8/15 X2, the pq step -ratio V[n], Y at pl short of its settled value by `late` of its step
+    from X2, and X2 left at +-x2_left in turn before each cycle after the first."""
     _, u = model_sndr.sum_stimulus()
     codes = list(model_sndr.SUM_CODES)
     if flip_code:
         codes[4] = 15 - codes[4]
-    settled, lines = 0.0, ["period = 1.953125e-07"]
+    settled, before, lines = 0.0, 0.0, ["period = 1.953125e-07"]
     for n, code in enumerate(codes):
         v = level(code)
         stored = settled - ratio * v
-        latched = settled + late * (0.0 - settled)
-        lines.append(f"cycle {n} {latched:.12e} {settled:.12e} {stored:.12e} 0 {code} {u[n]:.12e}")
+        latched = settled + late * (before - settled)
+        lines.append(f"cycle {n} {latched:.12e} {settled:.12e} {stored:.12e} {before:.12e} {code} {u[n]:.12e}")
         lines.append(f"tail {n} {stored + 4e-6:.12e} {stored + 1e-6:.12e} {stored:.12e}")
-        settled = u_weight * u[n] + weight * stored + v_term * v
+        before = x2_left * (-1) ** n
+        settled = u_weight * u[n] + weight * stored + v_term * v + 8 / 15 * before
     return "\n".join(lines) + "\n"
 
 
@@ -136,6 +140,14 @@ def test_sum_reads_weight_ratio_and_terms():
     assert values["cdq_ratio_err_pct"] == pytest.approx(-0.4, abs=0.01)
     assert values["u_weight_err_pct"] == pytest.approx(-0.2, abs=0.01)
     assert values["capture_v_mv"] == pytest.approx(-1.0, abs=0.01)
+    assert record["coupling_fit_residual_uv"] < 0.1
+
+
+def test_sum_takes_the_x2_left_by_integ2s_reset_off_the_read():
+    """20 mV of X2 left in turn with both signs moves nothing of the fit."""
+    values, record = sum_parameters(sum_text(1.007, 0.996, 0.998, x2_left=0.02), 0.6)
+    assert values["coupling_err_pct"] == pytest.approx(0.7, abs=0.01)
+    assert record["x2_left_mv"] == pytest.approx(20.0)
     assert record["coupling_fit_residual_uv"] < 0.1
 
 

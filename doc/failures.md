@@ -622,3 +622,41 @@ error, and the outer thresholds' errors (about 4 mV rms at comparators 1 and 15)
 Open: `no_overload` is judged by the `model_sndr` bench, not built yet, as the worst over fixed-seed
 draws at each corner (second reading of the plan, S3); the measured coupling errors (+0.2 to +0.9 %
 in `qsum_weight`) and the length of the record both move this figure.
+
+## 49. Ideal clock sources made the first integrator's model run slower
+
+Seen in `model_sndr`'s first-integrator run at tt (scratch runs of the working tree before dbf616b,
+each alone on one core): with ideal clock sources of 1 ns edges through 50 Ohm in place of the clock
+generator, 27 cycles took 473 s of analysis (26216 time points) against 295 s (27190 points) on
+`clkgen` with its line loads. Cause: not traced; the time a point grew (18 against 10.9 ms), not
+the number of points. Fix: the first integrator's run uses `clkgen` (dbf616b). The sum's run keeps
+ideal sources at the clock generator's bounds (161 s for 8.5 cycles at tt); it was not compared
+with a `clkgen` copy.
+
+## 50. The first model run started OTA1's CMFB node from the operating point
+
+Seen in the first `model_sndr` run at tt (working tree before dbf616b): the initial transient
+solution put OTA1's inputs at 1.64 V; the run was stopped there. Cause: the switched-capacitor CMFB
+node has no DC path, and the `.ic` that `integ1_fixture.sp` gives it was not carried into the new
+deck. Fix: the stimulus file sets it to 0.73 V, under its schematic name (`xinteg1.xota.cmfb`) or
+the extracted one (`xota_cmfb`), found in the netlist.
+
+## 51. OTA gains could not be read from the amplifiers' inputs in every state
+
+Seen in `model_sndr` at tt (working tree before dbf616b). OTA1: X1 over OTA1's differential input,
+held in phase 1 and at the end of phase 2, gave a fit with r = 0.976, so the bench stopped; the
+phase-1 points scatter (-22 uV at X1 = 77 uV, where the phase-2 points follow X1/7000). OTA2: Y over
+OTA2's input 0.2 ns before pq and 0.5 ns before p1e gave r = 0.204, with ratios of 530 to 2700.
+Cause: in phase 1 OTA1's input carries the charge of the phase change, and OTA2 is still settling
+at both reads, so its input is not Y/A. Fix: OTA1's gain from the end of phase 2 only (76.9 dB at
+tt); OTA2's gain is taken at its row's bound (60 dB, `ota2_gain`) and the bench says so.
+
+## 52. Eight warm-up cycles left the first integrator's common mode moving
+
+Seen in `model_sndr`'s first-integrator run at tt: OTA1's input common mode moved 7.2 mV over the 16
+counted cycles after 8 warm-up cycles (ideal clocks) and 17 mV after 4 (clkgen), where
+`integ1_transfer` needs 16 warm-up cycles to hold it within 1 mV. Cause: the common mode settles
+from reset by charge sharing, about 0.7 a cycle. Fix: the transfer fit takes the common mode's
+change over each cycle as a fifth term, which the running loop does not have, so the warm-up
+stays at 4 cycles. The residual read 245 uV rms with it (4 warm-up cycles, clkgen) and 254 uV rms
+without it (8, ideal clocks), so most of the residual is not the drift.
