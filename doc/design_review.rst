@@ -136,9 +136,9 @@ Second reading of the plan
      - Comparator offsets of one sigma, with the thresholds' scale error, can drive the quantizer past its range at -5 dBFS, and the no-overload row took no offset samples.
      - High
      - The no-overload figure is to be the largest over many fixed-seed offset and scale draws.
-     - ``model_sndr`` (``vq_peak_ratio``)
-     - Open: the model draws offsets and per-comparator scale errors (``model/loop.py``), but the ``model_sndr`` bench that feeds it the measured sigmas is not built
-     - 1.012 in 1 of 40 draws at +5 % coupling error, offsets 3 mV sigma and scale 0.47 % sigma, otherwise ideal (model alone on a2bfd43, failures.md 48); 0.999 at 0 % and 0.974 at -5 %
+     - ``model_sndr`` (``vq_peak_ratio``), row ``comparator_scale_sigma``
+     - First cut: ``model_sndr`` draws 40 fixed seeds of offsets at 3 mV sigma and scale errors at 0.5 % sigma (the bounds of ``comp_offset``'s rows) over its own measured thresholds, memory and coupling; run at tt and ss_cold only, not yet in CI
+     - 0.9711 at tt (signoff sim of dbf616b), 0.9606 at ss_cold (2ee211b); the model alone with every other parameter ideal read 1.012 (failures.md 48)
    * - S4
      - Rows that require the extracted first integrator could pass on its schematic.
      - High
