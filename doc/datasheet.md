@@ -155,9 +155,14 @@ does not apply.
 
 ## 7. Status
 
-The Python model of the loop (peak SNDR, overload, THD and the model's agreement with the
-transistors), the DWA's bench and OpenROAD flow, the sinc3 decimator and the chopped input stage are
-not built. In the whole modulator the decisions miss their 3 mV at every corner (row
+The loop model's characterisation bench `model_sndr` has a first cut (`benches/model_sndr.py`). It
+simulates the first integrator, the sum and the outer comparators at the corner and reads 68.69 dB
+peak SNDR and 0.9542 of the quantizer's range at tt, 69.36 dB and 0.9606 at ss_cold (`signoff sim` of
+2ee211b, schematic). At tt the first integrator's per-code transfer error costs 3.9 dB of that SNDR
+and the in-band noise, taken at its 50 uV limit, 1.9 dB (the model at -5 dBFS on the same
+parameters, with one of them left out). The THD bench of the model, the model's
+agreement with the transistors, the DWA's bench and OpenROAD flow, the sinc3 decimator and the
+chopped input stage are not built. In the whole modulator the decisions miss their 3 mV at every corner (row
 `quant_decisions`, 5.41 mV at ss_cold), which `quant_thresh` does not show; the quantizer's thresholds
 miss their 3 mV at the two fast, 1.7 V crossings; CI takes 67 minutes on 8 cores and 544 CPU-minutes
 of ngspice (CI run of c30c237). `signoff/pending` lists every item
