@@ -37,10 +37,10 @@ Not simulated here, for the CPU budget, and held by rows at every corner or left
   unit mismatch         DAC, Cdq and Cc ideal: model_thd draws them
   sampler distortion    ideal: row sampler_thd holds it under -85 dBc
   output swings         not clipped: no bench measures them yet
-  clocks                ideal sources at the clock generator's bounds (pl 30 ns after p1, pq 40 ns
-                        before p1e falls); clkgen's own edges set most time points of a run
+  clocks of the sum     ideal sources at the clock generator's bounds (pl 30 ns after p1, pq 40 ns
+                        before p1e falls); the integ1 run has clkgen itself (failures.md 49), the
+                        quant run quant_thresh's latch clock driver
 """
-import dataclasses
 import math
 import os
 import re
@@ -68,8 +68,8 @@ SCALE_SIGMA_PCT = 0.5           # row comparator_scale_sigma
 # In-band thermal noise, kT/C and OTA together, at the noise row's limit (50 uV at 85 C): a
 # .noise run of the first integrator does not fit the bench's CPU budget.
 NOISE_UVRMS = 50.0              # row noise
-# OTA2's gain at the ota2_gain row's bound. Its input in the sum's run is the settling OTA's, not
-# Y/A (0.2 to 3.4 mV/V over the cycles at tt), so the gain can't be read there. In phase 1 the
+# OTA2's gain at the ota2_gain row's bound. Its input in the sum's run is that of a settling OTA,
+# not Y/A (Y over it read 530 to 2700 over the load cycles at tt, failures.md 51). In phase 1 the
 # measured weights hold OTA2's gain already, so the model counts it twice there (0.45 % at 60 dB).
 OTA2_GAIN_DB = 60.0             # row ota2_gain
 SEEDS = range(1, 41)            # fixed draws of the comparators' offsets and scale errors
@@ -85,8 +85,8 @@ INTEG1_WARM = 4         # cycles after reset before the counted ones (even: X1 s
 # ---- sum stimulus -------------------------------------------------------------------------
 # Per cycle: the code driven at pq and the stored error E it leaves (mV), from which U follows
 # (Y[n+1] = U[n] - E[n] with X1 = X2 = 0). Two warm-up cycles, six that store and read, and a
-# last one that only reads. Every code here is at least 3 levels from mid-scale on one side,
-# so the pq steps span the range for Cdq/Cu; E takes both signs for the weight.
+# last one that only reads. The codes span 0 to 15, so the pq steps span the range for Cdq/Cu,
+# and E takes both signs for the weight.
 SUM_CODES = (7, 8, 14, 2, 11, 4, 13, 0, 7)
 SUM_ERRORS_MV = (None, None, 30, -30, -30, 30, 30, -30, 0)
 SUM_WARM = 2

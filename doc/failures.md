@@ -660,3 +660,11 @@ from reset by charge sharing, about 0.7 a cycle. Fix: the transfer fit takes the
 change over each cycle as a fifth term, which the running loop does not have, so the warm-up
 stays at 4 cycles. The residual read 245 uV rms with it (4 warm-up cycles, clkgen) and 254 uV rms
 without it (8, ideal clocks), so most of the residual is not the drift.
+
+## 53. The model bench on the extracted first integrator outran its 20 minutes
+
+Seen in `signoff sim signoff/integ1.toml model_sndr --corner tt` on 2ee211b: the bench was stopped at
+its 20-minute limit while the first-integrator run (23 cycles on the extracted integ1) was still
+going, where the same run on the schematic takes 188 s. Cause: the extracted netlist's parasitic
+capacitors; the run is the same length. Fix: 60 minutes for this bench in `signoff/integ1.toml`
+(eeaf714); its cost against the CI budget stays open.
