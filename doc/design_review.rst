@@ -137,8 +137,8 @@ Second reading of the plan
      - High
      - The no-overload figure is to be the largest over many fixed-seed offset and scale draws.
      - ``model_sndr`` (``vq_peak_ratio``), row ``comparator_scale_sigma``
-     - First cut: ``model_sndr`` draws 40 fixed seeds of offsets at 3 mV sigma and scale errors at 0.5 % sigma (the bounds of ``comp_offset``'s rows) over its own measured thresholds, memory and coupling; run at tt and ss_cold only, not yet in CI
-     - 0.9711 at tt (signoff sim of dbf616b), 0.9606 at ss_cold (2ee211b); the model alone with every other parameter ideal read 1.012 (failures.md 48)
+     - First cut: ``model_sndr`` draws 40 fixed seeds of offsets at 3 mV sigma and scale errors at 0.5 % sigma (the bounds of ``comp_offset``'s rows) over its own measured thresholds, memory and coupling; run at the four corners with signoff sim, not yet in CI
+     - 0.9542 at tt, 0.9606 at ss_cold (signoff sim of 2ee211b), 0.9639 at ss_hot, 0.9571 at ff_hot (a798299); the model alone with every other parameter ideal read 1.012 (failures.md 48)
    * - S4
      - Rows that require the extracted first integrator could pass on its schematic.
      - High

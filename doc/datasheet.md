@@ -156,9 +156,17 @@ does not apply.
 ## 7. Status
 
 The loop model's characterisation bench `model_sndr` has a first cut (`benches/model_sndr.py`). It
-simulates the first integrator, the sum and the outer comparators at the corner and reads 68.69 dB
-peak SNDR and 0.9542 of the quantizer's range at tt, 69.36 dB and 0.9606 at ss_cold (`signoff sim` of
-2ee211b, schematic). At tt the first integrator's per-code transfer error costs 3.9 dB of that SNDR
+simulates the first integrator, the sum and the outer comparators at the corner. On the schematic
+(`signoff sim`) it reads the peak SNDR and the largest quantizer input against its range below.
+
+| Corner | Peak SNDR | Quantizer input / range | ngspice CPU | Commit |
+|---|---|---|---|---|
+| tt | 68.69 dB | 0.9542 | 426 s | 2ee211b |
+| ss_cold | 69.36 dB | 0.9606 | 310 s | 2ee211b |
+| ss_hot | 69.31 dB | 0.9639 | 384 s | a798299 |
+| ff_hot | 68.12 dB | 0.9571 | 484 s | a798299 |
+
+The bench's code is the same at both commits. At tt the first integrator's per-code transfer error costs 3.9 dB of that SNDR
 and the in-band noise, taken at its 50 uV limit, 1.9 dB (the model at -5 dBFS on the same
 parameters, with one of them left out). The THD bench of the model, the model's
 agreement with the transistors, the DWA's bench and OpenROAD flow, the sinc3 decimator and the
