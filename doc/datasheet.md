@@ -166,11 +166,13 @@ simulates the first integrator, the sum and the outer comparators at the corner.
 | ss_hot | 69.31 dB | 0.9639 | 384 s | a798299 |
 | ff_hot | 68.12 dB | 0.9571 | 484 s | a798299 |
 
-The bench's code is the same at both commits. At tt the first integrator's per-code transfer error costs 3.9 dB of that SNDR
-and the in-band noise, taken at its 50 uV limit, 1.9 dB (the model at -5 dBFS on the same
-parameters, with one of them left out). The THD bench of the model, the model's
-agreement with the transistors, the DWA's bench and OpenROAD flow, the sinc3 decimator and the
-chopped input stage are not built. In the whole modulator the decisions miss their 3 mV at every corner (row
+The bench's code is the same at both commits. At tt the first integrator's per-code transfer error
+costs 3.9 dB of the SNDR and the in-band noise, taken at its 50 uV limit, 1.9 dB (the model at
+-5 dBFS on the same parameters, with one of them left out). The CPU time is over the bench's
+budget of 3 minutes a corner, and its run on the extracted first integrator takes longer still.
+
+The THD bench of the model, the model's agreement with the transistors, the DWA's bench and
+OpenROAD flow, the sinc3 decimator and the chopped input stage are not built. In the whole modulator the decisions miss their 3 mV at every corner (row
 `quant_decisions`, 5.41 mV at ss_cold), which `quant_thresh` does not show; the quantizer's thresholds
 miss their 3 mV at the two fast, 1.7 V crossings; CI takes 67 minutes on 8 cores and 544 CPU-minutes
 of ngspice (CI run of c30c237). `signoff/pending` lists every item
