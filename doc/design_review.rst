@@ -144,8 +144,8 @@ Second reading of the plan
      - High
      - The integrator's own configuration is to judge settling, noise and the model rows on the extracted netlist, and feed the model its parameters.
      - ``signoff/integ1.toml``
-     - Settling and noise met extracted at the four corners; the model rows are not built
-     - settling 81.6 ns, noise 35.3 uVrms (extracted)
+     - Settling and noise met extracted at the four corners; ``model_sndr`` on the extracted integ1 misses ``sndr_peak`` at tt (signoff sim of eeaf714; other corners not run)
+     - settling 81.6 ns, noise 35.3 uVrms (extracted); model 54.42 dB and 0.9818 at tt (extracted, failures.md 54)
    * - S5
      - If pq falls before Cc's bottom plate is free, Cdq's return to vcm moves the summing node and corrupts the stored error.
      - High

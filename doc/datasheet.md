@@ -169,7 +169,10 @@ simulates the first integrator, the sum and the outer comparators at the corner.
 The bench's code is the same at both commits. At tt the first integrator's per-code transfer error
 costs 3.9 dB of the SNDR and the in-band noise, taken at its 50 uV limit, 1.9 dB (the model at
 -5 dBFS on the same parameters, with one of them left out). The CPU time is over the bench's
-budget of 3 minutes a corner, and its run on the extracted first integrator takes longer still.
+budget of 3 minutes a corner. On the extracted first integrator (`signoff/integ1.toml`, tt,
+eeaf714) the bench reads 54.42 dB and 0.9818 in 1987 s of ngspice CPU, 1705 s of them in the first
+integrator's run: the drawn integrator's per-cycle transfer error, 1704 uV rms after the linear
+terms against 245 uV on the schematic, misses the SNDR row.
 
 The THD bench of the model, the model's agreement with the transistors, the DWA's bench and
 OpenROAD flow, the sinc3 decimator and the chopped input stage are not built. In the whole modulator the decisions miss their 3 mV at every corner (row

@@ -668,3 +668,14 @@ its 20-minute limit while the first-integrator run (23 cycles on the extracted i
 going, where the same run on the schematic takes 188 s. Cause: the extracted netlist's parasitic
 capacitors; the run is the same length. Fix: 60 minutes for this bench in `signoff/integ1.toml`
 (eeaf714); its cost against the CI budget stays open.
+
+## 54. The loop model on the extracted first integrator misses 68 dB (open)
+
+Seen in `signoff sim signoff/integ1.toml model_sndr --corner tt` on eeaf714: 54.42 dB peak SNDR (at
+-7 dBFS) and 0.9818 of the quantizer's range, where the schematic reads 68.69 dB and 0.9542 at tt
+(2ee211b, same bench). The extracted integ1's per-cycle transfer error reads 1704 uV rms and
+4377 uV worst after the linear terms (245 and 638 uV on the schematic), with a 2227 ppm X1 term
+and a -360 uV offset. Cause: the drawn integrator's own transfer error, which `integ1_transfer`
+also shows on the schematic carrying its extraction (failures.md 40); the unequal p and n
+parasitics of the drawn cell are the candidate that the mirrored floorplan (design review R27)
+addresses. Open.
