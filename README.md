@@ -33,8 +33,8 @@ since the schematic carries the drawn integ1's whole extraction as its wire load
 
 | Row of the specification | Limit | Worst | Source | Bench, corner | Status |
 |---|---|---|---|---|---|
-| Peak SNDR at <= -5 dBFS (`sndr_peak`) | >= 68 dB | 68.12 dB (schematic, `signoff sim` of a798299; not yet in a CI run) | model | `model_sndr`, ff_hot | first cut |
-| No quantizer overload at -5 dBFS (`no_overload`) | <= 1 | 0.9639 (schematic, `signoff sim` of a798299; not yet in a CI run) | model | `model_sndr`, ss_hot | first cut |
+| Peak SNDR at <= -5 dBFS (`sndr_peak`) | >= 68 dB | 68.12 dB / 54.42 dB at tt (`signoff sim` of a798299 and eeaf714; not yet in a CI run) | model, schematic / extracted | `model_sndr`, ff_hot / tt | first cut; missed extracted |
+| No quantizer overload at -5 dBFS (`no_overload`) | <= 1 | 0.9639 / 0.9818 at tt (`signoff sim` of a798299 and eeaf714; not yet in a CI run) | model, schematic / extracted | `model_sndr`, ss_hot / tt | first cut |
 | THD at -6 dBFS, 40 kHz, worst of 40 samples (`thd`) | <= -72 dBc | none | model | `model_thd` | not built |
 | In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.3 uVrms / 35.3 uVrms | schematic / extracted | `noise`, ff_hot | met |
 | Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 79.8 ns / 81.6 ns | schematic / extracted | `settle`, ss_hot | met |
