@@ -679,3 +679,12 @@ and a -360 uV offset. Cause: the drawn integrator's own transfer error, which `i
 also shows on the schematic carrying its extraction (failures.md 40); the unequal p and n
 parasitics of the drawn cell are the candidate that the mirrored floorplan (design review R27)
 addresses. Open.
+
+## 55. The sum's short run read a -4.4 % coupling error at ss_cold
+
+Seen in `signoff sim signoff/gatquill.toml model_sndr --corner ss_cold` on dbf616b: coupling error
+-4.44 % with a 3.68 mV fit residual and a 2.36 mV offset, where `qsum_weight` reads about +0.2 % there.
+Cause: integ2's reset nfet closes OTA2's phase-2 loop slowly at ss_cold (qsum_weight.sp's comment),
+so X2 was still up to 20.6 mV when C2 sampled it, and the fit took X2 as zero. Fix (2ee211b): 8/15
+of the X2 read before each phase 1 comes off the read; the same run then reads +0.23 % and 56 uV,
+and the tt run +0.54 % and 11 uV.
