@@ -17,7 +17,7 @@ CROSSINGS := x_ss_lowrc_cold x_ff_highrc_hot_lowv x_ff_lowrc_hot_lowv x_ff_highr
 SHORTEST  := bias_start clkgen_timing switch_ron ota1_ac ota2_ac settle noise comp_speed quant_thresh phase1_timing \
              qsum_weight
 
-.PHONY: all rtl layout tables run tone mod_tone crossings test pytest signoff signoff-gatquill signoff-integ1 $(BENCHES) clean
+.PHONY: all rtl layout tables run tone mod_tone model_sndr model_sndr_integ1 crossings test pytest signoff signoff-gatquill signoff-integ1 $(BENCHES) clean
 
 all: rtl
 
@@ -54,6 +54,14 @@ tone: rtl
 
 # the whole modulator's quantizer input against the loop model, and its decisions (about 50
 # CPU-minutes a corner): make mod_tone CORNER=ss_hot
+# The loop model's characterisation on the schematic and on the extracted integ1 (about 7 and 33
+# CPU-minutes a corner): make model_sndr CORNER=ff_hot, make model_sndr_integ1 CORNER=tt
+model_sndr:
+	$(SIGNOFF) sim $(SWEEPS) model_sndr --corner $(CORNER) -j 1 --out build/sweeps/model_sndr.$(CORNER)
+
+model_sndr_integ1: layout
+	$(SIGNOFF) sim benches/sweeps_integ1.toml model_sndr --corner $(CORNER) -j 1 --out build/sweeps/model_sndr_integ1.$(CORNER)
+
 mod_tone: rtl
 	$(SIGNOFF) sim $(SWEEPS) mod_tone --corner $(CORNER) -j 1 --out build/sweeps/mod_tone.$(CORNER)
 

@@ -170,9 +170,27 @@ does not apply.
 
 ## 7. Status
 
-The Python model of the loop (peak SNDR, overload, THD and the model's agreement with the
-transistors), the DWA's bench and OpenROAD flow, the sinc3 decimator and the chopped input stage are
-not built. In the whole modulator the decisions miss their 3 mV at every corner (row
+The loop model's characterisation bench `model_sndr` has a first cut (`benches/model_sndr.py`). It
+simulates the first integrator, the sum and the outer comparators at the corner. On the schematic
+(`signoff sim`) it reads the peak SNDR and the largest quantizer input against its range below.
+
+| Corner | Peak SNDR | Quantizer input / range | ngspice CPU | Commit |
+|---|---|---|---|---|
+| tt | 68.69 dB | 0.9542 | 426 s | 2ee211b |
+| ss_cold | 69.36 dB | 0.9606 | 310 s | 2ee211b |
+| ss_hot | 69.31 dB | 0.9639 | 384 s | a798299 |
+| ff_hot | 68.12 dB | 0.9571 | 484 s | a798299 |
+
+The bench's code is the same at both commits. At tt the first integrator's per-code transfer error
+costs 3.9 dB of the SNDR and the in-band noise, taken at its 50 uV limit, 1.9 dB (the model at
+-5 dBFS on the same parameters, with one of them left out). The CPU time is over the bench's
+budget of 3 minutes a corner. On the extracted first integrator (`signoff/integ1.toml`, tt,
+eeaf714) the bench reads 54.42 dB and 0.9818 in 1987 s of ngspice CPU, 1705 s of them in the first
+integrator's run: the drawn integrator's per-cycle transfer error, 1704 uV rms after the linear
+terms against 245 uV on the schematic, misses the SNDR row.
+
+The THD bench of the model, the model's agreement with the transistors, the DWA's bench and
+OpenROAD flow, the sinc3 decimator and the chopped input stage are not built. In the whole modulator the decisions miss their 3 mV at every corner (row
 `quant_decisions`, 5.41 mV at ss_cold), which `quant_thresh` does not show; the quantizer's thresholds
 miss their 3 mV at the two fast, 1.7 V crossings; CI takes 67 minutes on 8 cores and 544 CPU-minutes
 of ngspice (CI run of c30c237). `signoff/pending` lists every item

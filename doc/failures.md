@@ -677,3 +677,69 @@ reach 13.6 %. Cause: not settled. Integ1's 2 % gain deficit and the figure's cha
 200-cycle record are the candidates; neither is fixed, no limit is changed. Next: the bench to measure
 the loop coefficients that it can (the fit above) and hand them to the model, and integ1's gain error
 to be found (integ1_transfer measures the linear part of integ1 alone).
+
+## 53. Ideal clock sources made the first integrator's model run slower
+
+Seen in `model_sndr`'s first-integrator run at tt (scratch runs of the working tree before dbf616b,
+each alone on one core): with ideal clock sources of 1 ns edges through 50 Ohm in place of the clock
+generator, 27 cycles took 473 s of analysis (26216 time points) against 295 s (27190 points) on
+`clkgen` with its line loads. Cause: not traced; the time a point grew (18 against 10.9 ms), not
+the number of points. Fix: the first integrator's run uses `clkgen` (dbf616b). The sum's run keeps
+ideal sources at the clock generator's bounds (161 s for 8.5 cycles at tt); it was not compared
+with a `clkgen` copy.
+
+## 54. The first model run started OTA1's CMFB node from the operating point
+
+Seen in the first `model_sndr` run at tt (working tree before dbf616b): the initial transient
+solution put OTA1's inputs at 1.64 V; the run was stopped there. Cause: the switched-capacitor CMFB
+node has no DC path, and the `.ic` that `integ1_fixture.sp` gives it was not carried into the new
+deck. Fix: the stimulus file sets it to 0.73 V, under its schematic name (`xinteg1.xota.cmfb`) or
+the extracted one (`xota_cmfb`), found in the netlist.
+
+## 55. OTA gains could not be read from the amplifiers' inputs in every state
+
+Seen in `model_sndr` at tt (working tree before dbf616b). OTA1: X1 over OTA1's differential input,
+held in phase 1 and at the end of phase 2, gave a fit with r = 0.976, so the bench stopped; the
+phase-1 points scatter (-22 uV at X1 = 77 uV, where the phase-2 points follow X1/7000). OTA2: Y over
+OTA2's input 0.2 ns before pq and 0.5 ns before p1e gave r = 0.204, with ratios of 530 to 2700.
+Cause: in phase 1 OTA1's input carries the charge of the phase change, and OTA2 is still settling
+at both reads, so its input is not Y/A. Fix: OTA1's gain from the end of phase 2 only (76.9 dB at
+tt); OTA2's gain is taken at its row's bound (60 dB, `ota2_gain`) and the bench says so.
+
+## 56. Eight warm-up cycles left the first integrator's common mode moving
+
+Seen in `model_sndr`'s first-integrator run at tt: OTA1's input common mode moved 7.2 mV over the 16
+counted cycles after 8 warm-up cycles (ideal clocks) and 17 mV after 4 (clkgen), where
+`integ1_transfer` needs 16 warm-up cycles to hold it within 1 mV. Cause: the common mode settles
+from reset by charge sharing, about 0.7 a cycle. Fix: the transfer fit takes the common mode's
+change over each cycle as a fifth term, which the running loop does not have, so the warm-up
+stays at 4 cycles. The residual read 245 uV rms with it (4 warm-up cycles, clkgen) and 254 uV rms
+without it (8, ideal clocks), so most of the residual is not the drift.
+
+## 57. The model bench on the extracted first integrator outran its 20 minutes
+
+Seen in `signoff sim signoff/integ1.toml model_sndr --corner tt` on 2ee211b: the bench was stopped at
+its 20-minute limit while the first-integrator run (23 cycles on the extracted integ1) was still
+going, where the same run on the schematic takes 188 s. Cause: the extracted netlist's parasitic
+capacitors; the run is the same length. Fix: 60 minutes for this bench in `signoff/integ1.toml`
+(eeaf714); its cost against the CI budget stays open.
+
+## 58. The loop model on the extracted first integrator misses 68 dB (open)
+
+Seen in `signoff sim signoff/integ1.toml model_sndr --corner tt` on eeaf714: 54.42 dB peak SNDR (at
+-7 dBFS) and 0.9818 of the quantizer's range, where the schematic reads 68.69 dB and 0.9542 at tt
+(2ee211b, same bench). The extracted integ1's per-cycle transfer error reads 1704 uV rms and
+4377 uV worst after the linear terms (245 and 638 uV on the schematic), with a 2227 ppm X1 term
+and a -360 uV offset. Cause: the drawn integrator's own transfer error, which `integ1_transfer`
+also shows on the schematic carrying its extraction (failures.md 40); the unequal p and n
+parasitics of the drawn cell are the candidate that the mirrored floorplan (design review R27)
+addresses. Open.
+
+## 59. The sum's short run read a -4.4 % coupling error at ss_cold
+
+Seen in `signoff sim signoff/gatquill.toml model_sndr --corner ss_cold` on dbf616b: coupling error
+-4.44 % with a 3.68 mV fit residual and a 2.36 mV offset, where `qsum_weight` reads about +0.2 % there.
+Cause: integ2's reset nfet closes OTA2's phase-2 loop slowly at ss_cold (qsum_weight.sp's comment),
+so X2 was still up to 20.6 mV when C2 sampled it, and the fit took X2 as zero. Fix (2ee211b): 8/15
+of the X2 read before each phase 1 comes off the read; the same run then reads +0.23 % and 56 uV,
+and the tt run +0.54 % and 11 uV.
