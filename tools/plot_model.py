@@ -42,6 +42,15 @@ def spectrum_dbfs(levels):
     return np.arange(len(magnitude)) * FS_HZ / count, 20 * np.log10(magnitude + 1e-12)
 
 
+def finish(figure, axis, out, title, legend_size):
+    """Title, grid and legend, then the PNG."""
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=legend_size)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def plot_ntf(out):
     frequency = np.logspace(3, np.log10(FS_HZ / 2), 400)
     z = np.exp(2j * np.pi * frequency / FS_HZ)
@@ -51,11 +60,7 @@ def plot_ntf(out):
     axis.axvline(BAND_HZ / 1e3, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("frequency (kHz), fs = 5.12 MHz")
     axis.set_ylabel("|NTF| (dB)")
-    axis.set_title("noise transfer function of the loop", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, out, "noise transfer function of the loop", 8)
 
 
 def plot_sndr(out, cases):
@@ -67,11 +72,7 @@ def plot_sndr(out, cases):
     axis.axvline(-5, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("input level (dBFS)")
     axis.set_ylabel(f"SNDR in 160 kHz, OSR {OSR} (dB)")
-    axis.set_title("loop model: SNDR against input level (4 records of 16384 codes a level)", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, out, "loop model: SNDR against input level (4 records of 16384 codes a level)", 7)
 
 
 def plot_spectrum(out, tone_folder):
@@ -90,11 +91,7 @@ def plot_spectrum(out, tone_folder):
     axis.set_ylim(-200, 10)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("dBFS (Hann window)")
-    axis.set_title(f"codes' spectrum at -6 dBFS, 39.7 kHz ({WARM} cycles of warm-up left out)", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, out, f"codes' spectrum at -6 dBFS, 39.7 kHz ({WARM} cycles of warm-up left out)", 7)
 
 
 def main():
