@@ -41,6 +41,8 @@ Not simulated here, for the CPU budget, and held by rows at every corner or left
                         before p1e falls); the integ1 run has clkgen itself (failures.md 53), the
                         quant run quant_thresh's latch clock driver
 """
+import dataclasses
+import json
 import math
 import os
 import re
@@ -479,6 +481,9 @@ def main():
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(cpu.values()):.1f}")
+
+    # the parameter set, for the datasheet's curves (tools/plot_model.py --case); no other bench reads it
+    (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
 
     sndr, dbfs = peak_sndr(parameters)
     print(f"sndr_peak_dbfs = {dbfs:.1f}")
