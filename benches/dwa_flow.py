@@ -101,7 +101,12 @@ def flow(folder):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     variables = [f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"PROJECT_ROOT={ROOT}", f"NUM_CORES={CORES}"]
-    run(["make", "-f", str(Path(flow_home) / "Makefile"), *variables, "finish"], folder / "flow.log", cwd=work)
+    # Under `make test` the calling make's flags, job server and level reach this make through the
+    # environment; the stock flow then found no rule for its floorplan's SDC (doc/failures.md 60).
+    clean = {name: value for name, value in os.environ.items()
+             if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "GNUMAKEFLAGS")}
+    run(["make", "-f", str(Path(flow_home) / "Makefile"), *variables, "finish"], folder / "flow.log", cwd=work,
+        env=clean)
 
     results = work / "results/sky130hd/dwa/base"
     drc_errors = read_drc_errors((work / "logs/sky130hd/dwa/base/5_2_route.json").read_text())

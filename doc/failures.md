@@ -743,3 +743,13 @@ Cause: integ2's reset nfet closes OTA2's phase-2 loop slowly at ss_cold (qsum_we
 so X2 was still up to 20.6 mV when C2 sampled it, and the fit took X2 as zero. Fix (2ee211b): 8/15
 of the X2 read before each phase 1 comes off the read; the same run then reads +0.23 % and 56 uV,
 and the tt run +0.54 % and 11 uV.
+
+## 60. dwa_flow failed in CI: the stock flow inherited the calling make's flags
+
+Seen in the clean-clone `.ci/run` of 96e1af9: `dwa_flow` exited with "No rule to make target
+.../2_1_floorplan.sdc", so its three rows gave no value and `signoff run` ended SIGNOFF FAIL; the same
+bench had passed under `signoff sim` alone. `make -j2 dwa_flow` shows it at once. Cause: `make test`
+runs signoff under make, whose MAKEFLAGS (job server, -j2), MAKELEVEL and MFLAGS reach the stock
+flow's make through the environment. Fix: `benches/dwa_flow.py` runs the flow's make without those
+variables; `make -j2 dwa_flow` and the same from a make one level up then read 1.798 ns, 0.266 ns
+and 0 violations.
