@@ -87,8 +87,8 @@ whose integ1 is that of 983dab3.
      - Medium
      - The quantizer input is OTA2's output at the latch instant; the model uses the corner's systematic offsets.
      - ``mod_tone`` (outside CI, ``benches/sweeps.toml``, ``make mod_tone``); reversed coupling branch as a planted fault, caught by ``ota2_ac``'s row ``ota2_op_hold`` (OTA2's phase-1 loop cannot hold Y)
-     - Fault part: aimed at ota2_op_hold since the CI run of 256f7d2, where ota2_ac with the fault stopped on its own guard and so gave no failing figure. mod_tone built; its model takes the ideal parameters (no bench hands it the corner's systematic offsets yet); missed at tt, the other corners not run; cause open (failures.md 52)
-     - ota2_ac at tt with the fault: Y held up to 1063 mV from its wanted value (limit 20 mV; scratch signoff sim); mod_tone vq_rms_err_pct 13.60 % at tt (limit 10; signoff sim of benches/sweeps.toml, 48366cc)
+     - Fault part: aimed at ota2_op_hold since the CI run of 256f7d2, where ota2_ac with the fault stopped on its own guard and so gave no failing figure. mod_tone built; its model takes the ideal parameters (no bench hands it the corner's systematic offsets yet); missed at tt, ss_cold and ff_hot, met at ss_hot; cause open (failures.md 52)
+     - ota2_ac at tt with the fault: Y held up to 1063 mV from its wanted value (limit 20 mV; scratch signoff sim); mod_tone vq_rms_err_pct 13.60 % at tt, 10.86 % at ss_cold, 8.30 % at ss_hot, 15.03 % at ff_hot (limit 10; signoff sim of benches/sweeps.toml, 48366cc)
    * - R10
      - The kT/C term was written four times too small.
      - High
@@ -137,13 +137,13 @@ Second reading of the plan
      - High
      - The no-overload figure is to be the largest over many fixed-seed offset and scale draws.
      - ``model_sndr`` (``vq_peak_ratio``), row ``comparator_scale_sigma``
-     - First cut: ``model_sndr`` draws 40 fixed seeds of offsets at 3 mV sigma and scale errors at 0.5 % sigma (the bounds of ``comp_offset``'s rows) over its own measured thresholds, memory and coupling; run at the four corners with signoff sim, not yet in CI
+     - First cut: ``model_sndr`` draws 40 fixed seeds of offsets at 3 mV sigma and scale errors at 0.5 % sigma (the bounds of ``comp_offset``'s rows) over its own measured thresholds, memory and coupling; run at the four corners with signoff sim; outside CI (``benches/sweeps.toml``), as CI's ngspice budget does not hold it
      - 0.9542 at tt, 0.9606 at ss_cold (signoff sim of 2ee211b), 0.9639 at ss_hot, 0.9571 at ff_hot (a798299); the model alone with every other parameter ideal read 1.012 (failures.md 48)
    * - S4
      - Rows that require the extracted first integrator could pass on its schematic.
      - High
      - The integrator's own configuration is to judge settling, noise and the model rows on the extracted netlist, and feed the model its parameters.
-     - ``signoff/integ1.toml``
+     - ``signoff/integ1.toml``; ``model_sndr`` of ``benches/sweeps_integ1.toml`` (outside CI)
      - Settling and noise met extracted at the four corners; ``model_sndr`` on the extracted integ1 misses ``sndr_peak`` at tt (signoff sim of eeaf714; other corners not run)
      - settling 81.6 ns, noise 35.3 uVrms (extracted); model 54.42 dB and 0.9818 at tt (extracted, failures.md 58)
    * - S5
@@ -310,8 +310,8 @@ Second reading of the plan
      - High
      - Judge the decisions of a tone run (``mod_tone``) at every corner. Found since: the fixture's fixed time-point guard left pl at ss_hot (45.5 ns after clk rises) outside its 24-44 ns window; the guard now follows pl at every corner (failures.md 41).
      - ``mod_dc`` (row ``quant_decisions``); ``mod_tone`` (row ``quant_decisions_tone`` in ``benches/sweeps.toml``, outside CI), which prints each threshold's misses
-     - Open: mod_tone run at tt only; ss_hot, ss_cold and ff_hot not run
-     - decisions against Y 5.41 mV worst at ss_cold, 3.81 mV at tt (CI run of c30c237; failures.md 42); Y at pl within 0.8 mV of Y 1 ns before it (probe of mod_dc at tt and ss_hot, 3115a3d); mod_tone at tt: 6 of 3000 decisions miss, worst 1.21 mV (threshold 5: 3 up to 1.07 mV; 10: 1, 0.74 mV; 11: 2 up to 1.21 mV), Y from -494.8 to +477.2 mV, so thresholds 2 to 13 (signoff sim of benches/sweeps.toml, 48366cc)
+     - Open: mod_tone run at the four corners outside CI; misses on both halves at ss_cold, ss_hot and ff_hot; cause not found
+     - decisions against Y 5.41 mV worst at ss_cold, 3.81 mV at tt (CI run of c30c237; failures.md 42); Y at pl within 0.8 mV of Y 1 ns before it (probe of mod_dc at tt and ss_hot, 3115a3d); mod_tone at tt: 6 of 3000 decisions miss, worst 1.21 mV (threshold 5: 3 up to 1.07 mV; 10: 1, 0.74 mV; 11: 2 up to 1.21 mV), Y from -494.8 to +477.2 mV, so thresholds 2 to 13 (signoff sim of benches/sweeps.toml, 48366cc); the same deck at ss_cold 11 misses up to 5.04 mV (thresholds 3-6 and 10-12), ss_hot 10 up to 5.27 mV (3-7, 12, 13), ff_hot 4 up to 3.56 mV (4, 5, 12, 13)
    * - R26
      - An ideal register between the comparators and the DWA: fifteen XSPICE flip-flops clocked by an ideal pulse 55 ns into phase 1.
      - High
@@ -332,11 +332,11 @@ Second reading of the plan
      - Cheaper settings kept only where every figure stays within 2 % of its limit: the pl guard narrowed to 5 ns around pl (15 % off a full mod_dc run; larger max steps, bypass and looser tolerances moved figures and were not kept, ``benches/mod_dc.sp``); a 32-sample ``sampler_thd`` fitted at its phases; shorter runs of ``phase1_timing``, ``qsum_weight``, ``integ1_offset``; a 1 ns max step in ``integ1_transfer``; KLU in ``qsum_weight``, ``integ1_transfer``, ``integ1_offset``, ``settle`` and ``integ1_step`` (16 to 27 % less, figures kept). Not kept: a 2 ns max step (10 % less, the X1 step moved 2.2 % of its limit). ``.ci/run`` prints each bench's CPU-minutes and the total.
      - ``.ci/run`` on a clean clone
      - Missed: listed as ``ci_time``
-     - 67 minutes on 8 cores, 544 CPU-minutes of ngspice, against 50 and 400 (CI run of c30c237; 73 and 604 in that of e345943)
+     - 63 minutes on 8 cores, 506 CPU-minutes of ngspice, against 50 and 400 (CI run of 96e1af9; 67 and 544 in that of c30c237); ``model_sndr`` and ``mod_tone`` run outside CI, as with them CI would need about 860 CPU-minutes
    * - R29
      - 512 codes leave the tone's harmonics at the record's noise floor.
      - Low
-     - Quote harmonics only above the stated floor (next work).
-     - ``make tone``
-     - Open: part of the next work
-     - none
+     - Quote a harmonic only above the record's stated floor; a longer record or a fit at the harmonics for the rest.
+     - ``make tone`` (datasheet, section 6); ``model_thd`` prints its record's floor
+     - Met in the datasheet: the floor stated, H2 no longer quoted; no longer transistor record run
+     - 512-code record at tt (87b9778): per-bin floor about -95 dBc (84.2 dB over 12 noise bins); H3 -90.4 dBc quoted, H2 (-94.6 dBc, on the floor) not

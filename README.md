@@ -21,21 +21,24 @@ cycle later at the summing node, which adds a third zero, NTF = (1 - z^-1)^3.
 
 ## 1. Results
 
-The figures below are from the CI run of commit c30c237 (`.ci/run` on a clean clone, 4001 s on
-8 cores, 544 CPU-minutes of ngspice). "Schematic" figures simulate every block as its schematic with
-junction areas and estimated wire loads on every block (`signoff run signoff/gatquill.toml`).
-"Extracted" figures simulate the drawn first integrator's C-only extraction (`signoff run
-signoff/integ1.toml`, same run). "Worst" is the worst of the four corners (tt, ss_cold, ss_hot,
-ff_hot) unless the row names one. Both configurations ended `SIGNOFF OPEN`: every row that failed is
-on `signoff/pending`. Two project rows miss and are listed with their figures: `integ1_transfer_*`,
-since the schematic carries the drawn integ1's whole extraction as its wire load (`doc/failures.md`
-40), and `quant_decisions` at every corner (`doc/failures.md` 42).
+The figures below are from the CI run of commit 96e1af9 (`.ci/run` on a clean clone, 63 minutes on
+8 cores, 506 CPU-minutes of ngspice) unless a row names another run. "Schematic" figures simulate
+every block as its schematic with junction areas and estimated wire loads on every block (`signoff run
+signoff/gatquill.toml`). "Extracted" figures simulate the drawn first integrator's C-only extraction
+(`signoff run signoff/integ1.toml`, same run). "Model" figures come from the Python loop model
+(`model/loop.py`) on parameters that its bench simulates at the corner: `model_thd` runs in CI;
+`model_sndr` and `mod_tone` run outside it (`make model_sndr`, `make mod_tone`), as CI's 560
+CPU-minutes of ngspice do not hold them, and their figures name their runs. "Worst" is the worst of the
+four corners (tt, ss_cold, ss_hot, ff_hot) unless the row names one. In that run `signoff/integ1.toml`
+ended `SIGNOFF OPEN` and `signoff/gatquill.toml` `SIGNOFF FAIL`, only because `dwa_flow` failed under
+`make` (mended in c36354f, doc/failures.md 60; its figures below are from `make -j2 dwa_flow` on that
+commit); every other row that failed is on `signoff/pending`, with its figure.
 
-| Row of the specification | Limit | Worst | Source | Bench, corner | Status |
+| Row of the specification | Limit | Worst | Source | Bench, corner, run | Status |
 |---|---|---|---|---|---|
-| Peak SNDR at <= -5 dBFS (`sndr_peak`) | >= 68 dB | 68.12 dB / 54.42 dB at tt (`signoff sim` of a798299 and eeaf714; not yet in a CI run) | model, schematic / extracted | `model_sndr`, ff_hot / tt | first cut; missed extracted |
-| No quantizer overload at -5 dBFS (`no_overload`) | <= 1 | 0.9639 / 0.9818 at tt (`signoff sim` of a798299 and eeaf714; not yet in a CI run) | model, schematic / extracted | `model_sndr`, ss_hot / tt | first cut |
-| THD at -6 dBFS, 40 kHz, worst of 40 samples (`thd`) | <= -72 dBc | none | model | `model_thd` | not built |
+| Peak SNDR at <= -5 dBFS (`sndr_peak`) | >= 68 dB | 68.12 dB / 54.42 dB at tt | model: schematic / extracted parameters | `model_sndr`, ff_hot / tt; `signoff sim` of a798299 / eeaf714, outside CI | met / missed (R27); outside CI |
+| No quantizer overload at -5 dBFS (`no_overload`) | <= 1 | 0.9639 / 0.9818 at tt | model: schematic / extracted parameters | `model_sndr`, ss_hot / tt; the same runs, outside CI | met; outside CI |
+| THD at -6 dBFS, 40 kHz, worst of 40 samples (`thd`) | <= -72 dBc | -91.14 dBc (sample 36) | model on each sample's units | `model_thd`, tt | met |
 | In-band noise at 85 C (`noise`) | <= 50 uVrms | 35.3 uVrms / 35.3 uVrms | schematic / extracted | `noise`, ff_hot | met |
 | Settling of integ1 to 0.02% (`settling`) | <= 90 ns | 79.8 ns / 81.6 ns | schematic / extracted | `settle`, ss_hot | met |
 | Mean code against a half-scale DC input (`dc_accuracy`, `function_tt`) | <= 1 %FS | 0.067 %FS (0 at tt) | schematic | `mod_dc`, ss_cold | met |
@@ -43,9 +46,10 @@ since the schematic carries the drawn integ1's whole extraction as its wire load
 | OTA2 DC gain, phase margin in its phase-1 network, CM margin | 60 dB, 60 deg, 45 deg | 67.0 dB, 68.8 deg, 87.8 deg | schematic | `ota2_ac`, ss_hot / ss_cold / ss_cold | met |
 | Start-up of both bias outputs (`startup_iref1`, `startup_iref2`) | 16 to 24 uA | 16.8 / 23.2 uA | schematic | `bias_start`, ss_cold / ff_hot | met |
 | Power at typical (`power`) | <= 2.0 mW | 1.61 mW | schematic | `mod_dc`, tt | met |
-| Model against transistors (`model_agreement`) | <= 10 % | 13.6 % at tt only | schematic and model | `mod_tone`, tt (outside CI: `make mod_tone`, 48366cc) | missed at tt, other corners not run |
-| DWA bench, reset test, flow (`dwa_*`) | 0, 0, >= 0 ns | none | logic | `dwa_bench`, `dwa_flow` | not built |
-| Stretch: peak SNDR, SFDR | >= 72 dB, >= 82 dB | none | model | `model_sndr`, `model_thd` | not built |
+| Model against transistors (`model_agreement`) | <= 10 % | 15.03 % at ff_hot (tt 13.60, ss_cold 10.86, ss_hot 8.30) | schematic and ideal model | `mod_tone`, 48366cc, outside CI | missed; outside CI |
+| DWA bench and reset test (`dwa_bench`, `dwa_reset`) | 0, 0 | 0 / 0 | logic (Icarus) | `dwa_bench` | met |
+| DWA routed: setup, hold, violations (`dwa_*_slack`, `dwa_route`) | >= 0, >= 0 ns, 0 | 1.798 / 0.266 ns, 0 (`make -j2 dwa_flow` on c36354f; the CI run's flow failed, doc/failures.md 60) | logic (OpenROAD, sky130_fd_sc_hd slow and fast, 5 % derate) | `dwa_flow` | met |
+| Stretch: peak SNDR, SFDR | >= 72 dB, >= 82 dB | 68.12 dB (outside CI) / 89.4 dB | model | `model_sndr` / `model_thd`, tt | not met / met |
 
 The project's own rows answer the design review (`doc/design_review.rst`); the main ones are below,
 from the same run.
@@ -67,15 +71,18 @@ from the same run.
 | `sampling_switch_ron` | <= 6 kOhm | 5.04 kOhm | `switch_ron`, ss_cold |
 | `ota1_overshoot_p1`, `ota1_cm_overshoot` (extracted) | <= 9 %, <= 23 % | 0.006 %, 0 % | `integ1_step` |
 
-A -6 dBFS, 40 kHz tone on transistors at tt (`make tone`, 512 codes after 16 cycles of reset and 32 of
-warm-up, the blocks and decks of commit 87b9778, before the wire loads and the decision register) gives 84.2 dB SNDR in 160 kHz, with H2 at -94.6 dBc
-and H3 at -90.4 dBc; the same analysis of an ideal loop's codes gives 81.5 dB. The spectrum is in `doc/tone_tt.png`, the codes of a DC run in `doc/mod_dc_tt.png` and the
-drawn first integrator in `doc/integ1_layout.png`.
+The whole modulator on a -6 dBFS, 40 kHz tone (`mod_tone`, outside CI, 200 counted cycles at each
+corner, deck of 48366cc) misses 3 mV in its decisions at ss_cold, ss_hot and ff_hot (5.27 mV worst, at
+ss_hot, on both halves of the quantizer; 1.21 mV at tt). An older, longer tone at tt (`make tone`, 512
+codes, blocks of 87b9778, before the wire loads and the decision register) gives 84.2 dB SNDR in 160 kHz,
+with H3 at -90.4 dBc above the record's per-bin floor of about -95 dBc. The curves are in `doc/` (the
+NTF, the model's SNDR against level and spectrum, the tone, a DC run and the drawn first integrator);
+the datasheet is `doc/datasheet.md`.
 
 ## 2. Set-up and use
 
-The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, Magic, netgen and KLayout, the
-sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off
+The project needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, Magic, netgen, KLayout, Yosys and
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off
 command. The last line of `signoff run` is its verdict: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every item still failing is on `signoff/pending`.
 
@@ -84,18 +91,23 @@ make run     # the whole modulator at typical on transistors: prints its figures
 make test    # what CI runs: pytest, the layout, then signoff run of signoff/gatquill.toml and signoff/integ1.toml
 ```
 
-One bench at one corner runs as `make BENCH CORNER=ss_cold` (for example `make settle`). Three runs are
-too long for CI and are made by hand, with their results recorded in the datasheet: `make tone` (the
-tone above, about 100 minutes), `make mod_tone CORNER=...` (the quantizer input against the loop model
-and every decision on a -6 dBFS tone, 2646 s of ngspice at tt on 48366cc) and `make crossings` (each block's shortest bench at the four crossings
-of transistor and passive corners, from `benches/sweeps.toml`). `make layout` draws integ1
-(`build/layout/integ1.gds`, never committed) and its picture.
+One bench at one corner runs as `make BENCH CORNER=ss_cold` (for example `make settle`). Runs too long
+for CI are made by hand from `benches/sweeps.toml` and `benches/sweeps_integ1.toml`, with their results
+recorded in the datasheet and `signoff/pending`: `make model_sndr CORNER=...` (the loop model
+characterised on the schematic, 310 to 484 s of ngspice a corner) and `make model_sndr_integ1
+CORNER=...` (on the extracted integ1, 1987 s at tt), `make mod_tone CORNER=...` (the quantizer input
+against the loop model and every decision on a -6 dBFS tone, about 2650 s a corner), `make tone` (a
+512-code tone, about 100 minutes) and `make crossings` (each block's shortest bench at the four
+crossings of transistor and passive corners). `make layout` draws integ1 (`build/layout/integ1.gds`,
+never committed) and its picture; `python3 tools/plot_model.py doc --case LABEL=RUN/parameters.json
+--tone RUN` draws the model's curves.
+
 `.ci/run` installs the Python packages, checks the tools, runs `make test` with an empty HOME,
 prints each bench's ngspice CPU-minutes and their total, and prints `signoff/pending`. On 8 cores it
-took 67 minutes for commit c30c237 (544 CPU-minutes of ngspice, 197 of them the whole modulator's DC
-runs), over the 50 minutes and 400 CPU-minutes that the project sets before the model's benches
-come and the 30 minutes that the specification aims at; `signoff/pending` keeps that as `ci_time`,
-with each bench's share and the settings tried.
+took 63 minutes for commit 96e1af9 (506 CPU-minutes of ngspice, 185 of them the whole
+modulator's DC runs), over the 50 minutes and 400 CPU-minutes that the project sets before the model's
+benches come and the 30 minutes that the specification aims at; `signoff/pending` keeps that as
+`ci_time`, with each bench's share and the settings tried.
 
 ## 3. Layout of the repository
 
@@ -103,10 +115,11 @@ with each bench's share and the settings tried.
 |---|---|
 | `blocks/` | one hand-written subcircuit a file; `gatquill.sp` is the analog top; `*_wires.sp` hold estimated wire loads |
 | `benches/` | ngspice decks and their post scripts, one a row of the specification or a review finding |
-| `rtl/` | the DWA in SystemVerilog and its d_cosim wrapper |
-| `model/` | the Python DWA reference and the measurement code of the benches |
+| `rtl/` | the decision register, the DWA and the overload detector in SystemVerilog (`dwa_logic.sv`), and its d_cosim wrapper |
+| `model/` | the loop model (`loop.py`, `figures.py`), the Python DWA and overload references, and the measurement code of the benches |
 | `layout/` | the gdstk script that draws integ1, and its schematic and empty wire-load files for `integ1.toml` |
-| `tests/` | pytest: the DWA against its reference, the measurement code, planted faults |
+| `tests/` | pytest: the loop model, the DWA against its reference, the benches' measurement code, planted faults |
 | `tools/` | gm/ID and inverter delay tables built from the kit, and plot scripts |
+| `flow/` | the DWA logic's OpenROAD settings and SDC (`dwa_flow`) |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | datasheet, plots, design failures (`failures.md`) and the design review table (`design_review.rst`) |

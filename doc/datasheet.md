@@ -11,6 +11,21 @@ elements are selected by data-weighted averaging. The modulator samples at 5.12 
 SystemVerilog, takes it into a decision register once the comparators have decided and turns it into
 the DAC selection and a 4-bit code.
 
+The blocks and their signals:
+
+```
+            1 kOhm/side                        X1                        X2 (phase 2)
+ inp,inn ---/\/\---+--> [integ1: 15-unit DAC, OTA1] ---> [integ2: OTA2] -----------+
+                   |          ^ s1..s15                      ^   | Y, then -E      |
+                   |          |                              |   | (phase 1)       |
+                   +----------|--> [qsum: Cu U + C1 X1 + C2 X2 - Cc E + Cdq V] <---+
+                              |                              |   v
+                              |                        [quantizer: 15 StrongARM, ladder]
+                              |                                  | t1..t15
+                              +-- [rtl: DWA, register] <-------+--> code, once a cycle
+ clk --> [clkgen: p1 p1e p2 p2e pl pq pd]            [bias: constant-gm, 2 x 20 uA]
+```
+
 ## 2. Pins
 
 The analog top level `blocks/gatquill.sp` has the following ports.
@@ -26,10 +41,10 @@ The analog top level `blocks/gatquill.sp` has the following ports.
 | t1..t15 | output | thermometer code from the comparators, held through phase 2 |
 | s1..s15 | input | DAC selection from the DWA, valid in phase 2 |
 | pd | output | DWA clock, rises with phase 1 |
-| pq | output | decision register clock: rises 40 to 50 ns into phase 1, after the last decision |
+| pq | output | decision register clock: rises 40 to 50 ns into phase 1 at the corners (51 ns at ff, high R and C, 1.9 V), after the last decision |
 | orst | input | overload reset from the logic (`rtl/ovld.sv`), active high for one cycle: clears both integrators and the stored error on Cc; the logic raises it with rst and after four outer decisions in a row |
 
-## 3. Operation
+## 3. Timing and reset
 
 Each cycle starts with phase 1 (clk high). OTA2 sums the input, both integrator states and the stored
 error onto its output, the comparators latch on pl, and on pq the coupling DAC turns OTA2's output into
@@ -45,7 +60,15 @@ t1..t15 as pq rises, at least 2 ns after the last comparator has decided (row
 `phase1_decision_margin`, 4.34 ns at ss_cold in the CI run of c30c237). The DWA forms sel from the
 registered code, and integ1 first uses sel when phase 2 begins, at least 40 ns after pq (row
 `clkgen_pq_window`, 42.2 ns at ss_hot, same run), which leaves the selection logic, the bridges and
-the DAC drivers that time. pd, which rises with the next phase 1, moves the DWA's pointer past the
+the DAC drivers that time. The logic (`rtl/dwa_logic.sv`: the decision register, the DWA and the overload
+detector), routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (`dwa_flow`, `flow/dwa/`), meets
+that budget at the library's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views with a 5 %
+derate: 1.80 ns of setup slack (the thermometer inputs at slow) and 0.27 ns of hold slack (fast), no
+routing violation (`make -j2 dwa_flow` on c36354f); the path from pq to sel keeps 27.79 ns of its 40 ns at slow (`signoff sim` of
+the flow on 639a3cb). The SDC (`flow/dwa/dwa.sdc`) puts pq 55 ns into phase 1, later than any corner or
+crossing does (51.04 ns at ff, high R and C, 1.9 V, doc/failures.md 45), so the paths from pq to the
+next pd are timed short. rst is asynchronous and its release is not timed against pd or pq
+(`signoff/pending`, `dwa_reset_release`). pd, which rises with the next phase 1, moves the DWA's pointer past the
 registered code and clocks the overload detector.
 
 After four decisions in a row at either end of the range (comparator 15 high, or comparator 1 low)
@@ -66,20 +89,30 @@ Reset must be held for at least 16 cycles after the supply and the clock start. 
 switched-capacitor common-mode feedback starts from 0 V and needs about 8 cycles to bring its outputs off
 the supply rail; until then the quantizer's thresholds are wrong.
 
-## 4. Performance
+## 4. Electrical characteristics
 
-Schematic figures below are from the CI run of commit c30c237 (`.ci/run` on a clean clone) and
-simulate each block as its schematic with junction areas and estimated wire loads on every block
-(`blocks/*_wires.sp`; integ1's are its whole extraction). Extracted figures simulate the drawn first
-integrator's C-only extraction, from `signoff run signoff/integ1.toml` in the same run. The conditions
-are the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and
-ff_hot (1.9 V, 85 C), with the resistor and capacitor corners that go with them. The bench and the
-worst corner are named beside each figure. Two rows miss and are listed in `signoff/pending`:
-integ1's transfer error, once integ1 carries its whole extraction (`doc/failures.md` 40), and the
-decisions against Y in the whole modulator (`doc/failures.md` 42).
+The table below gives every row's worst figure, its source and its run. Schematic figures are from the
+CI run of commit 96e1af9 (`.ci/run` on a clean clone; it ended SIGNOFF FAIL only because `dwa_flow` failed
+under `make`, mended in c36354f, doc/failures.md 60) and simulate each block as its schematic with
+junction areas and estimated wire loads on every block (`blocks/*_wires.sp`; integ1's are its whole
+extraction). Extracted figures simulate the drawn first integrator's C-only extraction, from `signoff
+run signoff/integ1.toml` in the same run. Model figures come from the Python loop model
+(`model/loop.py`) on parameters that its bench simulates at the corner: `model_thd` runs in CI, and
+`model_sndr` and `mod_tone` run outside it (`make model_sndr`, `make mod_tone`), as CI's 560
+CPU-minutes of ngspice do not hold them (section 8); each of their figures names its own run. The
+conditions are the four sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
+85 C) and ff_hot (1.9 V, 85 C), with the resistor and capacitor corners that go with them. Rows that
+miss are listed in `signoff/pending` with their figures.
 
-| Parameter | Worst | Limit | Source | Bench, corner |
+| Parameter | Worst | Limit | Source | Bench, corner, run |
 |---|---|---|---|---|
+| Peak SNDR in 160 kHz at -5 dBFS or less | 68.12 dB | 68 dB | model, schematic parameters | `model_sndr`, ff_hot (tt 68.69, ss_cold 69.36, ss_hot 69.31 dB); `signoff sim` of 2ee211b and a798299, outside CI |
+| The same | 54.42 dB at tt (missed) | 68 dB | model, extracted integ1 | `model_sndr` of `benches/sweeps_integ1.toml`, tt only, eeaf714, outside CI (doc/failures.md 58) |
+| Largest quantizer input at -5 dBFS over 40 offset and scale draws and coupling errors of -5, 0 and +5 %, against 0.64 V | 0.9639 | 1 | model, schematic parameters | `model_sndr`, ss_hot; same runs |
+| The same | 0.9818 at tt | 1 | model, extracted integ1 | `model_sndr`, tt only, eeaf714 |
+| THD at -6 dBFS, 40 kHz, worst of 40 samples of the DAC's and the coupling branch's units | -91.14 dBc (sample 36) | -72 dBc | model on each sample's simulated units | `model_thd`, tt |
+| SFDR, the same samples (stretch goal) | 89.4 dB | 82 dB | the same | `model_thd`, tt |
+| Quantizer input, transistors against the model, rms over 200 cycles | 15.03 % at ff_hot (missed; tt 13.60, ss_cold 10.86, ss_hot 8.30 %) | 10 % | schematic and ideal model | `mod_tone`, 48366cc, outside CI (doc/failures.md 52) |
 | Mean code error, half-scale DC input, 200 cycles | 0.067 %FS | 1 %FS | schematic | `mod_dc`, ss_cold (0 at the other three) |
 | Power, every supply and reference | 1.61 mW | 2.0 mW | schematic | `mod_dc`, tt |
 | In-band input-referred noise at 85 C (estimate from .noise and kT/C) | 35.3 uVrms | 50 uVrms | schematic | `noise`, ff_hot |
@@ -102,11 +135,32 @@ decisions against Y in the whole modulator (`doc/failures.md` 42).
 | Bias outputs after a supply ramp from 0 V | 16.8 to 23.2 uA | 16 to 24 uA | schematic | `bias_start` |
 | Clock non-overlap / window after pq / clock generator power | 2.57 ns / 42.2 ns / 93.2 uW | 1.5 ns / 40 ns / 100 uW | schematic | `clkgen_timing`, ff_hot / ss_hot / tt |
 | Overload recovery, +1.2 FS for 30 cycles then half scale | 32 cycles | 50 cycles | schematic | `overload`, tt |
+| Comparator threshold scale error sigma at Y = 560 mV, 40 samples | 0.476 % (ss_cold) | 0.5 % | schematic | `comp_offset` |
+| DWA bench: selections against the Python reference / unknown outputs after reset | 0 / 0 | 0 / 0 | logic (Icarus) | `dwa_bench` |
+| DWA logic routed: setup / hold slack, routing violations | 1.798 / 0.266 ns, 0 (`make -j2 dwa_flow` on c36354f; the CI run's flow failed, doc/failures.md 60) | >= 0 / >= 0 ns, 0 | logic (OpenROAD, sky130_fd_sc_hd slow and fast, 5 % derate) | `dwa_flow` |
 
 The drawn first integrator is 155,890 um2, clean in the kit's KLayout deck and
 Magic's full rules, and matched by netgen against its schematic (`doc/integ1_layout.png`).
 
-## 5. Tone on transistors
+## 5. Curves
+
+The main curves are below; `tools/plot_model.py` draws the model's three (generated files, committed
+with their generator; the runs they read are named in each line), and the layout picture comes from
+`make layout`.
+
+- `doc/ntf.png`: |NTF| of the loop, (1 - z^-1)^3, beside the (1 - z^-1)^2 of the two integrators
+  without the coupling branch; analytic.
+- `doc/model_sndr.png`: SNDR in 160 kHz against input level, the ideal loop and the loop on
+  `model_sndr`'s parameters on the schematic at ff_hot, its worst corner (`make model_sndr CORNER=ff_hot` on
+  c36354f: 68.12 dB, 0.9571, as in the runs of section 4); the extracted integ1's curve is not drawn, as
+  its run (33 CPU-minutes) was not repeated for its parameters.
+- `doc/model_spectrum.png`: the codes' spectrum at -6 dBFS, 39.7 kHz, of the ideal loop model (16384
+  codes) and of the transistors in `mod_tone` at ff_hot (200 codes, 48366cc, outside CI). The 200 codes
+  hold 1.6 periods of the tone, so the transistors' curve below about 300 kHz is the window's leakage of
+  the tone, not the noise floor.
+- `doc/integ1_layout.png`: the drawn first integrator.
+
+## 6. The modulator on a tone, on transistors
 
 The whole modulator on transistors at tt with the DWA in d_cosim was run with a -6 dBFS, 40 kHz tone
 (`make tone`, 6706 s of ngspice, the blocks and tone deck of commit 87b9778 with its modulator fixture:
@@ -120,7 +174,11 @@ reads 2.7 dB higher is not analysed.
 | Figure | Value |
 |---|---|
 | SNDR in 160 kHz | 84.2 dB |
-| H2 / H3 | -94.6 / -90.4 dBc |
+| Per-bin noise floor of the record (84.2 dB over its 12 noise bins) | about -95 dBc |
+| H3 | -90.4 dBc, about 5 dB above the floor |
+
+H2, read at -94.6 dBc, lies on the record's floor and is not quoted as a harmonic (design review
+R29); a longer record or a fit at the known harmonics would give it.
 
 The earlier run of commit 0967ae0 (79.1 dB, H2 -92.8, H3 -82.3 dBc) predates the comparator's memory
 fix, the overload reset, the changes to OTA2 and the guard, and about one decision in a hundred of its
@@ -128,20 +186,28 @@ kind of run was a numerical artefact.
 
 ### The quantizer input against the model, and every decision (mod_tone)
 
-`make mod_tone` (benches/mod_tone.sp, outside CI) runs the whole modulator as mod_dc does (16 cycles
-of reset, 10 of warm-up, 200 counted, the same options) on the same -6 dBFS, 40 kHz tone, reads Y 1 ns
-before pl every cycle and runs the ideal loop model on the same input samples and reset. One run, at
-tt (signoff sim of benches/sweeps.toml, commit 48366cc, 2646 s of ngspice):
+`make mod_tone` (`benches/mod_tone.sp`, outside CI) runs the whole modulator as `mod_dc` does (16
+cycles of reset, 10 of warm-up, 200 counted, the same options) on a -6 dBFS, 40 kHz tone, reads Y 1 ns
+before pl every cycle and runs the ideal loop model on the same input samples and reset. It was run
+once at each corner on the deck of commit 48366cc and the post script of b5fe214 (`signoff sim` of
+`benches/sweeps.toml`; tt in that commit's worktree, the other three from an archive of it); the table
+gives what each printed.
 
-| Figure | Value |
-|---|---|
-| Q = Y - U2, rms over 200 cycles: transistors / model | 90.37 / 104.59 mV |
-| vq_rms_err_pct (row model_agreement, <= 10 %) | 13.60 %, missed (doc/failures.md 52) |
-| Y at the latch, lowest / highest | -494.8 / +477.2 mV (thresholds 2 to 13) |
-| Decisions against Y: misses, worst (3 mV budget) | 6 of 3000, 1.21 mV (thresholds 5, 10 and 11) |
-| Overload resets: transistors / model | 0 / 0 |
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Q = Y - U2, rms over 200 cycles, transistors (model: 104.59 mV) | 90.37 mV | 93.23 mV | 95.91 mV | 88.86 mV |
+| vq_rms_err_pct (row model_agreement, <= 10 %) | 13.60 % | 10.86 % | 8.30 % | 15.03 % |
+| Decisions that disagree with Y, of 3000 | 6 | 11 | 10 | 4 |
+| Largest miss (3 mV budget), at threshold | 1.21 mV, k11 | 5.04 mV, k03 | 5.27 mV, k13 | 3.56 mV, k13 |
+| Thresholds with a miss | 5, 10, 11 | 3-6, 10-12 | 3-7, 12, 13 | 4, 5, 12, 13 |
+| ngspice CPU | 2646 s | 2617 s | 2548 s | 2732 s |
 
-## 6. Crossings
+Y runs from about -495 to +477 mV, so thresholds 2 to 13 are judged. The misses fall on both halves of
+the quantizer and are largest at the outer thresholds that Y crosses (design review R25). A fit of the
+tt run's rows reads integ1's gain 2.1 % low, which alone puts the model at 12.4 %; the model takes no
+measured parameter in this bench yet (doc/failures.md 52).
+
+## 7. Crossings
 
 Each block's shortest bench was run once outside CI (`make crossings`, configuration
 `benches/sweeps.toml`) at four crossings of the transistor corners with the passive corners:
@@ -168,30 +234,28 @@ decision to pq; at ff, high R and C, 85 C, 1.9 V, -0.40 mV, 1.20 mV and 8.59 ns.
 The comparator's energy reads 0.54 to 0.72 pJ at the fast crossings, where its typical-only budget
 does not apply.
 
-## 7. Status
+## 8. Design review and what stays open
 
-The loop model's characterisation bench `model_sndr` has a first cut (`benches/model_sndr.py`). It
-simulates the first integrator, the sum and the outer comparators at the corner. On the schematic
-(`signoff sim`) it reads the peak SNDR and the largest quantizer input against its range below.
+Every case of the design reviews has its row in `doc/design_review.rst`: its severity, fix, test or run,
+status and figure. `signoff/pending` lists every row, cell and item still open with its figure; the main
+ones are these.
 
-| Corner | Peak SNDR | Quantizer input / range | ngspice CPU | Commit |
-|---|---|---|---|---|
-| tt | 68.69 dB | 0.9542 | 426 s | 2ee211b |
-| ss_cold | 69.36 dB | 0.9606 | 310 s | 2ee211b |
-| ss_hot | 69.31 dB | 0.9639 | 384 s | a798299 |
-| ff_hot | 68.12 dB | 0.9571 | 484 s | a798299 |
-
-The bench's code is the same at both commits. At tt the first integrator's per-code transfer error
-costs 3.9 dB of the SNDR and the in-band noise, taken at its 50 uV limit, 1.9 dB (the model at
--5 dBFS on the same parameters, with one of them left out). The CPU time is over the bench's
-budget of 3 minutes a corner. On the extracted first integrator (`signoff/integ1.toml`, tt,
-eeaf714) the bench reads 54.42 dB and 0.9818 in 1987 s of ngspice CPU, 1705 s of them in the first
-integrator's run: the drawn integrator's per-cycle transfer error, 1704 uV rms after the linear
-terms against 245 uV on the schematic, misses the SNDR row.
-
-The THD bench of the model, the model's agreement with the transistors, the DWA's bench and
-OpenROAD flow, the sinc3 decimator and the chopped input stage are not built. In the whole modulator the decisions miss their 3 mV at every corner (row
-`quant_decisions`, 5.41 mV at ss_cold), which `quant_thresh` does not show; the quantizer's thresholds
-miss their 3 mV at the two fast, 1.7 V crossings; CI takes 67 minutes on 8 cores and 544 CPU-minutes
-of ngspice (CI run of c30c237). `signoff/pending` lists every item
-still open with its figure.
+- The model's rows run outside CI. CI took 63 minutes on 8 cores and 506 CPU-minutes of ngspice
+  (96e1af9), against the 50 minutes and 400 CPU-minutes set before the model's benches and the
+  specification's aim of 30 minutes; `model_sndr` (27 CPU-minutes at the four schematic corners, about 33
+  a corner on the extracted integ1) and `mod_tone` (about 45 a corner) would take it past its 560
+  (`ci_time`, design review R28).
+- On the extracted first integrator the model reads 54.42 dB at tt: the drawn integrator's per-cycle
+  transfer error, 1704 uV rms after its linear terms against 245 uV on the schematic, misses the SNDR
+  row (`model_sndr` of eeaf714; doc/failures.md 40 and 58). The mirrored floorplan of design review R27
+  is the next step. The schematic, which carries that extraction as integ1's wire load, misses
+  `integ1_transfer_*` too.
+- In the whole modulator the decisions miss their 3 mV at every corner: `quant_decisions` in `mod_dc`
+  (5.41 mV at ss_cold) and in `mod_tone` (5.27 mV at ss_hot), on both halves of the quantizer, while
+  `quant_thresh` holds 1.59 mV; the cause is open (R25).
+- The quantizer input on transistors reads 8 to 15 % below the ideal model's (`model_agreement`, 10 %).
+- The model's parameters not yet simulated by its bench are taken at their rows' bounds or ideal
+  (`model_sndr_budgets`); the kit's loaded MIM mismatch is six times below the signoff notes'
+  (`mim_mismatch_coefficient`); the OTAs' output swing is not measured (`ota_swing`); the logic's reset
+  release is not timed (`dwa_reset_release`).
+- The sinc3 decimator and the chopped input stage are not built.
