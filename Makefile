@@ -52,9 +52,7 @@ tone: rtl
 	$(SIGNOFF) sim $(SWEEPS) tone --corner tt --out build/sweeps/tone
 	$(PYTHON) tools/plot_tone.py build/sweeps/tone/spec/tone/tt doc/tone_tt.png
 
-# the whole modulator's quantizer input against the loop model, and its decisions (about 50
-# CPU-minutes a corner): make mod_tone CORNER=ss_hot
-# The loop model's characterisation on the schematic and on the extracted integ1 (about 7 and 33
+# the loop model's characterisation on the schematic and on the extracted integ1 (about 7 and 33
 # CPU-minutes a corner): make model_sndr CORNER=ff_hot, make model_sndr_integ1 CORNER=tt
 model_sndr:
 	$(SIGNOFF) sim $(SWEEPS) model_sndr --corner $(CORNER) -j 1 --out build/sweeps/model_sndr.$(CORNER)
@@ -62,6 +60,8 @@ model_sndr:
 model_sndr_integ1: layout
 	$(SIGNOFF) sim benches/sweeps_integ1.toml model_sndr --corner $(CORNER) -j 1 --out build/sweeps/model_sndr_integ1.$(CORNER)
 
+# the whole modulator's quantizer input against the loop model, and its decisions (about 50
+# CPU-minutes a corner): make mod_tone CORNER=ss_hot
 mod_tone: rtl
 	$(SIGNOFF) sim $(SWEEPS) mod_tone --corner $(CORNER) -j 1 --out build/sweeps/mod_tone.$(CORNER)
 
