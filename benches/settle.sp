@@ -1,128 +1,170 @@
-settle: first integrator settling after a full-scale step, clocks from clkgen
-* ----------------------------------------------------------------
-* settle.sp  integ1 charge transfer of a full-scale step
-* ----------------------------------------------------------------
+settle: first integrator settling after a full-scale step of each sign, under its real next stages
+* ------------------------------------------------------------------------------------------
+* settle.sp  integ1 step in the analog top level, selection held
+* ------------------------------------------------------------------------------------------
+* integ1 drives integ2's Cs2 onto OTA2's moving virtual ground and qsum's C1 onto the summing
+* node as built, so the whole analog top level runs, with the selection held by the logic's
+* own drivers (sky130_fd_sc_hd__buf_2) in place of the DWA.
 .include ../blocks/tg.sp
 .include ../blocks/bias.sp
-.include ../blocks/ota1.sp
-.include ../blocks/integ1.sp
 .include ../blocks/clkgen.sp
+.include ../blocks/ota1.sp
+.include ../blocks/ota2.sp
+.include ../blocks/integ1.sp
+.include ../blocks/integ2.sp
+.include ../blocks/qsum.sp
+.include ../blocks/comparator.sp
+.include ../blocks/ladder.sp
+.include ../blocks/quantizer.sp
+.include ../blocks/gatquill_wires.sp
+.include ../blocks/gatquill.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* KLU in place of ngspice's default sparse solver: 65 s against 71 s at tt, run side by side
-* (3115a3d), the same figures. KLU was slower elsewhere, so the decks that gain from it set it
-* themselves: the KLU runs of phase1_timing, quant_thresh and sampler_thd at tt, stopped unfinished,
-* had taken 1.3 to 1.55 times the default's whole run, and comp_offset's first sample 400 s against
-* 5 s. KLU also breaks .noise (noise.sp).
 .options klu
+* The warm-up and the second reset run at reltol 1e-3 and each measured cycle, from one cycle
+* before its phase 1, at the configuration's 1e-4 (control block). Against 1e-4 throughout, at
+* ss_hot on the schematic: 83.11 and 83.53 ns against 83.02 and 83.43 ns, 27840 iterations
+* against 68236.
+.options reltol=1e-3
 
-* supplies and bias
-Vdd   vdd   0 {vdd}
-Vcm   vcm   0 {vcm}
-Vrp   vrefp 0 {vrefp}
-Vrn   vrefn 0 {vrefn}
-Xbias vdd 0 iref iref_other bias
-* the other output into a copy of OTA2's reference diode
-XMother iref_other iref_other 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* supplies and references, each through its own wiring
+Vdd vdd 0 {vdd}
+Vrefp vrefp_src 0 {vrefp}
+Rrefp vrefp_src vrefp 5
+Vrefn vrefn_src 0 {vrefn}
+Rrefn vrefn_src vrefn 5
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 5
 
-* clock and reset; reset ends 20 ns into phase 1 of cycle 3
-* The clock stops low after four cycles, so phase 2 of cycle 3 lasts 500 ns: the final value is
-* taken at its end, where a slow tail has died away, not at the end of a 93 ns phase.
-.param tc=195.3125n
-.param tlong=500n
-.param tstop={3*tc + tc/2 + tlong}
-.csparam tstop={tstop}
-Vclk  clks 0 PULSE(0 {vdd} 0 1n 1n {tc/2-1n} {tc} 4)
-Rclk  clks clk 50
-Vrst  rst 0 PWL(0 {vdd} {3*tc+20n} {vdd} {3*tc+21n} 0)
-Xclk  vdd 0 clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb pl pq pqb pd clkgen
+* ---- Timing --------------------------------------------------------------------------------
+* Phase 1 while clk is high. Two clock trains in series: the first runs warm cycles under reset
+* and one free cycle, whose phase 2 lasts tlong; the second runs reset cycles again and one free
+* cycle, whose phase 2 lasts to the end. Each final value is taken at the end of its long phase 2.
+* OTA1's CMFB starts from the operating point near 0 V with X1 at the rail: its common mode comes
+* within 1 mV of its final value after 12 cycles at ss_hot.
+.param tc = 195.3125n
+.param tlong = 300n
+.param warm = 14
+.param again = 2
+.param tsecond = {warm*tc + tc/2 + tlong}
+.param tstop = {tsecond + again*tc + tc/2 + tlong}
+.csparam tc = {tc}
+.csparam tlong = {tlong}
+.csparam tsecond = {tsecond}
+.csparam tstop = {tstop}
+Vclka clks clkm pulse(0 {vdd} 0 1n 1n {tc/2 - 1n} {tc} {warm + 1})
+Vclkb clkm 0 pulse(0 {vdd} {tsecond} 1n 1n {tc/2 - 1n} {tc} {again + 1})
+Rclk clks clk 50
 
-* full-scale input (+0.6 V differential) stepped in while reset is held, 1 ns edge, 1 kOhm per side
-Vinp  inps 0 PWL(0 {vcm} {2*tc} {vcm} {2*tc+1n} {vcm+0.3})
-Vinn  inns 0 PWL(0 {vcm} {2*tc} {vcm} {2*tc+1n} {vcm-0.3})
-Rinp  inps inp 1k
-Rinn  inns inn 1k
+* orst released 5 ns into phase 1 of each measured cycle; code 0 for the first step (X1 by
+* +0.6 V), code 15 from 50 ns into the second reset (X1 by -0.6 V)
+Vorst orst_src 0 pwl(0 {vdd} {warm*tc + 5n} {vdd} {warm*tc + 6n} 0 {tsecond + 5n} 0
++ {tsecond + 6n} {vdd} {tsecond + again*tc + 5n} {vdd} {tsecond + again*tc + 6n} 0)
+Vcode code_src 0 pwl(0 0 {tsecond + 50n} 0 {tsecond + 51n} {vdd})
+Xdorst orst_src 0 0 vdd vdd orst sky130_fd_sc_hd__buf_2
+Xds1  code_src 0 0 vdd vdd s1  sky130_fd_sc_hd__buf_2
+Xds2  code_src 0 0 vdd vdd s2  sky130_fd_sc_hd__buf_2
+Xds3  code_src 0 0 vdd vdd s3  sky130_fd_sc_hd__buf_2
+Xds4  code_src 0 0 vdd vdd s4  sky130_fd_sc_hd__buf_2
+Xds5  code_src 0 0 vdd vdd s5  sky130_fd_sc_hd__buf_2
+Xds6  code_src 0 0 vdd vdd s6  sky130_fd_sc_hd__buf_2
+Xds7  code_src 0 0 vdd vdd s7  sky130_fd_sc_hd__buf_2
+Xds8  code_src 0 0 vdd vdd s8  sky130_fd_sc_hd__buf_2
+Xds9  code_src 0 0 vdd vdd s9  sky130_fd_sc_hd__buf_2
+Xds10 code_src 0 0 vdd vdd s10 sky130_fd_sc_hd__buf_2
+Xds11 code_src 0 0 vdd vdd s11 sky130_fd_sc_hd__buf_2
+Xds12 code_src 0 0 vdd vdd s12 sky130_fd_sc_hd__buf_2
+Xds13 code_src 0 0 vdd vdd s13 sky130_fd_sc_hd__buf_2
+Xds14 code_src 0 0 vdd vdd s14 sky130_fd_sc_hd__buf_2
+Xds15 code_src 0 0 vdd vdd s15 sky130_fd_sc_hd__buf_2
 
-* DAC code 7 of 15 (V = -0.04 V), so X1 steps by U - V = 0.64 V, more than full scale
-Vsel  shi 0 {vdd}
-Xinteg1 vdd 0 inp inn vrefp vrefn vcm x1p x1n
-+ shi shi shi shi shi shi shi 0 0 0 0 0 0 0 0
-+ iref rst p1 p1b p1e p1eb p2 p2b p2e p2eb integ1
-* estimated wire loads of integ1 (empty beside the extracted integ1)
-Xinteg1w 0 x1p x1n xinteg1.vgp xinteg1.vgn xinteg1.tp xinteg1.tn inp inn vrefp vrefn vcm p1 p1b
-+ p1e p1eb p2 p2b p2e p2eb rst iref xinteg1.xu1.bp xinteg1.xu2.bp xinteg1.xu3.bp xinteg1.xu4.bp
-+ xinteg1.xu5.bp xinteg1.xu6.bp xinteg1.xu7.bp xinteg1.xu8.bp xinteg1.xu9.bp xinteg1.xu10.bp
-+ xinteg1.xu11.bp xinteg1.xu12.bp xinteg1.xu13.bp xinteg1.xu14.bp xinteg1.xu15.bp xinteg1.xu1.bn
-+ xinteg1.xu2.bn xinteg1.xu3.bn xinteg1.xu4.bn xinteg1.xu5.bn xinteg1.xu6.bn xinteg1.xu7.bn
-+ xinteg1.xu8.bn xinteg1.xu9.bn xinteg1.xu10.bn xinteg1.xu11.bn xinteg1.xu12.bn xinteg1.xu13.bn
-+ xinteg1.xu14.bn xinteg1.xu15.bn xinteg1.xota.xcore.foldn xinteg1.xota.xcore.foldp
-+ xinteg1.xota.xcore.tail xinteg1.xota.xcore.sinkn xinteg1.xota.xcore.sinkp xinteg1.xota.xcore.srcn
-+ xinteg1.xota.xcore.srcp xinteg1.xota.xcore.vbp xinteg1.xota.xcore.vbpc xinteg1.xota.xcore.vbnc
-+ xinteg1.xota.xcore.rc1 xinteg1.xota.xcore.rc2 xinteg1.xota.xcore.rc3 xinteg1.xota.xcore.rc4
-+ xinteg1.xota.xcore.rb1 xinteg1.xota.xcore.rb2 xinteg1.xota.xcore.rb3 xinteg1.xota.xcore.rb4
-+ xinteg1.xota.cmfb xinteg1.xota.vbn xinteg1.xota.xsc.dp xinteg1.xota.xsc.dn xinteg1.xota.xsc.lap
-+ xinteg1.xota.xsc.lan xinteg1.xota.xsc.lbp xinteg1.xota.xsc.lbn xinteg1.xota.xsc.rap
-+ xinteg1.xota.xsc.ran xinteg1.xota.xsc.rbp xinteg1.xota.xsc.rbn integ1_wires
+* input at the common mode through 1 kOhm a side
+Rinp vcm inp 1k
+Rinn vcm inn 1k
 
-* next stages in phase 2: Cs2 (0.75 pF) and qsum C1 (0.4 pF), 1.15 pF per side
-Xslp1 x1p lp  p2 p2b vdd 0 tg wn=8 wp=16
-Xslp2 lp  vcm p1 p1b vdd 0 tg
-XClp  lp  vcm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-Xsln1 x1n ln  p2 p2b vdd 0 tg wn=8 wp=16
-Xsln2 ln  vcm p1 p1b vdd 0 tg
-XCln  ln  vcm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+Xdut vdd 0 inp inn vrefp vrefn vcm clk orst
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 pd pq orst gatquill
 
-* The SC CMFB node has no DC path, so the operating point would leave it at 0 V and the
-* outputs at the rail; it starts at the sinks' nominal gate voltage instead.
-.ic v(xinteg1.xota.cmfb)=0.73
+* OTA2's SC CMFB node has no DC path: it starts at its sinks' nominal gate voltage.
+.ic v(xdut.xinteg2.xota.cmfb)=0.72
+
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.p2e) v(vdd)
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(p2) v(vdd) v(xinteg1.xota.cmfb)
-tran 0.1n $&tstop
-meas tran vddv find v(vdd) at=1n
-let half = vddv/2
-set s_half = "$&half"
+let first = tsecond - tlong - tc
+let second = tstop - tlong - tc
+stop when time = $&first
+stop when time = $&tsecond
+stop when time = $&second
+tran 0.1n $&tstop 0 1n
+option reltol=1e-4
+resume
+option reltol=1e-3
+resume
+option reltol=1e-4
+resume
+let half = v(vdd)[0]/2
+let x1 = v(xdut.x1p) - v(xdut.x1n)
 
-* the long phase 2 of cycle 3
-let tp2 = -1
-meas tran tp2 when v(p2)=$s_half rise=1 td=0.62u
-if tp2 < 0
-  echo "error: phase 2 of cycle 3 not found"
-  quit 1
-end
-let tend = tstop - 1n
-set s_tend = "$&tend"
-set s_tp2 = "$&tp2"
-meas tran p2end find v(p2) at=$s_tend
-if p2end < half
-  echo "error: phase 2 of cycle 3 ended before the final value"
-  quit 1
-end
-let x1 = v(x1p) - v(x1n)
-meas tran x1end find x1 at=$s_tend
-meas tran x1start find x1 at=$s_tp2
-let x1_step_v = x1end - x1start
-print x1_step_v
-if x1_step_v < 0.6
-  echo "error: X1 did not take the 0.64 V step"
-  quit 1
-end
-meas tran x1cm find v(x1p) at=$s_tp2
+* ---- Each step: from p2e's rise to the last exit from 0.02% of full scale (120 uV) ----------
+let ends = vector(2)
+let ends[0] = tsecond - 1n
+let ends[1] = tstop - 1n
+let starts = vector(2)
+let starts[0] = tsecond - tlong - tc/2
+let starts[1] = tstop - tlong - tc/2
+let signs = vector(2)
+let signs[0] = 1
+let signs[1] = -1
+let k = 0
+while k < 2
+  let tfrom = starts[k] - 20n
+  let tend = ends[k]
+  let tp2e = -1
+  meas tran tp2e when v(xdut.p2e)=$&half rise=1 td=$&tfrom
+  if (tp2e < tfrom) | (tp2e > tfrom + tc)
+    echo "error: no p2e edge before step $&k"
+    quit 1
+  end
+  meas tran p2e_end find v(xdut.p2e) at=$&tend
+  if p2e_end < half
+    echo "error: phase 2 of step $&k ended before its final value"
+    quit 1
+  end
+  meas tran x1start find x1 at=$&tp2e
+  meas tran x1end find x1 at=$&tend
 
-* within 0.02% of the 0.6 V full scale: 120 uV differential
-let err = abs(x1 - x1end)
-let tset = -1
-meas tran tset when err=120u cross=LAST from=$s_tp2 to=$s_tend
-if tset < 0
-  echo "error: no settling crossing"
-  quit 1
+  * the final value holds: X1 moves less than a fifth of the band over the last 100 ns
+  let tearlier = tend - 100n
+  meas tran x1earlier find x1 at=$&tearlier
+  let x1_drift_uv = abs(x1end - x1earlier)*1e6
+  print x1_drift_uv
+  if x1_drift_uv > 24
+    echo "error: X1 still moves at the end of step $&k"
+    quit 1
+  end
+  let x1_step_v = x1end - x1start
+  print x1_step_v
+  if signs[k]*x1_step_v < 0.55
+    echo "error: X1 did not take its 0.6 V step in step $&k"
+    quit 1
+  end
+  let err = abs(x1 - x1end)
+  let tset = -1
+  meas tran tset when err=120u cross=LAST from=$&tp2e to=$&tend
+  if tset < tp2e
+    echo "error: no settling crossing in step $&k"
+    quit 1
+  end
+  let settle_ns = (tset - tp2e)*1e9
+  let beyond = signs[k]*(x1 - x1end)
+  meas tran peak max beyond from=$&tp2e to=$&tend
+  let overshoot_pct = 100*peak/abs(x1_step_v)
+  print settle_ns overshoot_pct
+  let k = k + 1
 end
-let settle_ns = (tset - tp2)*1e9
-
-* overshoot beyond the final value, in percent of the step
-meas tran x1peak max x1 from=$s_tp2 to=$s_tend
-let overshoot_pct = 100*(x1peak - x1end)/x1_step_v
-print settle_ns overshoot_pct
 rusage time
 .endc
 .end
