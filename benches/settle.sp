@@ -22,9 +22,10 @@ settle: first integrator settling after a full-scale step of each sign, under it
 
 .options klu
 * The warm-up and the second reset run at reltol 1e-3 and each measured cycle, from one cycle
-* before its phase 1, at the configuration's 1e-4 (control block). Against 1e-4 throughout, at
-* ss_hot on the schematic: 83.11 and 83.53 ns against 83.02 and 83.43 ns, 27840 iterations
-* against 68236.
+* before its phase 1, at the configuration's 1e-4 (control block). Against 1e-4 throughout, on
+* the OTA1 of attempt 1 in doc/failures.md 61 (signoff sim at the four corners on the schematic
+* and at ss_hot and ss_cold extracted): every figure 0.05 to 0.21 ns longer, at 41 % of the
+* Newton iterations (27840 against 68236, ss_hot, schematic).
 .options reltol=1e-3
 
 * supplies and references, each through its own wiring

@@ -214,15 +214,18 @@ Each block's shortest bench was run once outside CI (`make crossings`, configura
 `bias_start`, `switch_ron`, `ota1_ac`, `settle`, `noise`, `comp_speed` and `ota2_ac` at commits d209e53
 and ef7bc77; `clkgen_timing`, `phase1_timing`, `quant_thresh` and `qsum_weight` at commits 4ca46de to
 f501048, after pq's RC was shortened by 5%. OTA2's lead network (commit 64a0d67) came later: its
-margin at the first crossing is from `ota2_ac` on that commit. Every row that these benches judge holds
-at the crossings, with the exceptions in the last column.
+margin at the first crossing is from `ota2_ac` on that commit. OTA1 changed after these runs, and
+`settle` came to step integ1 inside the analog top level, so `ota1_ac`, `settle` and `noise` were run
+again on commit d87f2c9 (`signoff sim` of `benches/sweeps.toml`, schematic); their figures below are
+from those runs, and OTA1 reads at least 71.2 dB and 81.0 deg there. Every row that these benches
+judge holds at the crossings, with the exceptions in the last column.
 
 | Crossing | Worst figures | Exceptions |
 |---|---|---|
-| ss, low R and C, -40 C, 1.7 V | settling 52.4 ns, sampling switch 5.04 kOhm, bias 23.5 uA, OTA2 margin after pq 60.02 deg (64a0d67; 42.7 deg before), last decision to pq 2.03 ns, thresholds 1.14 mV, coupling weight +0.74 % (343113c; +1.06 % before OTA2's lead network) | none |
-| ff, high R and C, 85 C, 1.7 V | settling 83.9 ns, bias 16.1 uA, window after pq 42.59 ns, latch error 2.92 mV, coupling weight +0.52 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
-| ff, low R and C, 85 C, 1.7 V | settling 84.5 ns, noise 35.4 uVrms, bias 22.6 uA, coupling weight +0.78 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
-| ff, high R and C, 85 C, 1.9 V | settling 79.3 ns, bias 16.6 uA, window after pq 41.2 ns (38.55 ns before pq's RC was shortened), thresholds 1.88 mV, coupling weight +0.52 % | none |
+| ss, low R and C, -40 C, 1.7 V | settling 53.6 ns, sampling switch 5.04 kOhm, bias 23.5 uA, OTA2 margin after pq 60.02 deg (64a0d67; 42.7 deg before), last decision to pq 2.03 ns, thresholds 1.14 mV, coupling weight +0.74 % (343113c; +1.06 % before OTA2's lead network) | none |
+| ff, high R and C, 85 C, 1.7 V | settling 86.7 ns, bias 16.1 uA, window after pq 42.59 ns, latch error 2.92 mV, coupling weight +0.52 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
+| ff, low R and C, 85 C, 1.7 V | settling 53.4 ns, noise 36.7 uVrms, bias 22.6 uA, coupling weight +0.78 % | thresholds beyond 3.75 mV at k = 1-3 and 13-15 (scale about 1 % small) |
+| ff, high R and C, 85 C, 1.9 V | settling 83.1 ns, bias 16.6 uA, window after pq 41.2 ns (38.55 ns before pq's RC was shortened), thresholds 1.88 mV, coupling weight +0.52 % | none |
 
 OTA2's CMFB replica and refresh capacitors changed after these runs (merge 2acf3ea). `phase1_timing` was
 run again at two crossings on that design (commit a7b4e0e, `signoff sim` of `benches/sweeps.toml`):

@@ -753,3 +753,26 @@ runs signoff under make, whose MAKEFLAGS (job server, -j2), MAKELEVEL and MFLAGS
 flow's make through the environment. Fix: `benches/dwa_flow.py` runs the flow's make without those
 variables; `make -j2 dwa_flow` and the same from a make one level up then read 1.798 ns, 0.266 ns
 and 0 violations.
+
+## 61. integ1 missed 90 ns of settling under integ2 and qsum at ss_hot and ss_cold
+
+Seen in `settle` once it stepped integ1 inside the analog top level (2df4e41, extracted integ1,
+both signs): 95.00 and 96.87 ns at ss_hot, 91.47 and 94.96 ns at ss_cold, against 90 ns. The deck
+before it loaded X1 with one 1.15 pF stand-in a side to vcm and read 81.6 ns at ss_hot. Scratch
+copies of the top level at ss_hot (schematic, +0.6 V): 93.5 ns as built, 84.1 ns with qsum's C1
+tracking switches held off. Cause: OTA1's folding sources carried 120 uA against a 160 uA tail. A
+full-scale step steers the whole tail into one folding node, which empties (0.33 V), so its cascode
+cuts off and that output slews on its 40 uA sink while the other takes 80 uA; under the real next
+stages the slew took about 45 ns of phase 2, then the error fell with a 9.3 ns time constant. The
+same scratch copies: tail at 120 uA with the sources' current unchanged 99.1 ns; sources at 140 uA
+with 60 uA sinks 84.2 ns; sources at 160 uA with 80 uA sinks 83.5 ns.
+Attempts: (1) sources at 160 uA, cascodes and sinks at 80 uA, 1.8 kOhm under each sink as two
+units in parallel: 84.90 ns worst (ss_hot, extracted), but the offset sigma read 1.50 mV (limit
+1.45) and `integ1_transfer`'s vg_cm_drift_mv, a listed miss, grew at every corner (tt 1.873 to
+2.201, ff_hot 2.247 to 2.528 mV), so it was left out. (2) Sources at 140 uA, sinks at 60 uA: 2.107
+mV at tt, left out. (3) Attempt 1 with each degeneration as eight units (offset 1.29 mV) and the
+CMFB's Cf and refresh caps at 150 and 53 fF. The drift is the spread of OTA1's input common mode at
+the end of phase 2 over the codes; Ca and Cf together set it (tt, with the larger sinks: 35 and 100
+fF 2.20 mV, 70 and 100 fF 2.08, 35 and 200 fF 2.41, 70 and 200 fF 1.29), and each 50 fF of Cf
+costs about 1 ns of settling. Fix (d87f2c9): attempt 3, 85.95 ns at ss_hot on the extracted integ1,
+drift 1.35 to 1.89 mV, below the old circuit's at every corner.
